@@ -1,0 +1,49 @@
+# azodrainpa: build, benches and sign-off.
+#   make main    the whole-circuit run at the typical corner, printing its results
+#   make test    everything CI does: build from source, measurement tests, signoff run on
+#                each configuration in signoff/, and the list of open items
+#   make bench B=pa C=ss_hot [AT=vdrain=0.26]   one bench at one corner while designing
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+B ?= top
+C ?= tt
+
+.PHONY: all deps rtl main test unit signoff pending bench clean
+
+all: rtl
+
+deps:
+	bash tools/install-deps.sh
+
+# The sequencer for ngspice's d_cosim (Icarus), built from source.
+build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/seq_cosim.sv rtl/seq.sv
+
+rtl: build/rtl/seq_cosim.vvp
+
+main: deps rtl
+	signoff sim signoff/azodrainpa.toml top --corner tt
+
+bench: deps rtl
+	signoff sim signoff/azodrainpa.toml $(B) --corner $(C) $(if $(AT),--at $(AT))
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* det: test mode; an idle window, then codes 0..7 from bench sources through the IP's kit
+* buffers, 80 ns each, with the carrier on; DET into the tester's 10 pF and 1 Mohm.
+* Windows: idle 20-100 ns (RUN low), code k from 100 + 80 k ns. benches/measure.py det reads
+* DET at each window's end: v0 (idle) .. v8 (code 7), min_step_mv the least of the eight
+* rises (negative if one falls), settle_mv DET's largest change over a window's last 10 ns.
+.include ../design/azodrainpa.sp
+.param vdd=1.8 vref=1.3
+.param tper={1/2.45e9} tedge=30p
+
+Vdd vdd 0 {vdd}
+Vrf rfs 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Rrf rfs rfin 50
+Venv envs 0 0
+Renv envs env 1k
+Vref vrefs 0 {vref}
+Rref vrefs vref 100
+Vtest tests 0 {vdd}
+Rtest tests test 1k
+* Code bits and RUN: 1 ns edges through 50 ohm. RUN rises at 100 ns with code 0; the code
+* counts up every 80 ns: C0 toggles every 80 ns, C1 every 160 ns, C2 at 420 ns.
+Vrun runs 0 pwl(0 0 100n 0 101n {vdd})
+Rrun runs run 50
+Vc0 c0s 0 pwl(0 0 180n 0 181n {vdd} 260n {vdd} 261n 0 340n 0 341n {vdd} 420n {vdd} 421n 0
++ 500n 0 501n {vdd} 580n {vdd} 581n 0 660n 0 661n {vdd})
+Rc0 c0s code0 50
+Vc1 c1s 0 pwl(0 0 260n 0 261n {vdd} 420n {vdd} 421n 0 580n 0 581n {vdd})
+Rc1 c1s code1 50
+Vc2 c2s 0 pwl(0 0 420n 0 421n {vdd})
+Rc2 c2s code2 50
+
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+Rload rfout 0 50
+Cdet det 0 10p
+Rdet det 0 1meg
+
+.option interp
+.save v(det) v(x1.vdrain)
+.control
+set num_threads=1
+tran 20p 740n 0 2p
+let det = v(det)
+let vdrain = v(x1.vdrain)
+set wr_singlescale
+set wr_vecnames
+wrdata det.dat det vdrain
+meas tran vdrain_idle_v avg v(x1.vdrain) from=90n to=100n
+meas tran vdrain_code7_v avg v(x1.vdrain) from=730n to=740n
+.endc
+.end

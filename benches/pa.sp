@@ -1,0 +1,56 @@
+* pa: mission mode, ENV at 1.3 V, the whole analog chain at 2.45 GHz
+* The modulator follows ENV (through 1 kohm) and feeds the drain; RFIN is a 0/VDD square wave
+* through 50 ohm with 30 ps edges; RFOUT drives 50 ohm and the detector its tester load.
+* Figures over the last 20 whole carrier periods: pout_dbm, de_pct, ptot_mw, h2_rej_db (from
+* benches/measure.py pa), and vds_peak_v, vgd_peak_v, swg_rise_ps (meas below).
+.include ../design/azodrainpa.sp
+.param vdd=1.8 vref=1.3
+.param tper={1/2.45e9} tedge=30p
+.csparam vdd={vdd}
+
+Vdd vdd 0 {vdd}
+Vrf rfs 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Rrf rfs rfin 50
+Venv envs 0 1.3
+Renv envs env 1k
+Vref vrefs 0 {vref}
+Rref vrefs vref 100
+* Mission mode: TEST low; the sequencer's outputs rest low.
+Vtest tests 0 0
+Rtest tests test 1k
+Vlogic logics 0 0
+Rc0 logics code0 50
+Rc1 logics code1 50
+Rc2 logics code2 50
+Rrun logics run 50
+
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+Rload rfout 0 50
+Cdet det 0 10p
+Rdet det 0 1meg
+
+.option interp
+.save v(rfout) v(rfin) v(x1.vdrain) v(x1.swd) v(x1.xcore.swg) i(vdd) i(vref) i(l.x1.xnet.lf)
+.control
+set num_threads=1
+tran 2p 120n 0 2p
+let rfout = v(rfout)
+let rfin = v(rfin)
+let vdrain = v(x1.vdrain)
+let ifeed = i(l.x1.xnet.lf)
+let idd = i(vdd)
+let iref = i(vref)
+let vgd = v(x1.swd) - v(x1.xcore.swg)
+set wr_singlescale
+set wr_vecnames
+wrdata pa.dat rfout rfin vdrain ifeed idd iref
+meas tran vds_peak_v max v(x1.swd) from=111.8n to=120n
+meas tran vgd_peak_v max vgd from=111.8n to=120n
+meas tran vgs_peak_v max v(x1.xcore.swg) from=111.8n to=120n
+let lo = 0.2 * vdd
+let hi = 0.8 * vdd
+meas tran swg_rise trig v(x1.xcore.swg) val=$&lo rise=270 targ v(x1.xcore.swg) val=$&hi rise=270
+let swg_rise_ps = swg_rise * 1e12
+print swg_rise_ps
+.endc
+.end

@@ -1,0 +1,37 @@
+* azodrainpa: 2.45 GHz drain-modulated class-E power amplifier, top level.
+* Blocks: bias (constant gm), dac (test DAC and DAC/ENV/idle mux), mod (supply modulator),
+* drv (driver chain), core (last driver stage, switch, detector: the drawn unit) and net
+* (finite DC feed, series L0-C0, L-match). The sequencer's outputs CODE0..2 and RUN enter
+* through kit buffers, as they would from the synthesised logic; TEST is a static pin.
+* Ports: VDD VSS supply; RFIN carrier in; ENV mission envelope; VREF 1.3 V DAC reference;
+* TEST mode (1: DAC drives the modulator); CODE0..2 RUN from the sequencer;
+* RFOUT 50 ohm output; DET detector DC output.
+.include core.sp
+.include mod.sp
+.include drv.sp
+.include net.sp
+.include bias.sp
+.include dac.sp
+.include drv_last.sp
+.include sw.sp
+.include det.sp
+.include ota.sp
+.subckt azodrainpa VDD VSS RFIN ENV VREF TEST CODE0 CODE1 CODE2 RUN RFOUT DET
+* Logic into the analog blocks: buf_2, the usual drive of a synthesised output; the
+* buffered nets are c0b, c1b, c2b and runb.
+Xbc0 CODE0 VSS VSS VDD VDD c0b sky130_fd_sc_hd__buf_2
+Xbc1 CODE1 VSS VSS VDD VDD c1b sky130_fd_sc_hd__buf_2
+Xbc2 CODE2 VSS VSS VDD VDD c2b sky130_fd_sc_hd__buf_2
+Xbrun RUN VSS VSS VDD VDD runb sky130_fd_sc_hd__buf_2
+Xbias VDD VSS ibota ibdet bias
+Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin idle dac
+* FB: the modulator senses the drain supply at the feed inductor (remote sense).
+Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF mod
+Xdrv VDD VSS RFIN drvo drv
+Xcore VDD VSS drvo SWD RFOUT ibdet DET core
+Xnet SWD VDRAIN RFOUT VSS net
+* Estimated wiring of the undrawn top level: VDRAIN runs from the modulator to the feed
+* inductor (about 300 um of wide metal), RFOUT from the match to the pad.
+Cwvdrain VDRAIN VSS 60f
+Cwrfout RFOUT VSS 40f
+.ends

@@ -1,0 +1,181 @@
+* dac: 3-bit resistor-string test DAC with the DAC/ENV mux of azodrainpa
+*
+* Eight equal res_high_po units from VREF to VSS give taps k*VREF/8, k = 1..8; code n
+* (C2 C1 C0, C0 the LSB) selects tap n+1, so code 0 gives VREF/8 = 0.1625 V and code 7
+* gives VREF = 1.3 V. Decode is one level: each tap has one transmission gate straight
+* to VIN, enabled by a 4-input NAND of TEST and the code bits, so a tap reaches VIN
+* through a single switch and the test/mission mux costs no second series switch.
+* TEST = 0 turns every tap gate off and the ENV gate on. The switches are lvt devices:
+* standard-Vt gates stop conducting mid-rail at ss_cold, 1.65 V (review finding R1).
+* IDLE = TEST & !RUN (logic, VDD = idle) turns the modulator's pass device off. In idle
+* VIN stays on the selected tap (code 0 from the sequencer's reset), so the modulator's
+* input never falls below its common-mode range (R7).
+*
+* Thevenin resistance at VIN, ss_cold, 1.65 V: string k(8-k)/8 R_u (at most 2 R_u, about
+* 2.3 kohm at res high) plus one gate (about 0.1-0.35 kohm at the taps): at most about
+* 2.55 kohm (code 4), below 3 kohm at every code (2.7 kohm at ss_hot). String current:
+* VREF / (8 R_u + 100 ohm), at most about 180 uA (res low, cold).
+*
+* Ports: VDD VSS supplies; VREF 1.3 V reference (string only); ENV mission envelope;
+* C0 C1 C2 code, TEST, RUN logic inputs (0/VDD); VIN to the modulator's input divider;
+* IDLE logic output.
+.subckt dac VDD VSS VREF ENV C0 C1 C2 TEST RUN VIN IDLE
+*
+* ---- resistor string: eight separate units (matched; each its own mismatch draw)
+* w 1.41, l 3.4: about 1.06 kohm each at tt (0.90 kohm at res low, cold; 1.17 kohm at
+* res high, cold): 8 units keep the string under 200 uA and mid-taps under 3 kohm.
+XR8 VREF T7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR7 T7 T6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR6 T6 T5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR5 T5 T4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+XR1 T1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+* tap k is node Tk (T8 is VREF itself)
+*
+* ---- input inverters: complements of the code bits, buffered TEST and RUN
+* standard-Vt logic: n 1 um, p 2 um, L 0.15 (each drives at most eight small gate inputs)
+XMN_C0B C0B C0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_C0B C0B C0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_C1B C1B C1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_C1B C1B C1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_C2B C2B C2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_C2B C2B C2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_TESTB TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_TESTB TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_RUNB RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_RUNB RUNB RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* TESTI: TEST rebuffered, so the TEST pin carries one inverter's input
+XMN_TESTI TESTI TESTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_TESTI TESTI TESTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* ---- IDLE = TEST & !RUN: NAND2 then an output inverter
+* NAND2: n 2 um (two in series), p 2 um
+XMN_I1 IDLEB TESTI NI1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_I2 NI1 RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_I1 IDLEB TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_I2 IDLEB RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output inverter n 2 um, p 4 um: drives the modulator's idle input (a few gates) in well under 1 ns
+XMN_IO IDLE IDLEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_IO IDLE IDLEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+*
+* ---- one-level decode: for code n, SB_n = NAND4(TESTI, c2, c1, c0) with each bit taken
+* true or complemented; S_n = !SB_n. SB_n drives the tap gate's pfet, S_n its nfet.
+* NAND4: n 2 um (four in series), p 1 um each; inverter n 2 um, p 2 um. SB_n loads with
+* the 48 um pfet gate (about 0.15 pF): about 1 ns edges, far inside an 80 ns step.
+* code 0 (000): tap T1
+XMN_D0_0 SB0 TESTI ND0_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D0_1 ND0_1 C2B ND0_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D0_2 ND0_2 C1B ND0_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D0_3 ND0_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D0_0 SB0 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D0_1 SB0 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D0_2 SB0 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D0_3 SB0 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S0 S0 SB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S0 S0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 1 (001): tap T2
+XMN_D1_0 SB1 TESTI ND1_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D1_1 ND1_1 C2B ND1_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D1_2 ND1_2 C1B ND1_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D1_3 ND1_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D1_0 SB1 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D1_1 SB1 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D1_2 SB1 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D1_3 SB1 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S1 S1 SB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S1 S1 SB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 2 (010): tap T3
+XMN_D2_0 SB2 TESTI ND2_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D2_1 ND2_1 C2B ND2_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D2_2 ND2_2 C1 ND2_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D2_3 ND2_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D2_0 SB2 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D2_1 SB2 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D2_2 SB2 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D2_3 SB2 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S2 S2 SB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S2 S2 SB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 3 (011): tap T4
+XMN_D3_0 SB3 TESTI ND3_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D3_1 ND3_1 C2B ND3_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D3_2 ND3_2 C1 ND3_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D3_3 ND3_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D3_0 SB3 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D3_1 SB3 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D3_2 SB3 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D3_3 SB3 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S3 S3 SB3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S3 S3 SB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 4 (100): tap T5
+XMN_D4_0 SB4 TESTI ND4_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D4_1 ND4_1 C2 ND4_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D4_2 ND4_2 C1B ND4_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D4_3 ND4_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D4_0 SB4 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D4_1 SB4 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D4_2 SB4 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D4_3 SB4 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S4 S4 SB4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S4 S4 SB4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 5 (101): tap T6
+XMN_D5_0 SB5 TESTI ND5_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D5_1 ND5_1 C2 ND5_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D5_2 ND5_2 C1B ND5_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D5_3 ND5_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D5_0 SB5 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D5_1 SB5 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D5_2 SB5 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D5_3 SB5 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S5 S5 SB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S5 S5 SB5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 6 (110): tap T7
+XMN_D6_0 SB6 TESTI ND6_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D6_1 ND6_1 C2 ND6_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D6_2 ND6_2 C1 ND6_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D6_3 ND6_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D6_0 SB6 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D6_1 SB6 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D6_2 SB6 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D6_3 SB6 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S6 S6 SB6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S6 S6 SB6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* code 7 (111): tap T8
+XMN_D7_0 SB7 TESTI ND7_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D7_1 ND7_1 C2 ND7_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D7_2 ND7_2 C1 ND7_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN_D7_3 ND7_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_D7_0 SB7 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D7_1 SB7 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D7_2 SB7 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_D7_3 SB7 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN_S7 S7 SB7 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP_S7 S7 SB7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* ---- tap gates: lvt transmission gates, tap to VIN
+* nfet lvt W 16 (4 fingers), L 0.15; pfet lvt W 48 (8 fingers), L 0.35 (the lvt pfet's
+* least length): at ss_cold, 1.65 V the gate measures about 50 ohm at 0.3 V, 120 ohm
+* at 0.65 V, 330 ohm at 0.8 V, 470 ohm at its worst (0.9 V), 300 ohm at 1.0 V, 130 ohm
+* at 1.3 V: code 4 (0.80 V tap, the worst) stays about 0.45 kohm under the 3 kohm limit.
+XMN_G0 T1 S0 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G0 T1 SB0 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G1 T2 S1 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G1 T2 SB1 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G2 T3 S2 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G2 T3 SB2 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G3 T4 S3 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G3 T4 SB3 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G4 T5 S4 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G4 T5 SB4 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G5 T6 S5 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G5 T6 SB5 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G6 T7 S6 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G6 T7 SB6 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMN_G7 VREF S7 VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_G7 VREF SB7 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+*
+* ---- ENV gate: on when TEST = 0; same lvt gate as the taps (ENV spans 0 to 1.3 V)
+XMN_GE ENV TESTB VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP_GE ENV TESTI VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+.ends dac

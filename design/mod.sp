@@ -1,0 +1,129 @@
+* mod: supply modulator. OTA (ota.sp) driving a PMOS pass device from VDD to VDRAIN,
+* unity gain from VIN. Matched dividers on both OTA inputs set its input common mode
+* (R2). FB: top of the feedback divider (remote sense, tied to VDRAIN at the feed
+* inductor by the top level; 200 kohm into the pin). VREF: 1.3 V reference, used by the
+* clamp (R6) through a high-value divider only (about 1.5 uA, 0.15 mV on VREF's 100 ohm).
+* IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
+* closed at the code-0 operating point, so release is a plain 162.5 mV step.
+* IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about
+* 2.1 mA at 1.3 V at tt (OTA 0.5 mA, VB dividers 0.09 mA, minimum load 1.45 mA, clamp
+* and boost references 0.08 mA); below 0.5 V drain the boost load adds up to 6 mA.
+.subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF
+XOTA VDD VSS INP INN OUT IB ota
+*
+* Control: IDLEB = not IDLE, IDLEI = IDLE buffered (minimum inverters)
+XMI1N IDLEB IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI1P IDLEB IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMI2N IDLEI IDLEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2P IDLEI IDLEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* Dividers: 120 k (top) + 80 k (bottom) res_high_po from each input to its own VB,
+* 200 kohm input (>= 60 x 3 kohm); each resistor bypassed by a MIM (0.4 pF top, 0.35 pF
+* bottom plus the pair's gate, the same time constant) so the ratio stays flat at high
+* frequency. OTA input = 0.4 VIN + 0.6 VB: 0.26 to 0.77 V for VIN 0 to 1.3 V at VDD
+* 1.65 V, inside the lvt PMOS pair's range (R2). Each divider has its own VB, so the
+* input side sees nothing of VDRAIN except through the OTA, and VB is common mode.
+* Input side: VIN through an always-on gate (DTI), the same as the feedback side's
+XSIN VIN DTI VDD VSS VDD VSS tgate
+XRT1 DTI INN VSS sky130_fd_pr__res_high_po w=1 l=368
+XRB1 INN VB1 VSS sky130_fd_pr__res_high_po w=1 l=245
+XCT1 DTI INN sky130_fd_pr__cap_mim_m3_1 w=10 l=20
+XCB1 INN VB1 sky130_fd_pr__cap_mim_m3_1 w=10 l=17.5
+* Feedback side: FB in run, the replica's drain in idle (DT: divider top)
+XSFB FB DT IDLEB IDLEI VDD VSS tgate
+XSRP REPD DT IDLEI IDLEB VDD VSS tgate
+XRT2 DT INP VSS sky130_fd_pr__res_high_po w=1 l=368
+XRB2 INP VB2 VSS sky130_fd_pr__res_high_po w=1 l=245
+XCT2 DT INP sky130_fd_pr__cap_mim_m3_1 w=10 l=20
+XCB2 INP VB2 sky130_fd_pr__cap_mim_m3_1 w=10 l=17.5
+* VB1, VB2: about 0.49 V at VDD 1.8 V (0.45 V at 1.65 V), each 29.8 k + 10.2 k res_high_po from VDD
+* (45 uA, 7.6 kohm Thevenin, equal on both sides), MIM 2 pF to VSS
+XRVA1 VDD VB1 VSS sky130_fd_pr__res_high_po w=2 l=182.4
+XRVB1 VB1 VSS VSS sky130_fd_pr__res_high_po w=2 l=61.8
+XCVB1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+XRVA2 VDD VB2 VSS sky130_fd_pr__res_high_po w=2 l=182.4
+XRVB2 VB2 VSS VSS sky130_fd_pr__res_high_po w=2 l=61.8
+XCVB2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33
+*
+* Pass gate switch: OTA output to the pass gate in run (transmission gate, about 40 ohm
+* against the gate's 3.5 pF: pole near 1 GHz); in idle the gate is pulled to VDD. On
+* release the gate shares its charge with OUT, which the replica held at the code-0 level
+XSPG OUT PG IDLEB IDLEI VDD VSS tgbig
+* W 4: the isolated gate carries only leakage
+XMPU PG IDLEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* Pass device: 2 x W 800 L 0.15 (1600 um): about 59 mA at 0.2 V dropout at ss_hot,
+* 1.65 V with the gate at 0 V (limit 35 mA); the width keeps it saturated enough at
+* 1.3 V drain and 1.65 V supply for the loop's gain there
+XMP VDRAIN PG VDD VDD sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=232 as=232 pd=1646 ps=1646 m=2
+* Replica: W 16 (1/100 of the pass device), gate on the OTA output; in idle its drain
+* carries RREP 2.7 kohm (100 x the code-0 load, 0.1625 V / 27 ohm), so the loop holds the
+* OTA and the gate voltage at the code-0 point while the pass device is off
+XMR REPD OUT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.6 as=4.6 pd=18.6 ps=34.6
+XRREP REPD REPL VSS sky130_fd_pr__res_high_po w=2 l=16.5
+* W 4: 60 uA at 0.16 V, a few ohm against 2.7 kohm
+XMRS REPL IDLEI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+*
+* Bypass: 110 x 30 x 30 um MIM (0.1 mm2), 200 pF: 0.33 ohm at 2.45 GHz
+XCB VDRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110
+* Minimum load: an NMOS sink, 120 x the OTA's 10 uA reference (1.45 mA at 1.3 V; a
+* 1 kohm would draw 1.3 mA; the sink's channel-length modulation), about the same current
+* at every drain voltage above 0.15 V, so the pass device's gm with no carrier is that of
+* 1.2 to 1.45 mA at 0.26 V too (5 times a 1 kohm's); it follows the bias block's current
+* (about 1 mA at ss_cold, where that is 6.8 uA); in idle (drain near 0 V) it is in
+* triode and draws nothing
+XMLR LREF IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMLD LREF LREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 240 L 0.5: 120 units of the diode, Vds(sat) about 0.1 V
+XMLS VDRAIN LREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=55 as=60 pd=268 ps=288
+* Low-drain boost load: up to 6 mA more below about VB (0.45 to 0.5 V drain), none above
+* about 0.8 V, so the pass device's gm at code 0 and at 0.26 V with no carrier is that of
+* 6 mA more (loop gain at code 0, R8), at no cost at 1.3 V. A PMOS lvt pair compares VIN
+* with VB1 and steers 60 uA into a 1:100 NMOS mirror on VDRAIN; W 40 L 0.5 (1.5 uA/um,
+* near weak inversion) switches it within about 0.3 V of VB1 (under 10 nA at 1.3 V).
+* In idle (drain near 0 V) the mirror output is in triode and draws nothing.
+XMBT BT IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.5 as=4.6 pd=27 ps=36
+XMBA BD VIN BT BT sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=8.7 as=11.6 pd=44 ps=58
+XMBB VSS VB1 BT BT sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=8.7 as=11.6 pd=44 ps=58
+XMBD BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* W 400 L 0.5: 100 units of the diode
+XMBS VDRAIN BD VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=90 as=95 pd=440 ps=460
+*
+* Clamp (R6): the input-side tap INN may not exceed VC, the tap that a 1.45 V input would
+* give. VC = 0.446 VREF + 0.164 VDD (resistors from VREF, VDD and VSS, about 280 k, 760 k
+* and 320 k; 1.5 uA from VREF) tracks 0.4 x 1.45 + 0.6 VB with VB = 0.274 VDD (its value
+* with 1.45 V on the input divider). A PMOS pair compares INN with VC; above VC the clamp
+* sinks INN's excess through MCL (about 3 uA at VIN 1.8 V). Below 1.3 V MCL is off.
+XRC1 VREF VC VSS sky130_fd_pr__res_high_po w=0.35 l=299
+XRC2 VDD VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
+XRC3 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=342
+XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCLA VDD VSS INN VC IB INN clamp
+.ends mod
+
+* tgate: divider transmission gate A-B, EN high = on. W 10 / 20: at most about 2 kohm at
+* mid-rail at ss_cold, 1.65 V (1 % of the 200 kohm divider, matched by the input side's
+* always-on copy; pole with the divider's MIMs above 200 MHz)
+.subckt tgate A B EN ENB VDD VSS
+XN A EN B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.6 as=2.9 pd=11.6 ps=21.7
+XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=3.2 as=5.8 pd=21.6 ps=41.6
+.ends tgate
+
+* tgbig: transmission gate for the pass gate: PMOS W 200 (about 40 ohm with the gate near
+* VDD - 0.6 V), NMOS W 40 for a gate driven low (drain near dropout)
+.subckt tgbig A B EN ENB VDD VSS
+XN A EN B VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=11.6 pd=44 ps=58
+XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=43.5 as=46.4 pd=220 ps=240
+.ends tgbig
+
+* clamp: error amplifier that sinks current from X when IN rises above REF
+* PMOS lvt pair, 2.5 uA tail mirrored from the OTA's bias diode (IB)
+.subckt clamp VDD VSS IN REF IB X
+XMT CT IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 D1 IN CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XM2 O REF CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 O D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dominant pole of the clamp loop
+XCO O VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XMCL X O VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clamp

@@ -1,0 +1,242 @@
+"""Known-answer tests of benches/measure.py: each signal's figures are known in closed form."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+F = 2.45e9
+T = 1 / F
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n"
+    path.write_text(text)
+    return path
+
+
+def uneven_time(t_end, step=1e-12):
+    """ngspice's steps are uneven: jitter them so that no test leans on a uniform grid."""
+    rng = np.random.default_rng(7)
+    steps = step * (0.5 + rng.random(int(2 * t_end / step)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= t_end]
+
+
+# ---------------------------------------------------------------- pa
+
+def pa_data(amp=1.5, h2=0.03, vd=1.3, ifeed=0.03, idd=0.05, iref=1e-4, t_end=30 * T):
+    time = uneven_time(t_end)
+    return {
+        "time": time,
+        "rfout": amp * np.cos(2 * math.pi * F * time + 0.3) + h2 * np.cos(4 * math.pi * F * time),
+        "vdrain": np.full_like(time, vd),
+        "ifeed": np.full_like(time, ifeed) * (1 + 0.5 * np.sin(2 * math.pi * F * time)),
+        "idd": np.full_like(time, -idd),
+        "iref": np.full_like(time, -iref),
+    }
+
+
+def test_pa_known_answer():
+    got = measure.pa_figures(pa_data(), F, 20, 1.8, 1.3)
+    pout = 1.5 ** 2 / 100
+    assert got["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
+    assert got["de_pct"] == pytest.approx(100 * pout / (1.3 * 0.03), rel=1e-3)
+    assert got["ptot_mw"] == pytest.approx(1e3 * (1.8 * 0.05 + 1.3 * 1e-4), rel=1e-6)
+    assert got["h2_rej_db"] == pytest.approx(20 * math.log10(1.5 / 0.03), abs=0.05)
+
+
+def test_pa_factor_of_two_amplitude_is_six_db():
+    one = measure.pa_figures(pa_data(amp=1.0), F, 20, 1.8, 1.3)["pout_dbm"]
+    two = measure.pa_figures(pa_data(amp=2.0), F, 20, 1.8, 1.3)["pout_dbm"]
+    assert two - one == pytest.approx(6.02, abs=0.02)
+
+
+def test_pa_sign_of_drain_current_matters():
+    with pytest.raises(measure.MeasureError):
+        measure.pa_figures(pa_data(ifeed=-0.03), F, 20, 1.8, 1.3)
+
+
+def test_pa_supply_sign():
+    # A source delivering power has a negative branch current in ngspice: it must read positive.
+    got = measure.pa_figures(pa_data(idd=0.05), F, 20, 1.8, 1.3)["ptot_mw"]
+    assert got > 0
+    flipped = measure.pa_figures(pa_data(idd=-0.05), F, 20, 1.8, 1.3)["ptot_mw"]
+    assert flipped < 0
+
+
+def test_pa_run_too_short():
+    with pytest.raises(measure.MeasureError):
+        measure.pa_figures(pa_data(t_end=10 * T), F, 20, 1.8, 1.3)
+
+
+# ---------------------------------------------------------------- amam
+
+def amam_data(levels, window=30 * T):
+    """levels: (drain volts, output amplitude, output phase less input's, degrees) a window each."""
+    time = uneven_time(window * len(levels))
+    vd, amp, ph = (np.zeros_like(time) for _ in range(3))
+    ends = []
+    for number, (v, a, p) in enumerate(levels):
+        inside = (time >= number * window) & (time <= (number + 1) * window)
+        vd[inside], amp[inside], ph[inside] = v, a, math.radians(p)
+        ends.append((number + 1) * window - 2 * T)
+    return {
+        "time": time,
+        "rfin": 0.9 + 0.9 * np.cos(2 * math.pi * F * time - 1.0),
+        "rfout": amp * np.cos(2 * math.pi * F * time - 1.0 + ph),
+        "vdrain": vd,
+    }, ends
+
+
+def test_amam_proportional_is_zero():
+    data, ends = amam_data([(0.26, 0.3, 5.0), (0.65, 0.75, 5.0), (1.3, 1.5, 5.0)])
+    got = measure.amam_figures(data, F, 20, ends)
+    assert got["amam_err_db"] == pytest.approx(0, abs=0.01)
+    assert got["ampm_deg"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_amam_worst_in_either_order(order):
+    low = [(0.26, 0.3 * 0.5, 10.0), (0.52, 0.6 * 0.9, -4.0)]  # -6.02 dB and -0.92 dB
+    if order:
+        low.reverse()
+    data, ends = amam_data(low + [(1.3, 1.5, 0.0)])
+    got = measure.amam_figures(data, F, 20, ends)
+    assert got["amam_err_db"] == pytest.approx(6.02, abs=0.03)
+    assert got["ampm_deg"] == pytest.approx(14.0, abs=0.1)
+
+
+def test_amam_phase_sign():
+    data, ends = amam_data([(0.26, 0.3, -20.0), (1.3, 1.5, 0.0)])
+    got = measure.amam_figures(data, F, 20, ends)
+    assert got["ph0_deg"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_amam_phase_wraps_around_180():
+    data, ends = amam_data([(0.26, 0.3, 175.0), (1.3, 1.5, -175.0)])
+    assert measure.amam_figures(data, F, 20, ends)["ampm_deg"] == pytest.approx(10.0, abs=0.1)
+
+
+# ---------------------------------------------------------------- det
+
+def det_data(levels, step=80e-9, first=20e-9, tau=3e-9):
+    time = np.linspace(0, first + step * len(levels), 20001)
+    det = np.full_like(time, levels[0])
+    for number in range(1, len(levels)):
+        start = first + number * step + 0.5e-9  # the bench's buffers delay each change
+        after = time >= start
+        det[after] += (levels[number] - levels[number - 1]) * (1 - np.exp(-(time[after] - start) / tau))
+    return {"time": time, "det": det}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_det_least_rise_either_order(order):
+    rises = [0.05, 0.03, 0.08]
+    if order:
+        rises.reverse()
+    levels = list(np.cumsum([0.1] + rises))
+    got = measure.det_figures(det_data(levels), 20e-9, 80e-9, len(levels), 10e-9)
+    assert got["min_step_mv"] == pytest.approx(30.0, abs=0.1)
+    assert got["settle_mv"] < 0.01
+
+
+def test_det_fall_is_negative():
+    got = measure.det_figures(det_data([0.1, 0.15, 0.12]), 20e-9, 80e-9, 3, 10e-9)
+    assert got["min_step_mv"] == pytest.approx(-30.0, abs=0.1)
+
+
+def test_det_lag_is_seen():
+    got = measure.det_figures(det_data([0.1, 0.2], tau=20e-9), 20e-9, 80e-9, 2, 10e-9)
+    assert got["settle_mv"] > 1.0
+    assert got["min_step_mv"] < 100.0
+
+
+# ---------------------------------------------------------------- top
+
+def top_data(codes_ok=True, drain_error=0.0, det_rise=0.03, vdd=1.8, vref=1.3, step=80e-9, start=200e-9):
+    time = np.linspace(0, start + 3 * step + 5e-9, 30001)
+    run = np.where(time > start, vdd, 0.0)
+    k = np.clip(np.floor((time - start) / step), -1, 2).astype(int)
+    code = np.where(k >= 0, k if codes_ok else 0, 0)
+    vdrain = np.where(k >= 0, (k + 1) * vref / 8 + drain_error, 0.0)
+    det = 0.2 + det_rise * (k + 1)
+    data = {"time": time, "run": run, "vdrain": vdrain, "det": det}
+    for bit in range(3):
+        data[f"code{bit}"] = np.where((code >> bit) & 1, vdd, 0.0)
+    return data
+
+
+def test_top_all_steps():
+    got = measure.top_figures(top_data(), 1.8, 1.3, 80e-9, 3, 0.02, 0.02, 10e-9)
+    assert got["steps_ok"] == 3
+    assert got["step1_code"] == 1
+    assert got["step2_err_mv"] == pytest.approx(0, abs=0.5)
+
+
+def test_top_drain_off_by_more_than_20_mv():
+    got = measure.top_figures(top_data(drain_error=0.025), 1.8, 1.3, 80e-9, 3, 0.02, 0.02, 10e-9)
+    assert got["steps_ok"] == 0
+    assert got["step0_err_mv"] == pytest.approx(25, abs=0.5)
+
+
+def test_top_small_detector_rise():
+    assert measure.top_figures(top_data(det_rise=0.01), 1.8, 1.3, 80e-9, 3, 0.02, 0.02, 10e-9)["steps_ok"] == 0
+
+
+def test_top_stuck_code():
+    assert measure.top_figures(top_data(codes_ok=False), 1.8, 1.3, 80e-9, 3, 0.02, 0.02, 10e-9)["steps_ok"] < 3
+
+
+# ---------------------------------------------------------------- inputs that must fail
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.3")
+    assert measure.main(["pa", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_garbled_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.3")
+    path = write(tmp_path / "pa.dat", pa_data())
+    lines = path.read_text().split("\n")
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    assert measure.main(["pa", str(path)]) == 1
+
+
+def test_short_row_fails(tmp_path):
+    path = write(tmp_path / "pa.dat", pa_data())
+    lines = path.read_text().split("\n")
+    lines[50] = " ".join(lines[50].split()[:-1])
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path)
+
+
+def test_missing_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.3")
+    data = pa_data()
+    del data["ifeed"]
+    assert measure.main(["pa", str(write(tmp_path / "pa.dat", data))]) == 1
+
+
+def test_missing_corner_value_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["pa", str(write(tmp_path / "pa.dat", pa_data()))]) == 1
+
+
+def test_command_line_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.3")
+    assert measure.main(["pa", str(write(tmp_path / "pa.dat", pa_data()))]) == 0
+    out = capsys.readouterr().out
+    assert "pout_dbm = 13.5" in out
