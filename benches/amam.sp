@@ -6,10 +6,12 @@
 * proportional, normalised at the 1.3 V level, and ampm_deg the spread of the phases.
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3
-.param tper={1/2.45e9} tedge=30p
+* tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own
+* breakpoints, which lie on a 20 ns grid (49 whole carrier periods).
+.param tper={1/2.45e9} tedge=30p tdel=0.1n
 
 Vdd vdd 0 {vdd}
-Vrf rfs 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Vrf rfs 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})
 Rrf rfs rfin 50
 Venv envs 0 pwl(0 0.26 60n 0.26 61n 0.39 100n 0.39 101n 0.52 140n 0.52 141n 0.65
 + 180n 0.65 181n 0.78 220n 0.78 221n 0.91 260n 0.91 261n 1.04 300n 1.04 301n 1.17

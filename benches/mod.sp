@@ -1,22 +1,26 @@
 azodrainpa mod bench: supply modulator closed-loop bandwidth and loop phase margin
-* DC point with VIN = vdrain, then two AC runs.
-* Load: bypass and minimum load inside mod; the feed inductor 3.378 nH (Q 15 at 2.45 GHz,
-* 3.47 ohm) and R_avg to ground (carrier=1), or no PA resistor (carrier=0: no carrier,
-* minimum load only). R_avg = V(VDRAIN)/I(feed), feed R included (the PA stand-in is
-* R_avg - 3.47 ohm); default: the PA's figure, linear in the drain
-* voltage between the first cut's 0.26 and 1.3 V points; tt at VDD 1.8 V, ss_hot at
-* 1.65 V (the higher of the two ss corners), ff_cold at 1.95 V.
+* Two circuits in one deck. X1 is the whole IP in mission mode with ENV at vdrain and the
+* carrier on: its transient gives the PA's average drain resistance at this corner and
+* drain voltage, R_avg = V(VDRAIN)/I(feed) over the last 20 carrier periods (feed R
+* included). XM is the modulator alone, loaded by its bypass and minimum load (inside mod),
+* the feed inductor 3.378 nH (Q 15 at 2.45 GHz, 3.47 ohm; net.sp's LF) and a resistor
+* R_avg - 3.47 ohm to ground, so that V/I(feed) = R_avg; with carrier=0 (no carrier) the
+* transient is skipped and the resistor is open: minimum load only.
 * bw_mhz: -3 dB of the closed-loop response ENV -> VDRAIN (ENV through its 1 kohm).
 * Loop gain: the loop is broken outside mod by a voltage injection in series between
 * VDRAIN and the feedback input FB (Middlebrook): T = -v(VDRAIN)/v(FB). The impedance
 * into FB (200 kohm) is far above VDRAIN's, so T is the loop gain.
+.include ../design/azodrainpa.sp
 .param vdrain=1.3
 .param carrier=1
-.param ravg={vdd < 1.7 ? 34.3+8.1*(vdrain-0.26) : (vdd > 1.9 ? 24.3+8.75*(vdrain-0.26) : 27.8+7.3*(vdrain-0.26))}
 .param lfeed=3.378n
 .param rfeed={2*3.14159265*2.45e9*lfeed/15}
-.param rpa={(ravg-rfeed)*(carrier > 0.5 ? 1 : 1e10)}
-.include ../design/mod.sp
+* tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own
+* breakpoints, which lie on a 20 ns grid (49 whole carrier periods).
+.param tper={1/2.45e9} tedge=30p tdel=0.1n
+.csparam carrier={carrier}
+.csparam rfeed={rfeed}
+.csparam vdrain={vdrain}
 
 VDD vdd 0 {vdd}
 * ENV source through its 1 kohm
@@ -39,20 +43,46 @@ CW vdrain 0 0.3p
 * feed inductor and its series R, then the PA's average drain resistance
 LF vdrain lm {lfeed}
 RLF lm swd {rfeed}
-RPA swd 0 {rpa}
+* the PA's average drain resistance less the feed's R; set from X1's transient below
+RPA swd 0 1e10
+
+* The whole IP in mission mode at ENV = vdrain, carrier on, for R_avg.
+Vrf rfs 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})
+Rrf rfs rfin 50
+Venvpa envpas 0 {vdrain}
+Renvpa envpas envpa 1k
+Vrefpa vrefpas 0 {vref}
+Rrefpa vrefpas vrefpa 100
+Vtestpa testpas 0 0
+Rtestpa testpas testpa 1k
+Vlogic logics 0 0
+Rc0 logics code0 50
+Rc1 logics code1 50
+Rc2 logics code2 50
+Rrun logics run 50
+X1 vdd 0 rfin envpa vrefpa testpa code0 code1 code2 run rfout det azodrainpa
+Rload rfout 0 50
+Cdetpa det 0 10p
+Rdetpa det 0 1meg
 
 .control
 set num_threads=1
+let r_avg_ohm = 1e10
+if carrier > 0.5
+  save v(x1.vdrain) i(l.x1.xnet.lf)
+  tran 10p 60n 0 2p
+  meas tran pa_vd avg v(x1.vdrain) from=51.837n to=60n
+  meas tran pa_if avg i(l.x1.xnet.lf) from=51.837n to=60n
+  let r_avg_ohm = pa_vd / pa_if
+  let rpa_ohm = r_avg_ohm - rfeed
+  alter rpa = rpa_ohm
+  echo "pa_vdrain_v = $&pa_vd"
+  echo "r_avg_ohm = $&r_avg_ohm"
+end
 save v(vdrain) v(env) v(fb) i(lf)
 op
 let vd_op = v(vdrain)
-let ifeed = i(lf)
-let r_avg_ohm = 0
-if ifeed > 1e-6
-  let r_avg_ohm = vd_op/ifeed
-end
 echo "vdrain_v = $&vd_op"
-echo "r_avg_ohm = $&r_avg_ohm"
 * closed loop: ENV -> VDRAIN
 ac dec 50 10k 10g
 let hdb = db(v(vdrain)/v(env))

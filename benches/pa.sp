@@ -5,11 +5,13 @@
 * benches/measure.py pa), and vds_peak_v, vgd_peak_v, swg_rise_ps (meas below).
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3
-.param tper={1/2.45e9} tedge=30p
+* tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own
+* breakpoints, which lie on a 20 ns grid (49 whole carrier periods).
+.param tper={1/2.45e9} tedge=30p tdel=0.1n
 .csparam vdd={vdd}
 
 Vdd vdd 0 {vdd}
-Vrf rfs 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Vrf rfs 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})
 Rrf rfs rfin 50
 Venv envs 0 1.3
 Renv envs env 1k

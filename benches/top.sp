@@ -6,11 +6,13 @@
 * enter it through kit buffers. Figures from benches/measure.py top (its last 10 ns a step).
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3
-.param tper={1/2.45e9} tedge=30p
+* tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own
+* breakpoints, which lie on a 20 ns grid (49 whole carrier periods).
+.param tper={1/2.45e9} tedge=30p tdel=0.1n
 
 Vdd vdd 0 {vdd}
 * Carrier: 0/VDD square wave, 50 %, 30 ps edges, through 50 ohm.
-Vrf rfs 0 pulse(0 {vdd} 0 {tedge} {tedge} {tper/2-tedge} {tper})
+Vrf rfs 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tper/2-tedge} {tper})
 Rrf rfs rfin 50
 Venv envs 0 0
 Renv envs env 1k

@@ -1,0 +1,40 @@
+# Design failures
+
+Each design failure met while building the first cut of the whole circuit: what failed,
+its cause, and its fix (or "open" where it is not fixed yet). All runs named here are
+schematic, transistor-level runs of single blocks or of the whole circuit; none is
+extracted.
+
+- top: RUN port and the buffered run net named "run" were one node (SPICE names are case-insensitive): the kit buffer drove its own input; run never rose. Fix: buffered nets renamed c0b..c2b, runb.
+- sw at W 1100: Pout at ss_hot 9.6-10.2 dBm even with ideal 20 ps gate drive. Cause: the 6 ohm Ron is a small-signal figure (50 mV); at 1.65 V gate, 125 C the 1100 um switch saturates near 65 mA, below the class-E peak current (about 2.7 Idc in the finite-feed design). Fix: W 1800 (Ron 3.6 ohm at ss_hot, near linear to about 100 mA).
+- R_E 18 ohm: total supply power at tt over 115 mW. Cause: the finite-feed design's output factor KP is about 0.93, not the infinite-choke 0.577 the budget assumed, so the drain draws far more current at 18 ohm. Fix: R_E 26 ohm.
+- drv with stage tapers of 5 to 6 from a P4/N2 first stage dropped carrier pulses when the switch grew; the switch then stayed on and drew about 185 mA. Cause: each stage's delay neared half a carrier period. Fix: taper 4 or less, first stage P8/N4; checked at ss_cold, the slowest corner for thin-oxide devices (a chain that worked at ss_hot failed there).
+- AM-AM 3.2 to 3.8 dB and AM-PM 32 to 39 deg at every corner (first cut). Cause: gate-drain feedthrough of the 1.8 V gate swing: at 0 V drain the output is still -1 dBm, about 81 deg from the wanted signal and as large as the proportional output at 0.26 V drain. Neutralising caps driven from DRVO (one stage early) removed only about 3.5 dB.
+- mod: one pfet_01v8 of W over 1000 um: "could not find a valid modelname" (the kit's bins stop near W 1000). Fix: instances of 1000 um or less.
+- mod: pfet W 0.42 L 20 at ss stopped BSIM4 ("Pclm not positive", a bad bin). Fix: L 8.
+- mod: dividers to ground put the OTA input at 0.08 V, below the lvt PMOS pair's range with its mirror; loop gain collapsed. Fix: dividers end on VB about 0.26 VDD.
+- mod: second stage's Vgs above the first stage's swing at low common mode: 8 dB loop gain at 0.1625 V. Fix: wider second-stage device and mirror.
+- mod: no-carrier phase margin: with the output pole moving more than 20 times, the crossover jumped to 300 MHz and the margin fell to 12 deg. Fix: nulling-resistor zero, 200 pF bypass, 1 kohm minimum load.
+- mod: second-stage device at L 0.5 put the Rz-gate pole near 50 MHz: margin -9 deg. Fix: L 0.15.
+- mod: systematic offset of 17 mV (first-stage gain about 12 with lvt PMOS at L 0.5); start-up error 19 mV at ff_cold. Fix: pair at L 1, second stage W 105.
+- mod: loop gain taken as v(INP)/(v(INN)-v(INP)) read up to 12 deg optimistic (the pair's gate-drain coupling bypasses the difference). Fix: a true break.
+- mod: dropout at ss_hot, 1.3 V: 9.6 MHz with a 1200 um pass device nearly in triode. Fix: 1600 um.
+- mod (whole circuit): recovery from idle took about 250 ns: in idle the feedback tap was pulled to VDD and decayed through the 48 kohm divider for about 150 ns while the OTA held the pass device off; a 0 to 0.1625 V step without idle also reached only 0.130 V (tt) and 0.071 V (ss_hot) after 80 ns.
+- det: settled in 35-58 ns. Cause: bias node a diode on 70 kohm (73 kohm with 0.2 pF) took back the charge the rectifier's gate returned through RB after each step (a 20 ns tail); 2 pF hold cap with a 10 uA sink was slow too. Fix: low-impedance bias node (replica loop MD/MY), 1 pF hold cap, 20 uA sink, 200 uA follower.
+- det: the code 6 to 7 rise compressed to 47-50 mV at slow corners: with an lvt output follower the hold node sat high and reached VDD at code 7. Fix: native follower and a lower idle level.
+- det: native follower at L 0.5 put DET 0.37 V above the hold node, near VDD (60 mV top step at ss_hot). Fix: L 0.9 (threshold about 0.3 V higher).
+- det: 1.8 V rectifier's gate swung 2.4 V peak-to-peak (Vgd -2.0 V at ff_cold). Fix: thick-oxide native rectifier (nfet_03v3_nvt).
+- det: a native replica cannot be diode-connected (it sits in triode): hold node 0.19 V off target, top step 49 mV. Fix: the MY feedback loop.
+- det bench: the least-step search started from 1 (volts against mV). Fix: start from a large value.
+- drv (with neutralisers): marginal at ss_cold: DRVO reached 1.49 of 1.65 V and SWG stopped 0.4-0.55 V above VSS at 0-0.26 V drain (switch never fully off). Cause: chain too slow, and the neutralisers' load. Fix: stages P10/N5, P42/N21, P230/N115; SWG reaches VSS at every drain level at ss_cold.
+- core: cycle skipping at ss_cold, 1.3 V drain: with the DRVO neutralising cap at 15 um or more, or stage 3 at 1.5 times smaller, SWG failed to turn off on alternate cycles (Vds 4.1 V, DE 18 %, Pout 10.4 dBm). Cause: overloaded DRVO and the feedback path SWD-DRVO-SWG through that cap. Fix: cap held at 14 um and a stronger drv; a per-cycle check shows every cycle the same.
+- core: one neutraliser timed to SWG's fundamental made efficiency collapse (31-40 %) and cost 15-25 mW. Cause: only the sub-threshold part of each gate edge couples (the switch shorts SWD above it); a cancelling edge that lands while the switch is on is wasted or adds loss. Fix: one neutraliser per edge, each aligned to its own edge.
+- sw: the trim MIM detuned the shunt once the neutralising MIMs (which add to it) were in. Fix: trim removed, series branch re-tuned.
+- mod (second cut): injection showed 41.9 deg phase margin at tt, 1.3 V with the first cut's compensation, on the real feed inductor and R_avg (the first cut's closed-loop-derived figure said over 50). Cause: the pole of Rz with the OTA's internal node near the crossover. Fix: smaller Rz, higher first-stage gm: 74.8 deg.
+- mod: divider switches W 1/2 were tens of kohm mid-rail at ss_cold (-33 mV error, 9.7 MHz UGF at 0.8 V). Fix: W 10/20.
+- mod: boost load leaked 0.4 mA at 1.3 V (W 8 L 1 pair in strong inversion, 0.32 V did not switch it). Fix: W 40 L 0.5 near weak inversion, gates on VIN.
+- mod: clamp landed at 1.39 V (VB taken as 0.255 VDD; it is 0.27 VDD and rises with VIN). Fix: clamp divider re-ratioed.
+- mod: clamp is slow on fast edges (open): a 1 ns ENV edge to 1.8 V peaks at 1.54-1.77 V with the PA and stays above 1.5 V for 81-387 ns; the input divider's coupling cap reaches the tap before the uA-level clamp amplifier does.
+- mod: ff_cold offset of +9 to +12 mV at code 0 (open): the second-stage device (L 0.15) runs 75 mV below the mirror's gate voltage (L 0.5) at ff_cold.
+- top (sequencer in d_cosim): the code advanced by two on each TCLK rise. Cause: the adc_bridge with separate low and high thresholds passed the clock's edge through the unknown state, and Verilog counts 0 to x and x to 1 as two rising edges. Fix: one threshold (vdd/2) for both, so the bridge never outputs unknown.
+- top: d_cosim maps an XSPICE vector most-significant bit first; with the sequencer's input vector listed least-significant first, the clock drove the reset. Fix: the deck lists in = {rstn, tclk} and out = {done, run, code[2:0]} in that order.
