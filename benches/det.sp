@@ -18,16 +18,16 @@ Vref vrefs 0 {vref}
 Rref vrefs vref 100
 Vtest tests 0 {vdd}
 Rtest tests test 1k
-* Code bits and RUN: 1 ns edges through 50 ohm. RUN rises at 100 ns with code 0; the code
-* counts up every 80 ns: C0 toggles every 80 ns, C1 every 160 ns, C2 at 420 ns.
-Vrun runs 0 pwl(0 0 100n 0 101n {vdd})
+* Code bits and RUN: 1 ns edges through 50 ohm, as a counter's outputs: RUN rises at 100 ns
+* with code 0, the code counts up every 80 ns (C0 toggles every 80 ns from 180 ns, C1 every
+* 160 ns from 260 ns, C2 rises at 420 ns).
+Vrun runs 0 pulse(0 {vdd} 100n 1n 1n 1u 2u)
 Rrun runs run 50
-Vc0 c0s 0 pwl(0 0 180n 0 181n {vdd} 260n {vdd} 261n 0 340n 0 341n {vdd} 420n {vdd} 421n 0
-+ 500n 0 501n {vdd} 580n {vdd} 581n 0 660n 0 661n {vdd})
+Vc0 c0s 0 pulse(0 {vdd} 180n 1n 1n 79n 160n)
 Rc0 c0s code0 50
-Vc1 c1s 0 pwl(0 0 260n 0 261n {vdd} 420n {vdd} 421n 0 580n 0 581n {vdd})
+Vc1 c1s 0 pulse(0 {vdd} 260n 1n 1n 159n 320n)
 Rc1 c1s code1 50
-Vc2 c2s 0 pwl(0 0 420n 0 421n {vdd})
+Vc2 c2s 0 pulse(0 {vdd} 420n 1n 1n 1u 2u)
 Rc2 c2s code2 50
 
 X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa

@@ -38,3 +38,4 @@ extracted.
 - mod: ff_cold offset of +9 to +12 mV at code 0 (open): the second-stage device (L 0.15) runs 75 mV below the mirror's gate voltage (L 0.5) at ff_cold.
 - top (sequencer in d_cosim): the code advanced by two on each TCLK rise. Cause: the adc_bridge with separate low and high thresholds passed the clock's edge through the unknown state, and Verilog counts 0 to x and x to 1 as two rising edges. Fix: one threshold (vdd/2) for both, so the bridge never outputs unknown.
 - top: d_cosim maps an XSPICE vector most-significant bit first; with the sequencer's input vector listed least-significant first, the clock drove the reset. Fix: the deck lists in = {rstn, tclk} and out = {done, run, code[2:0]} in that order.
+- det bench: every run stopped at the code 5 to 6 change (580 ns) with "Timestep too small" (timestep 2.5e-24 s), at every corner and seed, while the same change at 180 ns passed. Cause: ngspice's handling of the many-point PWL sources of the code bits near that breakpoint (shifting the carrier, the code edges by 0.5 ns or the output step did not help; the node it named changed from run to run). Fix: the code bits and RUN are pulse sources, as a counter's outputs are.
