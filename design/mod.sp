@@ -6,8 +6,9 @@
 * IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
 * closed at the code-0 operating point, so release is a plain 162.5 mV step.
 * IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about
-* 2.1 mA at 1.3 V at tt (OTA 0.5 mA, VB dividers 0.09 mA, minimum load 1.45 mA, clamp
-* and boost references 0.08 mA); below 0.5 V drain the boost load adds up to 6 mA.
+* 2.1 mA at 1.3 V at tt with no carrier (OTA 0.5 mA, VB dividers 0.09 mA, minimum load
+* 1.45 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
+* minimum load released); below 0.5 V drain the boost load adds up to 6 mA.
 .subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF
 XOTA VDD VSS INP INN OUT IB ota
 *
@@ -75,6 +76,30 @@ XMLR LREF IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 XMLD LREF LREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * W 240 L 0.5: 120 units of the diode, Vds(sat) about 0.1 V
 XMLS VDRAIN LREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=55 as=60 pd=268 ps=288
+* Minimum-load release: the load is needed only with no carrier, when it alone loads the
+* drain. A 1/1600 replica of the pass device (gate on PG) measures the pass current;
+* against a reference from IB it pulls MLS low when the PA draws more, and MLSB then
+* shorts LREF: the sink is off while the PA runs near full drain (1.45 mA, 2.6 mW less
+* at 1.3 V, tt). Release at about 26 mA of load at 1.3 V drain at tt (31 ss_hot, 15
+* ss_cold, 24 ff_cold); the PA draws 35 mA there at tt. With no carrier, at code 0 and
+* with the PA at low drain voltage the pass current is far below it and the sink stays
+* on. The reference is not taken from LREF, so the release cannot latch.
+* W 1 L 0.15: the pass device's length, 1/1600 of its width
+XMSR MSD PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD MSD MSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSM MLS MSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W 12 L 0.5: 3 x XMLR, about 36 uA at tt; W 8 released at 15 mA (inside the PA's range
+* at 0.26 V drain with the boost load), W 14 at 33 mA (too near the PA's 35 mA)
+XMSP MLS IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* 5 x 5 um MIM (about 50 fF) on MLS: MLS crosses within a few ns of the pass current's
+* crossing; 0.8 pF (20 x 20 um) held the load on for over 100 ns after the carrier
+* started at 35 mA (the margin to the release is only about 10 uA)
+XCMS MLS VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* inverter at L 1: a few uA through it while MLS crosses its threshold slowly
+XMSIN MLSB MLS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSIP MLSB MLS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* W 2: holds LREF near 0 V against XMLR's 12 uA
+XMSO LREF MLSB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Low-drain boost load: up to 6 mA more below about VB (0.45 to 0.5 V drain), none above
 * about 0.8 V, so the pass device's gm at code 0 and at 0.26 V with no carrier is that of
 * 6 mA more (loop gain at code 0, R8), at no cost at 1.3 V. A PMOS lvt pair compares VIN
