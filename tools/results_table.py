@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a signoff run of signoff/azodrainpa.toml.
 
-Reads build/signoff/azodrainpa/report.json (each row's status and text) and
-build/signoff/azodrainpa/spec/values.csv (every figure at every corner and point), and
+Reads the run's report.json (each row's status and text) and spec/values.csv (every figure at every corner and point), and
 prints a Markdown table: a row each, its limit, the worst figure at each corner (over that
 corner's points and samples), the view, and the status. The README's section between the
 markers 'results table: generated' is this script's output, with the run it came from.
 
-    python3 tools/results_table.py [--run "CI run of 2026-12-23"] [--write README.md]
+    python3 tools/results_table.py [--run "CI run of 2026-12-23"] [--build DIR] [--write README.md]
 """
 import argparse
 import csv
@@ -33,11 +32,11 @@ def limits(root):
     return found
 
 
-def table(root, run):
-    report = json.loads((root / "build/signoff/azodrainpa/report.json").read_text())
+def table(root, run, build):
+    report = json.loads((build / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     figures = {}
-    with open(root / "build/signoff/azodrainpa/spec/values.csv") as handle:
+    with open(build / "spec/values.csv") as handle:
         for line in csv.DictReader(handle):
             corner = line["where"].split()[0]
             figures.setdefault(line["row"], {}).setdefault(corner, []).append((float(line["value"]), line["netlist"]))
@@ -74,7 +73,7 @@ def table(root, run):
               "CPU-minutes each bench took over all corners, points and samples (one ngspice thread",
               "a run; signoff runs them side by side on the machine's cores).", "",
               "| bench | one run at tt, s | runs | CPU-minutes in all |", "|---|---|---|---|"]
-    spec = root / "build/signoff/azodrainpa/spec"
+    spec = build / "spec"
     for bench in sorted(path.name for path in spec.iterdir() if path.is_dir()):
         times = {}
         for run_dir in (spec / bench).iterdir():
@@ -92,9 +91,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", default="the last signoff run", help="the run the figures came from")
     parser.add_argument("--write", help="a file whose generated section to replace")
+    parser.add_argument("--build", help="the run's folder (default build/signoff/azodrainpa of this tree)")
     args = parser.parse_args()
     root = pathlib.Path(__file__).resolve().parents[1]
-    text = table(root, args.run)
+    build = pathlib.Path(args.build) if args.build else root / "build/signoff/azodrainpa"
+    text = table(root, args.run, build)
     if not args.write:
         print(text)
         return 0

@@ -39,3 +39,8 @@ extracted.
 - top (sequencer in d_cosim): the code advanced by two on each TCLK rise. Cause: the adc_bridge with separate low and high thresholds passed the clock's edge through the unknown state, and Verilog counts 0 to x and x to 1 as two rising edges. Fix: one threshold (vdd/2) for both, so the bridge never outputs unknown.
 - top: d_cosim maps an XSPICE vector most-significant bit first; with the sequencer's input vector listed least-significant first, the clock drove the reset. Fix: the deck lists in = {rstn, tclk} and out = {done, run, code[2:0]} in that order.
 - det bench: every run stopped at the code 5 to 6 change (580 ns) with "Timestep too small" (timestep 2.5e-24 s), at every corner and seed, while the same change at 180 ns passed. Cause: ngspice's handling of the many-point PWL sources of the code bits near that breakpoint (shifting the carrier, the code edges by 0.5 ns or the output step did not help; the node it named changed from run to run). Fix: the code bits and RUN are pulse sources, as a counter's outputs are.
+- whole circuit: total supply power 123.1 mW at tt against the 120 mW limit once the neutralisers were in (they cost about 8 mW of driver power and 10 points of efficiency). Fix: the L-match re-tuned (series L 1.542 to 1.0 nH, shunt MIM 24.69 to 20 um) so the drain draws 34.8 mA instead of 38 at tt, the feed inductor to 2.8 nH to win back Pout, and the minimum-load sink switched off while the PA draws current: 114.8 mW.
+- mod: the minimum-load release sensed with a W 8 reference switched the sink off at only 15 mA at tt, inside the PA's range at 0.26 V drain. Cause: the sensing copy runs at about 1.1 V Vds against the pass device's 0.5 V and reads high. Fix: W 12 (26 mA at tt).
+- mod: with a 0.8 pF filter on the release comparator the sink was still on 100 ns after the carrier started (pa read 117.4 mW). Cause: about 10 uA of current difference discharging 0.8 pF. Fix: 50 fF.
+- drv_last P 540 to 460 (tried, reverted): 114.95 mW at tt but Pout 10.84 dBm at ss_hot. Cause: the slower turn-on shortens the on-time and lowers drain current and Pout together.
+- net: feed inductor 2.5 nH with C0 28 um: second harmonic only 28.4 dB below the carrier at tt (stretch row 30). Cause: the smaller feed inductance puts more second harmonic on the drain. Fix: 2.8 nH, C0 25.5 um (33.4 dB).
