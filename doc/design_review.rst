@@ -19,9 +19,13 @@ is the bypass, the minimum load and the feed inductor alone. A project row,
 ``mod_phase_margin_no_carrier``, holds the phase margin at 50 degrees or more at drain 0.26
 and 1.3 V at every corner, and a second one, ``startup_ripple``, bounds the drain's
 peak-to-peak ripple over the last microsecond of the start-up run (no carrier) at 5 mV.
-The first cut of the modulator met 50 degrees only narrowly (49.6 degrees at ss_hot,
-0.26 V, dev run); the minimum load was raised to 1 kohm and a nulling resistor added for
-this case (see the failure notes). Status: held as rows; their figures are in the README.
+The case held: the first cut of the modulator met 50 degrees only narrowly (49.6 degrees at
+ss_hot, 0.26 V, block run). The minimum load became a 1.45 mA current sink, which keeps the
+pass device's transconductance up with no carrier (it is switched off while the PA draws
+current, to save supply power), and the nulling resistor was moved. In the CI run recorded
+in the README the no-carrier margin is 50.3 degrees at worst (ss_cold, 1.3 V) and the
+start-up ripple is far under 5 mV at every corner. Status: fixed, held as rows; the margin
+is thin.
 
 2. The phase table's definition and sign
 ----------------------------------------
@@ -50,4 +54,8 @@ What was done: the det bench holds the idle window and each code for 80 ns, the
 specification's tester step. benches/measure.py prints, beside ``min_step_mv``,
 ``settle_mv``: the largest change of DET over the last 10 ns of any window. The project
 row ``det_settled`` holds it at 1 mV or less at every corner, so an unsettled reading fails
-the run's row rather than passing unseen. Status: handled; figures in the README.
+the run's row rather than passing unseen; a second project row, ``det_step_corners``, holds
+the least rise at every corner (the locked row with its mismatch samples is judged at tt).
+The case held in part: the first detector settled in 35 to 58 ns (block run) and was made
+faster (docs/failures.md); in the CI run the readings settle within 0.94 mV at worst
+(ss_cold). Status: fixed.

@@ -2,27 +2,26 @@
 
 The architecture's design review (one round, before the first circuit) raised findings R1
 to R11; each names the test or run that closes it. This table says which test or run of this
-project stands for each, and its status now. Status words: **met** (the test ran here and
-passed at every corner it names), **open** (the test runs and misses, or part of it is not
-built; the row is on signoff/pending), **partial** (the test runs and passes where it is
-built; part of it is not built yet).
+project stands for each, and its status now. Status words: **met** (the test ran and passed
+at every corner it names), **open** (the test runs and misses, or part of it is not built;
+listed on signoff/pending), **partial** (what is built passes; part of the test is not
+built or not run yet).
 
-The figures behind each status are those of the CI run recorded in the README (schematic
-transistors; no layout is drawn yet).
+Figures are from the CI run recorded in the README: schematic transistors, no layout drawn.
 
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
-| R1 | DAC switches and the DAC/ENV/idle mux stop conducting mid-rail | project row `dac_tap_resistance` (benches/dac_taps.sp at ss_cold, every code) and the `det_step` row (all eight codes, every corner) | see README results |
-| R2 | OTA input range: complementary pairs leave a dead band | project rows `mod_bandwidth_mid`, `mod_phase_margin_mid` (drain 0.1625 and 0.8 V, every corner) and the `det_step` row | see README results |
-| R3 | Pout budget below the limit at ss_hot | `pout` row at ss_hot, printed from the first landing | see README results |
-| R4 | gate edges against driver power | `supply_power` row at tt; pa prints `swg_rise_ps` | see README results |
-| R5 | drain accuracy against the function row's 20 mV | `function_tt` and `function` rows; top prints each step's error | see README results |
-| R6 | switch gate-drain stress on large steps and at power-up | project rows `stress_vds`, `stress_vgd` (pa, every corner); the crossing run (full-scale ENV step at ff_cold) is not run yet | partial |
-| R7 | no carrier, idle and no load undefined | `startup` row (no carrier, every corner); project rows `mod_phase_margin_no_carrier`, `startup_ripple`; function rows (first step from idle) | see README results |
-| R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | see README results |
-| R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); bias is a constant-gm reference | see README results |
-| R10 | the detector bench skipped the weakest rise | `det_step` row (idle window first, eight rises, every corner and 5 mismatch seeds) and the project row `det_settled` | see README results |
-| R11 | CI time under-costed | README's bench-time table and CI wall time | see README |
+| R1 | DAC switches and the DAC/ENV/idle mux stop conducting mid-rail | project row `dac_tap_resistance` (benches/dac_taps.sp at ss_cold, every code); `det_step` (all eight codes, 5 seeds at tt) and `det_step_corners` (every corner) | met: 2553 ohm worst (code 4), limit 3000; every rise at least 20 mV |
+| R2 | OTA input range: complementary pairs leave a dead band | project rows `mod_bandwidth_mid`, `mod_phase_margin_mid` (drain 0.1625 and 0.8 V, every corner); the det rows | met: the thinnest is 10.13 MHz at 0.1625 V, ss_hot (the design target of 15 MHz is missed there) |
+| R3 | Pout budget below the limit at ss_hot | `pout` row, every corner | met: 11.20 dBm at ss_hot, 0.2 dB of margin; the switch is W 1800 and R_E about 26 ohm, not the plan's 1100 and 18 (docs/failures.md) |
+| R4 | gate edges against driver power | `supply_power` row at tt; pa prints `swg_rise_ps` | met: 114.8 mW at tt; SWG 20-80 % rise 63 ps at tt, 69 ps at ss_hot |
+| R5 | drain accuracy against the function row's 20 mV | `function_tt` and `function` rows; top prints each step's error | met at every corner (steps 1 to 3 within 20 mV); no written error budget yet: the DAC's 100 ohm VREF source (about -1.2 %) and the 200 kohm divider loading (up to -13 mV at code 7, dev run) are its largest terms |
+| R6 | switch gate-drain stress on large steps and at power-up | project rows `stress_vds`, `stress_vgd` (pa, every corner); the 1.45 V clamp | partial: peaks 2.79 V at ff_cold, far under 10.5 and 5.5 V; the clamp holds a steady ENV of 1.8 V at 1.43 to 1.46 V (dev runs) but not a 1 ns edge (`clamp_edge` on signoff/pending); the crossing run is not run yet |
+| R7 | no carrier, idle and no load undefined | `startup` row (no carrier, every corner); project rows `mod_phase_margin_no_carrier`, `startup_ripple`; function rows (the first step starts from idle) | met: no-carrier margin 50.3 deg at worst; idle holds the OTA at its code-0 point through a replica, so the first step settles like any other |
+| R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.1 to 14.9 MHz at ss_hot and tt) |
+| R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); constant-gm bias | met: start-up error 11.0 mV at worst; reference current 6.5 uA (ss_cold) to 10.1 uA |
+| R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.1 mV over the seeds at tt; readings settled within 0.94 mV |
+| R11 | CI time under-costed | README's bench-time table and CI wall time | met: see README |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in
 doc/design_review.rst, with what was done for each case.
