@@ -39,7 +39,9 @@ Rdet det 0 1meg
 .save v(det) v(x1.vdrain)
 .control
 set num_threads=1
-tran 20p 740n 0 2p
+* Step at most 5 ps, 82 points a carrier period: against 2 ps it moves each reading by
+* under 0.1 mV at tt (v0..v8; dev runs at 2, 3, 5 and 8 ps) and halves the run time.
+tran 20p 740n 0 5p
 let det = v(det)
 let vdrain = v(x1.vdrain)
 set wr_singlescale

@@ -45,7 +45,9 @@ Rdet det 0 1meg
 .save v(x1.vdrain) v(det) v(x1.runb) v(x1.c0b) v(x1.c1b) v(x1.c2b)
 .control
 set num_threads=1
-tran 20p 445n 0 2p
+* Step at most 5 ps, 82 points a carrier period: against 2 ps it moves each step's error
+* and DET rise by under 0.05 mV at tt (dev runs) and takes 40 % less time.
+tran 20p 445n 0 5p
 let vdrain = v(x1.vdrain)
 let det = v(det)
 let run = v(x1.runb)
