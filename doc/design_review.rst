@@ -57,5 +57,5 @@ row ``det_settled`` holds it at 1 mV or less at every corner, so an unsettled re
 the run's row rather than passing unseen; a second project row, ``det_step_corners``, holds
 the least rise at every corner (the locked row with its mismatch samples is judged at tt).
 The case held in part: the first detector settled in 35 to 58 ns (block run) and was made
-faster (docs/failures.md); in the CI run the readings settle within 0.94 mV at worst
+faster (docs/failures.md); in the CI run the readings settle within 0.93 mV at worst
 (ss_cold). Status: fixed.
