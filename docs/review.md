@@ -21,7 +21,7 @@ Figures are from the CI run recorded in the README: schematic transistors, no la
 | R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.1 to 14.9 MHz at ss_hot and tt) |
 | R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); constant-gm bias | met: start-up error 11.0 mV at worst; reference current 6.5 uA (ss_cold) to 10.1 uA |
 | R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.2 mV over the seeds at tt; readings settled within 0.93 mV |
-| R11 | CI time under-costed | README's bench-time table and CI wall time | met: CI 15 min 42 s and about 111 CPU-minutes on 8 cores; every bench within its budget at tt (README); extraction, the model and the faults are not in yet |
+| R11 | CI time under-costed | README's bench-time table and CI wall time | partial: CI 15 min 42 s and about 111 CPU-minutes on 8 cores; every bench within its budget at tt (README); extraction, the model and the faults are not in yet |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in
 doc/design_review.rst, with what was done for each case.
