@@ -27,6 +27,23 @@ xdut vdd 0 vref env c0 c1 c2 test run vin idle dac
 set num_threads=1
 save v(vin) i(vvref)
 tran 0.1n 800n
+* a failed measure keeps its sentinel: va 1 kV and vb -1 kV make that tap read 200 Mohm
+let va0 = 1000
+let vb0 = -1000
+let va1 = 1000
+let vb1 = -1000
+let va2 = 1000
+let vb2 = -1000
+let va3 = 1000
+let vb3 = -1000
+let va4 = 1000
+let vb4 = -1000
+let va5 = 1000
+let vb5 = -1000
+let va6 = 1000
+let vb6 = -1000
+let va7 = 1000
+let vb7 = -1000
 meas tran va0 find v(vin) at=45n
 meas tran vb0 find v(vin) at=95n
 meas tran va1 find v(vin) at=145n

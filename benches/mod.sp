@@ -3,9 +3,10 @@ azodrainpa mod bench: supply modulator closed-loop bandwidth and loop phase marg
 * carrier on: its transient gives the PA's average drain resistance at this corner and
 * drain voltage, R_avg = V(VDRAIN)/I(feed) over the last 20 carrier periods (feed R
 * included). XM is the modulator alone, loaded by its bypass and minimum load (inside mod),
-* the feed inductor 3.378 nH (Q 15 at 2.45 GHz, 3.47 ohm; net.sp's LF) and a resistor
-* R_avg - 3.47 ohm to ground, so that V/I(feed) = R_avg; with carrier=0 (no carrier) the
-* transient is skipped and the resistor is open: minimum load only.
+* the feed inductor and its series R (read from X1's own network, net's LF and RF, before
+* any analysis) and a resistor R_avg less the feed's R to ground, so that V/I(feed) =
+* R_avg; with carrier=0 (no carrier) the transient is skipped and the resistor is open:
+* minimum load only. A measure that fails leaves a sentinel that fails the rows.
 * bw_mhz: -3 dB of the closed-loop response ENV -> VDRAIN (ENV through its 1 kohm).
 * Loop gain: the loop is broken outside mod by a voltage injection in series between
 * VDRAIN and the feedback input FB (Middlebrook): T = -v(VDRAIN)/v(FB). The impedance
@@ -13,13 +14,10 @@ azodrainpa mod bench: supply modulator closed-loop bandwidth and loop phase marg
 .include ../design/azodrainpa.sp
 .param vdrain=1.3
 .param carrier=1
-.param lfeed=3.378n
-.param rfeed={2*3.14159265*2.45e9*lfeed/15}
 * tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own
 * breakpoints, which lie on a 20 ns grid (49 whole carrier periods).
 .param tper={1/2.45e9} tedge=30p tdel=0.1n
 .csparam carrier={carrier}
-.csparam rfeed={rfeed}
 .csparam vdrain={vdrain}
 
 VDD vdd 0 {vdd}
@@ -40,9 +38,9 @@ XM vdd 0 vin idle vdrain fb ib vref mod
 VINJ fb vdrain dc 0 ac 0
 * estimated wire capacitance of VDRAIN to the PA
 CW vdrain 0 0.3p
-* feed inductor and its series R, then the PA's average drain resistance
-LF vdrain lm {lfeed}
-RLF lm swd {rfeed}
+* feed inductor and its series R: placeholders, set from X1's network in .control
+LF vdrain lm 1n
+RLF lm swd 1
 * the PA's average drain resistance less the feed's R; set from X1's transient below
 RPA swd 0 1e10
 
@@ -67,15 +65,34 @@ Rdetpa det 0 1meg
 
 .control
 set num_threads=1
+* the feed as drawn in the IP's network
+let lf_h = @l.x1.xnet.lf[inductance]
+let rfeed = @r.x1.xnet.rf[resistance]
+alter lf = lf_h
+alter rlf = rfeed
+let lf_nh = lf_h * 1e9
+echo "lfeed_nh = $&lf_nh"
 let r_avg_ohm = 1e10
+* pa_ok stays 0 if a measure fails: the figures below are then set to fail their rows
+let pa_ok = 1
 if carrier > 0.5
   save v(x1.vdrain) i(l.x1.xnet.lf)
   tran 10p 60n 0 2p
+  let pa_vd = -1
+  let pa_if = -1
   meas tran pa_vd avg v(x1.vdrain) from=51.837n to=60n
   meas tran pa_if avg i(l.x1.xnet.lf) from=51.837n to=60n
-  let r_avg_ohm = pa_vd / pa_if
-  let rpa_ohm = r_avg_ohm - rfeed
-  alter rpa = rpa_ohm
+  if pa_vd <= 0
+    let pa_ok = 0
+  end
+  if pa_if <= 0
+    let pa_ok = 0
+  end
+  if pa_ok > 0.5
+    let r_avg_ohm = pa_vd / pa_if
+    let rpa_ohm = r_avg_ohm - rfeed
+    alter rpa = rpa_ohm
+  end
   echo "pa_vdrain_v = $&pa_vd"
   echo "r_avg_ohm = $&r_avg_ohm"
 end
@@ -91,6 +108,10 @@ let h3 = h0 - 3
 let bw_hz = -1
 meas ac bw_hz when hdb=h3 fall=1
 let bw_mhz = bw_hz/1e6
+if pa_ok < 0.5
+  echo "PA transient measure failed: bw_mhz set to fail"
+  let bw_mhz = -1
+end
 echo "bw_mhz = $&bw_mhz"
 * loop gain by injection
 alter @venv[acmag]=0
@@ -111,9 +132,14 @@ let phmin = vecmin(lgph)
 let npt = length(lgdb)
 let gm_db = -lgdb[npt-1]
 if phmin < -180
+  let lg180 = 1000
   meas ac f180 when lgph=-180 fall=1
   meas ac lg180 find lgdb at=f180
   let gm_db = -lg180
+end
+if pa_ok < 0.5
+  echo "PA transient measure failed: pm_deg set to fail"
+  let pm_deg = -1000
 end
 let lg0 = lgdb[0]
 echo "dc_loop_gain_db = $&lg0"

@@ -31,6 +31,11 @@ Rdet det 0 1meg
 .control
 set num_threads=1
 tran 1n 4u 0 5n uic
+* a failed measure keeps its sentinel, which fails the rows (1 kV error and ripple)
+let vdrain_v = 1000
+let vdrain_pp = 1000
+let idd_avg = 0
+let ibias = 0
 meas tran vdrain_v find v(x1.vdrain) at=4u
 meas tran vdrain_pp pp v(x1.vdrain) from=3u to=4u
 meas tran idd_avg avg i(vdd) from=3u to=4u

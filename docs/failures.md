@@ -45,3 +45,4 @@ extracted.
 - drv_last P 540 to 460 (tried, reverted): 114.95 mW at tt but Pout 10.84 dBm at ss_hot. Cause: the slower turn-on shortens the on-time and lowers drain current and Pout together.
 - net: feed inductor 2.5 nH with C0 28 um: second harmonic only 28.4 dB below the carrier at tt (stretch row 30). Cause: the smaller feed inductance puts more second harmonic on the drain. Fix: 2.8 nH, C0 25.5 um (33.4 dB).
 - CI time (R11): the CI run on a clean clone of 2026-12-23 took 31 min 23 s and 195 CPU-minutes, over the 30-minute aim; det took 803 s a run at tt against its 6-minute budget (9 runs, 114 CPU-minutes), top 451 s against 6 minutes. Cause: 80 ns windows (twice the budget's) at a 2 ps step limit, with eight runs sharing the cores. Fix: det and top step at most 5 ps (82 points a carrier period); at tt the readings move by under 0.1 mV, and alone a det run takes 313 s instead of 655 s and a top run 286 s instead of 471 s (dev runs).
+- mod bench: the feed inductor was typed into the bench (3.378 nH, the first cut's) and stayed there after net's LF became 2.8 nH, so the loop was judged on a feed the IP no longer has. Fix: the bench reads LF and its R from the IP's own network before any analysis; at tt the figures moved by under 0.1 deg and 0.04 MHz (dev run), since the bypass dominates the load.
