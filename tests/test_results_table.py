@@ -1,0 +1,89 @@
+"""Tests of tools/results_table.py: the worst figure at each corner, in both orders, and
+inputs that are missing or garbled."""
+import json
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
+import results_table  # noqa: E402
+
+LIMITS = """
+[[spec]]
+name = "pout"
+figure = "pa.pout_dbm"
+min = 11
+unit = "dBm"
+
+[[spec]]
+name = "am_am"
+figure = "amam.amam_db"
+max = 1
+unit = "dB"
+"""
+OWN = """
+[[spec]]
+name = "h2"
+figure = "pa.h2_db"
+min = 30
+unit = "dB"
+stretch = true
+"""
+
+
+def project(tmp_path, values, statuses=None):
+    root = tmp_path / "root"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff/azodrainpa.limits.toml").write_text(LIMITS)
+    (root / "signoff/azodrainpa.toml").write_text(OWN)
+    build = tmp_path / "build"
+    (build / "spec/pa/tt").mkdir(parents=True)
+    rows = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},u,schematic" for row, where, value in values]
+    (build / "spec/values.csv").write_text("\n".join(rows) + "\n")
+    items = [{"name": name, "status": status} for name, status in (statuses or {"pout": "pass", "am_am": "pass"}).items()]
+    report = {"checks": {"spec": {"items": items}}, "figures": {"spec.h2": 33.0}}
+    (build / "report.json").write_text(json.dumps(report))
+    return root, build
+
+
+def row(text, name):
+    return next(line for line in text.splitlines() if line.startswith(f"| {name} |")).split(" | ")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_for_a_lower_limit_in_either_order(tmp_path, order):
+    values = [("pout", "ss_hot", v) for v in (12.5, 11.2)[::order]] + [("pout", "tt", 12.7)]
+    root, build = project(tmp_path, values)
+    text = results_table.table(root, "run A", build)
+    cells = row(text, "pout")
+    assert cells[2] == "12.7" and cells[3] == "11.2"
+    assert "met" in cells[-1]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_for_an_upper_limit_in_either_order(tmp_path, order):
+    values = [("am_am", "ss_cold", v) for v in (0.3, 0.86, 0.5)[::order]]
+    root, build = project(tmp_path, values)
+    assert row(results_table.table(root, "run A", build), "am_am")[4] == "0.86"
+
+
+def test_missed_and_stretch_rows(tmp_path):
+    root, build = project(tmp_path, [("pout", "tt", 10.5)], {"pout": "fail", "am_am": "pass"})
+    text = results_table.table(root, "run A", build)
+    assert "*missed*" in row(text, "pout")[-1]
+    assert "met (stretch)" in row(text, "h2")[-1]
+    assert "run A" in text
+
+
+def test_missing_report_fails(tmp_path):
+    root, build = project(tmp_path, [("pout", "tt", 12.0)])
+    (build / "report.json").unlink()
+    with pytest.raises(FileNotFoundError):
+        results_table.table(root, "run A", build)
+
+
+def test_garbled_figure_fails(tmp_path):
+    root, build = project(tmp_path, [("pout", "tt", "twelve")])
+    with pytest.raises(ValueError):
+        results_table.table(root, "run A", build)
