@@ -27,9 +27,9 @@ L0 ns1 ns2 3.889n
 R0 ns2 ns3 3.99
 * L-match to the 50 ohm load: series 1.0 nH (X = 15.4 ohm), 1.03 ohm, and shunt 20 x 20 um
 * at RFOUT (about 0.8 pF, X = 81 ohm; the detector adds about 30 fF): 50 ohm seen as
-* about 36 - j7 ohm at the series branch (branch net reactance about +3 ohm). From the first cut's 26 ohm match (1.54 nH,
-* 24.69 um) this cuts the drain current 9 % at the same Pout at ss_hot; 17 um and 0.95 nH
-* lost 0.25 dB at ss_hot
+* about 36 - j7 ohm at the series branch (branch net reactance about +3 ohm). From the
+* first cut's 26 ohm match (1.54 nH, 24.69 um) this cuts the drain current 9 % at the
+* same Pout at ss_hot; 17 um and 0.95 nH lost 0.25 dB at ss_hot
 LM ns3 ns4 1.0n
 RM ns4 RFOUT 1.03
 XCP RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
