@@ -11,10 +11,11 @@ detector reads each back on a DC pin, so a tester checks the PA without RF instr
 Everything is hand-written SPICE on the kit's devices (one block a file in design/, the
 reasons for the sizes beside the devices), plain ngspice decks as benches (benches/), the
 sequencer in synthesisable SystemVerilog (rtl/), run inside ngspice through d_cosim with
-Icarus Verilog. The class-E shunt is the switch's own drain capacitance (about 1.2 pF at
-1.3 V) with cap_mim_m3_1 making up the rest: the two MIMs of the gate-drain neutralisers
-(0.72 and 0.39 pF), which cancel the gate swing's feedthrough at each edge and so keep
-AM-AM and AM-PM within their rows, and which take the place of a separate trim.
+Icarus Verilog. The class-E shunt is the switch's own drain capacitance (1.2 pF at 1.3 V
+drain, tt schematic, as design/sw.sp gives it) with cap_mim_m3_1 making up the rest: the
+two MIMs of the gate-drain neutralisers (0.72 and 0.39 pF), which cancel the gate swing's
+feedthrough at each edge and so keep AM-AM and AM-PM within their rows, and which take the
+place of a separate trim.
 
 ## Block diagram
 
