@@ -12,16 +12,16 @@ Figures are from the CI run recorded in the README: schematic transistors, no la
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
 | R1 | DAC switches and the DAC/ENV/idle mux stop conducting mid-rail | project row `dac_tap_resistance` (benches/dac_taps.sp at ss_cold, every code); `det_step` (all eight codes, 5 seeds at tt) and `det_step_corners` (every corner) | met: 2553 ohm worst (code 4), limit 3000; every rise at least 20 mV |
-| R2 | OTA input range: complementary pairs leave a dead band | project rows `mod_bandwidth_mid`, `mod_phase_margin_mid` (drain 0.1625 and 0.8 V, every corner); the det rows | met: the thinnest is 10.13 MHz at 0.1625 V, ss_hot (the design target of 15 MHz is missed there) |
+| R2 | OTA input range: complementary pairs leave a dead band | project rows `mod_bandwidth_mid`, `mod_phase_margin_mid` (drain 0.1625 and 0.8 V, every corner); the det rows | met: the thinnest is 10.14 MHz at 0.1625 V, ss_hot (the design target of 15 MHz is missed there) |
 | R3 | Pout budget below the limit at ss_hot | `pout` row, every corner | met: 11.20 dBm at ss_hot, 0.2 dB of margin; the switch is W 1800 and R_E about 26 ohm, not the plan's 1100 and 18 (docs/failures.md) |
 | R4 | gate edges against driver power | `supply_power` row at tt; pa prints `swg_rise_ps` | met: 114.8 mW at tt; SWG 20-80 % rise 63 ps at tt, 69 ps at ss_hot |
 | R5 | drain accuracy against the function row's 20 mV | `function_tt` and `function` rows; top prints each step's error | met at every corner (steps 1 to 3 within 20 mV); no written error budget yet: the DAC's 100 ohm VREF source (about -1.2 %) and the 200 kohm divider loading (up to -13 mV at code 7, dev run) are its largest terms |
 | R6 | switch gate-drain stress on large steps and at power-up | project rows `stress_vds`, `stress_vgd` (pa, every corner); the 1.45 V clamp | partial: peaks 2.79 V at ff_cold, far under 10.5 and 5.5 V; the clamp holds a steady ENV of 1.8 V at 1.43 to 1.46 V (dev runs) but not a 1 ns edge (`clamp_edge` on signoff/pending); the crossing run is not run yet |
 | R7 | no carrier, idle and no load undefined | `startup` row (no carrier, every corner); project rows `mod_phase_margin_no_carrier`, `startup_ripple`; function rows (the first step starts from idle) | met: no-carrier margin 50.3 deg at worst; idle holds the OTA at its code-0 point through a replica, so the first step settles like any other |
-| R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.1 to 14.9 MHz at ss_hot and tt) |
+| R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.14 to 14.96 MHz at ss_hot and tt) |
 | R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); constant-gm bias | met: start-up error 11.0 mV at worst; reference current 6.5 uA (ss_cold) to 10.1 uA |
 | R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.2 mV over the seeds at tt; readings settled within 0.93 mV |
-| R11 | CI time under-costed | README's bench-time table and CI wall time | partial: CI 15 min 42 s and about 111 CPU-minutes on 8 cores; every bench within its budget at tt (README); extraction, the model and the faults are not in yet |
+| R11 | CI time under-costed | README's bench-time table and CI wall time | partial: CI 17 min 23 s and about 119 CPU-minutes on 8 cores; every bench within its budget at tt (README); extraction, the model and the faults are not in yet |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in
 doc/design_review.rst, with what was done for each case.
