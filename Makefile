@@ -10,9 +10,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-.PHONY: all deps rtl main test unit signoff pending bench clean
+.PHONY: all deps rtl layout main test unit signoff pending bench clean
 
-all: rtl
+all: rtl layout
 
 deps:
 	bash tools/install-deps.sh
@@ -24,16 +24,30 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 
 rtl: build/rtl/seq_cosim.vvp
 
-main: deps rtl
+# The drawn core, written by its klayout.db script (never committed).
+build/layout/core.gds: layout/core.py
+	$(PYTHON) layout/core.py
+
+# Its extraction (Magic, capacitance only, through signoff's own extract), with the parallel
+# fingers of each device merged for simulation speed: the view every bench simulates.
+build/extracted/core.spice: build/layout/core.gds design/core.sp design/drv_last.sp design/sw.sp design/det.sp
+	signoff extract signoff/core.toml core
+
+build/extracted/core_merged.spice: build/extracted/core.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
+
+layout: build/extracted/core_merged.spice
+
+main: deps rtl layout
 	signoff sim signoff/azodrainpa.toml top --corner tt
 
-bench: deps rtl
+bench: deps rtl layout
 	signoff sim signoff/azodrainpa.toml $(B) --corner $(C) $(if $(AT),--at $(AT))
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -4,13 +4,15 @@
 Each bench writes its waveforms with ngspice's `wrdata` (wr_singlescale, wr_vecnames) into
 its run folder; this script reads that file and prints figures as `name = number`.
 
-  pa     pout_dbm, de_pct, ptot_mw, h2_rej_db over whole carrier cycles at the end of the run
+  pa     pout_dbm, de_pct, ptot_mw, h2_rej_db over whole carrier cycles at the end of the run,
+         and turnon_pct: V(SWD) where SWG rises through VDD/2, over that cycle's V(SWD) peak
   amam   amam_err_db, ampm_deg over the drain-voltage windows of the envelope staircase
   det    v0..v8, min_step_mv, settle_mv over the idle window and the eight code windows
   top    steps_ok and each step's drain error over the sequencer's first three steps
 
 Columns read (the decks' let vectors): time; rfout, rfin (volts at those pins); vdrain
-(V(VDRAIN)); ifeed (feed-inductor current into the drain); idd, iref (branch currents of
+(V(VDRAIN)); ifeed (feed-inductor current into the drain); swd, swg (the switch's drain and
+gate); idd, iref (branch currents of
 the VDD and VREF sources, ngspice's sign); det; run, code0..code2 (the sequencer's outputs
 after the IP's kit buffers).
 
@@ -154,8 +156,35 @@ def pa_figures(data, freq, periods, vdd, vref):
         "h2_rej_db": 20.0 * math.log10(abs(first) / max(abs(second), 1e-30)),
         "vdrain_v": mean(time, column(data, "vdrain"), t0, t1),
         "pdrain_mw": 1e3 * pdrain,
+        "turnon_pct": turnon_pct(time, column(data, "swd"), column(data, "swg"), vdd, freq, t0, periods),
     }
     return figures
+
+
+def turnon_pct(time, swd, swg, vdd, freq, t0, periods):
+    """Largest V(SWD) at the switch's turn-on, in % of the peak V(SWD) of the carrier cycle before it.
+
+    Turn-on is each rise of SWG through vdd/2 in the `periods` whole periods from t0; the cycle
+    before a turn-on is the one period that ends there. Every period must hold one turn-on.
+    """
+    t1 = t0 + periods / freq
+    _window(time, t0 - 1 / freq, t1)
+    level = vdd / 2
+    above = swg > level
+    rises = np.nonzero(above[1:] & ~above[:-1])[0]
+    ratios = []
+    for i in rises:
+        tc = time[i] + (level - swg[i]) * (time[i + 1] - time[i]) / (swg[i + 1] - swg[i])
+        if not t0 <= tc < t1:
+            continue
+        inside = (time > tc - 1 / freq) & (time < tc)
+        peak = max(np.max(swd[inside], initial=-np.inf), at(time, swd, tc))
+        if peak <= 0:
+            raise MeasureError(f"V(SWD) has no positive peak in the cycle before {tc:g} s")
+        ratios.append(100.0 * at(time, swd, tc) / peak)
+    if len(ratios) != periods:
+        raise MeasureError(f"{len(ratios)} turn-ons of SWG in {periods} carrier periods")
+    return max(ratios)
 
 
 def amam_figures(data, freq, periods, windows):

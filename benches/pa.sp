@@ -1,7 +1,8 @@
 * pa: mission mode, ENV at 1.3 V, the whole analog chain at 2.45 GHz
 * The modulator follows ENV (through 1 kohm) and feeds the drain; RFIN is a 0/VDD square wave
 * through 50 ohm with 30 ps edges; RFOUT drives 50 ohm and the detector its tester load.
-* Figures over the last 20 whole carrier periods: pout_dbm, de_pct, ptot_mw, h2_rej_db (from
+* Figures over the last 20 whole carrier periods: pout_dbm, de_pct, ptot_mw, h2_rej_db and
+* turnon_pct, V(SWD) where SWG rises through VDD/2 over that cycle's peak (from
 * benches/measure.py pa), and vds_peak_v, vgd_peak_v, swg_rise_ps (meas below).
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3
@@ -43,9 +44,11 @@ let ifeed = i(l.x1.xnet.lf)
 let idd = i(vdd)
 let iref = i(vref)
 let vgd = v(x1.swd) - v(x1.xcore.swg)
+let swd = v(x1.swd)
+let swg = v(x1.xcore.swg)
 set wr_singlescale
 set wr_vecnames
-wrdata pa.dat rfout rfin vdrain ifeed idd iref
+wrdata pa.dat rfout rfin vdrain ifeed idd iref swd swg
 meas tran vds_peak_v max v(x1.swd) from=111.8n to=120n
 meas tran vgd_peak_v max vgd from=111.8n to=120n
 meas tran vgs_peak_v max v(x1.xcore.swg) from=111.8n to=120n

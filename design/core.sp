@@ -36,8 +36,4 @@ XCN NEU SWD sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * turn-on neutralising MIM 14 x 14 um (0.39 pF) from DRVO; 15 um and more loaded DRVO past
 * what drv swings in every cycle at ss_cold, and cost Pout at ss_hot
 XCD DRVO SWD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* estimate of the undrawn wiring: SWG strap along the switch's 82 fingers, 40 fF
-CWG SWG VSS 40f
-* estimate of the undrawn wiring: SWD strap to the feed and output pads, 40 fF
-CWD SWD VSS 40f
 .ends core

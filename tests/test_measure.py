@@ -31,8 +31,20 @@ def uneven_time(t_end, step=1e-12):
 
 # ---------------------------------------------------------------- pa
 
-def pa_data(amp=1.5, h2=0.03, vd=1.3, ifeed=0.03, idd=0.05, iref=1e-4, t_end=30 * T):
+def switch_waves(time, turn_on=30.0, peak=3.5, vdd=1.8):
+    """A half-sine V(SWD) of the given peak, zero for the half period the switch is on, and a
+    trapezoid SWG whose rise passes vdd/2 where the half sine has fallen to turn_on % of its peak."""
+    phase = (F * time) % 1.0                       # the off half is phase 0 .. 0.5
+    swd = np.where(phase < 0.5, peak * np.sin(2 * math.pi * phase), 0.0)
+    rise = 0.5 - math.asin(turn_on / 100) / (2 * math.pi) if turn_on > 0 else 0.5
+    edge = 0.02                                    # 20-80 % in about 12 % of a period
+    swg = vdd * np.clip(0.5 + (phase - rise) / edge, 0, 1) * (phase < rise + 0.3)
+    return swd, np.where(phase < rise - edge, 0.0, swg)
+
+
+def pa_data(amp=1.5, h2=0.03, vd=1.3, ifeed=0.03, idd=0.05, iref=1e-4, t_end=30 * T, turn_on=30.0):
     time = uneven_time(t_end)
+    swd, swg = switch_waves(time, turn_on)
     return {
         "time": time,
         "rfout": amp * np.cos(2 * math.pi * F * time + 0.3) + h2 * np.cos(4 * math.pi * F * time),
@@ -40,6 +52,8 @@ def pa_data(amp=1.5, h2=0.03, vd=1.3, ifeed=0.03, idd=0.05, iref=1e-4, t_end=30 
         "ifeed": np.full_like(time, ifeed) * (1 + 0.5 * np.sin(2 * math.pi * F * time)),
         "idd": np.full_like(time, -idd),
         "iref": np.full_like(time, -iref),
+        "swd": swd,
+        "swg": swg,
     }
 
 
@@ -74,6 +88,52 @@ def test_pa_supply_sign():
 def test_pa_run_too_short():
     with pytest.raises(measure.MeasureError):
         measure.pa_figures(pa_data(t_end=10 * T), F, 20, 1.8, 1.3)
+
+
+def test_pa_turn_on_known_answer():
+    for share in (10.0, 40.0, 80.0):
+        got = measure.pa_figures(pa_data(turn_on=share), F, 20, 1.8, 1.3)["turnon_pct"]
+        assert got == pytest.approx(share, abs=1.0)
+
+
+def test_pa_turn_on_is_a_ratio_to_the_peak():
+    # Twice the drain swing at the same timing: the same share of the peak.
+    data = pa_data(turn_on=40.0)
+    one = measure.turnon_pct(data["time"], data["swd"], data["swg"], 1.8, F, 9 * T, 20)
+    two = measure.turnon_pct(data["time"], 2 * data["swd"], data["swg"], 1.8, F, 9 * T, 20)
+    assert two == pytest.approx(one, abs=0.1) and one == pytest.approx(40.0, abs=1.0)
+
+
+def test_pa_turn_on_reads_the_rising_edge():
+    # SWG inverted: its rise now falls where V(SWD) is zero, a turn-on at 0 %, not 40 %.
+    data = pa_data(turn_on=40.0)
+    got = measure.turnon_pct(data["time"], data["swd"], 1.8 - data["swg"], 1.8, F, 9 * T, 20)
+    assert got < 5.0
+
+
+@pytest.mark.parametrize("order", [(20.0, 60.0), (60.0, 20.0)])
+def test_pa_turn_on_worst_in_either_order(order):
+    time = uneven_time(30 * T)
+    first, second = (switch_waves(time, share) for share in order)
+    late = time > 20 * T
+    swd = np.where(late, second[0], first[0])
+    swg = np.where(late, second[1], first[1])
+    got = measure.turnon_pct(time, swd, swg, 1.8, F, 9 * T, 20)
+    assert got == pytest.approx(60.0, abs=1.0)
+
+
+def test_pa_turn_on_needs_a_gate_that_switches():
+    data = pa_data()
+    data["swg"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.pa_figures(data, F, 20, 1.8, 1.3)
+
+
+def test_pa_turn_on_needs_its_columns():
+    data = pa_data()
+    del data["swd"]
+    with pytest.raises(measure.MeasureError):
+        measure.pa_figures(data, F, 20, 1.8, 1.3)
 
 
 # ---------------------------------------------------------------- amam

@@ -138,14 +138,15 @@ det 331 s (budget 6 min), top 268 s (6 min), amam 349 s (8 min), pa 93 s (2 min)
 
 ## Set-up and the two commands
 
-On a fresh machine of this workplace's `chip` kind (ngspice 45 with d_cosim, Icarus
-Verilog, the SKY130 kit under `$PDK_ROOT`, and `signoff` on the PATH), two commands do all
-the set-up:
+A machine needs: ngspice 45 built with XSPICE d_cosim, Icarus Verilog 13, KLayout's Python
+module (`klayout`, for the layout script), Magic and netgen (which `signoff` runs for DRC,
+LVS and extraction), the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, GNU make, and
+`signoff` on the PATH. With those, two commands do all the set-up:
 
     make main    # the whole-circuit run at tt: builds the sequencer, runs benches/top.sp, prints its figures
     make test    # the tests: measurement tests, then `signoff run` on each configuration in signoff/, then signoff/pending
 
-Both install the Python packages the scripts import (numpy, pytest) where missing
+Both install the Python packages the scripts import (numpy, pytest, klayout) where missing
 (tools/install-deps.sh) and stop with a message if a tool or the kit is missing. `.ci/run`
 calls `make test`. While designing, `make bench B=pa C=ss_hot` runs one bench at one corner
 (`AT=vdrain=0.26` for a point).
@@ -164,5 +165,5 @@ in signoff/pending, which is the one list of what is not met or not built yet.
 ## Documents
 
 - docs/review.md: the design review's findings R1 to R11, the test that closes each, status.
-- doc/design_review.rst: the second review's cases and what was done for each.
+- docs/review_cases.md: the second review's cases and what was done for each.
 - docs/failures.md: each design failure met on the way: what, cause, fix.
