@@ -12,7 +12,7 @@
 *    fall comes after the switch is on, where the switch shorts it;
 *  - turn-on: DRVO itself, which falls about 30 ps before SWG rises; its rise comes while
 *    the switch is still on, where the switch shorts it.
-* The neutralising MIMs add to the class-E shunt (see sw.sp, net.sp).
+* The neutralising MIMs add to the class-E shunt (see sw.sp, net.sp, docs/class_e.md).
 .subckt core VDD VSS DRVO SWD RFOUT IBDET DET
 XDL VDD VSS DRVO SWG drv_last
 XSW SWD SWG VSS sw
@@ -29,11 +29,13 @@ XNBP NEU NA VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=8
 + ad=75.4 as=75.4 pd=266 ps=266
 XNBN NEU NA VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4
 + ad=16.2 as=16.2 pd=59 ps=59
-* turn-off neutralising MIM 19 x 19 um (0.72 pF): larger than the switch's Cgd because the
-* channel's charge adds to the turn-off coupling; 20 um leaves more in-phase residue (AM-AM
-* 1.1 dB at ss_hot), 18 um more quadrature residue
-XCN NEU SWD sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* turn-on neutralising MIM 14 x 14 um (0.39 pF) from DRVO; 15 um and more loaded DRVO past
-* what drv swings in every cycle at ss_cold, and cost Pout at ss_hot
-XCD DRVO SWD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* turn-off neutralising MIM 17.5 x 17.5 um (0.61 pF), from NEU; turn-on neutralising MIM
+* 15 x 15 um (0.45 pF), from DRVO. Sized on the extracted core (drawn gate-drain fringe
+* included) against AM-AM and AM-PM at every corner with the network of net.sp: a larger
+* turn-off MIM (19 um and more) left more in-phase residue (AM-AM 0.94 to 1.3 dB at ss_hot),
+* a smaller one (16 um) more quadrature residue (AM-PM 24 to 27 deg); a larger turn-on MIM
+* (16 um) loaded DRVO past what drv swings cleanly at ss_cold (drain efficiency there 39
+* against 41 %). Both MIMs sit in the class-E shunt: docs/class_e.md
+XCN NEU SWD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCD DRVO SWD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends core

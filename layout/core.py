@@ -14,18 +14,23 @@ Floorplan (y up):
   - bottom: the switch, 82 fingers side by side in three groups (28, 26, 28) between
     p-tap columns (no n-diffusion more than 15 um from a tap); gate straps along both ends
     of the fingers, joined by met2 straps at both sides, so that the gate is fed from both
-    ends; source band over the lower half of the fingers, up to a met3 plate and the VSS
-    rail below; drain band over the upper half, up to a met3 plate (SWD) that runs on to
-    the right as the bottom plates of the two neutralising MIMs (CN, CD).
+    ends; each source and drain column with a met2 strip of its own (no met2 band across
+    the other net's columns and the gates); the source strips over the lower half of the
+    fingers up to a met3 plate (VSS, met4 on it) out to the VSS spine, with bridges over
+    the lower gate strap to the VSS rail below; the drain strips over the upper half up to
+    a met3 plate (SWD, met4 on it) that runs on to the right into the bottom plates of the
+    two neutralising MIMs (CN, CD). Source and drain plates lie side by side, never
+    stacked, and clear of the gate straps.
   - right against the switch's upper gate strap, centred on it: drv_last, NMOS row then
-    PMOS row; their drains drop onto the gate strap through ten met3 straps along it.
+    PMOS row; their drains drop onto the gate strap through nine met3 straps along it.
   - beside drv_last, in the same two rows: the neutraliser inverters NA and NB.
   - top: the detector, its devices about 22 um above every SWD shape: the pfet mirror,
     the nfet sinks, its met4 bus, the native devices (MR and MD side by side, same
     orientation, in one HV region); its MIMs and RB right of them, CC about 48 um from
     the nearest SWD shape.
-Wiring: device source/drain/gate bands on met2, vertical straps on met3, horizontal
-tracks on met4; VSS and VDD spines at the left edge.
+Wiring: device source/drain/gate bands on met2 (drv_last's narrowed to 1.2 um in the
+middle of their halves, the switch's sources and drains on strips), vertical straps on
+met3, horizontal tracks on met4; VSS and VDD spines at the left edge.
 """
 import sys
 from pathlib import Path
@@ -41,8 +46,8 @@ NA_P = (48, 0.15, 5)           # core.sp XNAP (drawn 5 x 9.6 um, to share drv_la
 NA_N = (64, 0.15, 16)          # core.sp XNAN (drawn 16 x 4 um, to fit drv_last's N row)
 NB_P = (260, 0.15, 26)         # core.sp XNBP (drawn 26 x 10 um)
 NB_N = (56, 0.15, 14)          # core.sp XNBN (drawn 14 x 4 um)
-CN = (19, 19)                  # core.sp XCN, MIM w x l: NEU (top) to SWD
-CD = (14, 14)                  # core.sp XCD, MIM: DRVO (top) to SWD
+CN = (17.5, 17.5)              # core.sp XCN, MIM w x l: NEU (top) to SWD
+CD = (15, 15)                  # core.sp XCD, MIM: DRVO (top) to SWD
 # det.sp
 MR = (30, 0.5, 6)              # nfet_03v3_nvt, rectifier
 MD = (30, 0.5, 6)              # nfet_03v3_nvt, MR's replica
@@ -64,6 +69,8 @@ RB = (0.35, 20)                # res_high_po w x l, VB to G
 SW_SEGMENTS = (28, 26, 28)     # the switch's fingers in three groups between p-tap columns
 SW_GATE_STRAP = 1.5            # met1/met2 height of the switch's gate straps (um)
 DL_GATE_STRAP = 0.8            # drv_last and neutraliser gate straps
+DL_BAND = 1.2                  # drv_last's met2 bands: narrow, mid-half (less over the other net's columns)
+M4_INSET = 1000                # met4 on the switch's source and drain plates, inset from the plates' edges (nm)
 
 # ------------------------------------------------------------------------------ layers
 L = {
@@ -163,11 +170,14 @@ class Core:
 
     # ------------------------------------------------------------------ MOSFET
     def mos(self, name, kind, x, y, size, gate="top", split="SD", taps="lr", tap_to="S", hg=DL_GATE_STRAP,
-            fw=None):
+            fw=None, strips=False, band_h=None):
         """A MOSFET of nf fingers, fingers vertical. (x, y) is the lower-left corner of its
         diffusion. Returns a dict of met2 bands: S (even source/drain columns), D (odd
         ones), G (gate strap, or Gt/Gb for both ends), B (tap columns, when tap_to == 'B'),
-        and its outer box."""
+        and its outer box. With strips, each S or D column gets a met2 strip of its own over
+        its half (listed in Ss, Ds; S and D then give only the halves' extent), so that no
+        met2 of one net lies over the other net's columns or the gates; band_h narrows the
+        bands to that height (um) in the middle of their halves."""
         w, l, nf = size
         model, ptype, hv, lvt, native = KINDS[kind]
         wf = nm(fw) if fw else nm(w / nf)
@@ -211,13 +221,26 @@ class Core:
         hi = (mid + 150, y1)
         bands = {}
         for net, (b0, b1) in zip(split, (lo, hi)):
+            if band_h and b1 - b0 > nm(band_h):
+                # a narrow band in the middle of its half: less of it over the other net's columns
+                b0 = ((b0 + b1) // 2 - nm(band_h) // 2) // 5 * 5
+                b1 = b0 + nm(band_h)
             bx0, bx1 = x0, x1
             xs = list(cols[net])
             if tap_to == net:
                 bx0 = min([bx0] + tapx)
                 bx1 = max([bx1] + [tx + TAPW for tx in tapx])
                 xs += [tx + TAPW // 2 for tx in tapx]
-            self.box("met2", bx0, b0, bx1, b1)
+            if strips:
+                # one met2 strip on each column of the net, over its half only: no met2 of
+                # this net over the other net's columns or over the gates
+                bands[net + "s"] = []
+                for xc in xs:
+                    r = (xc - 140, max(b0, m1span[0]), xc + 140, min(b1, m1span[1]))
+                    self.box("met2", *r)
+                    bands[net + "s"].append(r)
+            else:
+                self.box("met2", bx0, b0, bx1, b1)
             for xc in xs:
                 self.via1(xc - 130, max(b0, m1span[0]), xc + 130, min(b1, m1span[1]), ix=55)
             bands[net] = (bx0, b0, bx1, b1)
@@ -383,13 +406,15 @@ def build():
     segs, bx = [], 0
     for k, nf in enumerate(SW_SEGMENTS):
         seg = c.mos_at(f"XSW.XM1.{k}", "n5", bx, 0, (wf * nf / 1000, SW[1], nf), gate="both", split="SD",
-                       taps="lr", tap_to="S", hg=SW_GATE_STRAP, fw=wf / 1000)
+                       taps="lr", tap_to="S", hg=SW_GATE_STRAP, fw=wf / 1000, strips=True)
         segs.append(seg)
         bx = seg["box"][2]
     u = lambda key: (segs[0][key][0], segs[0][key][1], segs[-1][key][2], segs[0][key][3])
     S, D, Gt, Gb = u("S"), u("D"), u("Gt"), u("Gb")
-    for band in (S, Gt, Gb):
+    for band in (Gt, Gb):
         c.box("met2", *band)
+    s_strips = [r for seg in segs for r in seg["Ss"]]
+    d_strips = [r for seg in segs for r in seg["Ds"]]
     dx0, dy0, dx1, dy1 = segs[0]["diff"][0], segs[0]["diff"][1], segs[-1]["diff"][2], segs[0]["diff"][3]
     sbx0, sby0, sbx1, sby1 = segs[0]["box"][0], segs[0]["box"][1], segs[-1]["box"][2], segs[0]["box"][3]
     xc = (dx0 + dx1) // 2
@@ -404,11 +429,26 @@ def build():
     VDD_SP = (-6400, -5400)
     VSS_SP = (-4400, -3400)
     YB = -4000
-    # source plate (met3, VSS) over the source band, down to the rail under the switch
-    splate = (VSS_SP[0], YB, S[2], S[3] - 100)
+    # source plate (met3, VSS) over the source strips, out to the VSS spine; the rail under
+    # the switch clear of the lower gate strap, joined to the plate by bridges over the strap
+    # at both ends and between the groups only
+    splate = (VSS_SP[0], Gb[3] + 1000, S[2], S[3] - 100)
     c.met3("VSS", *splate)
-    c.via2(S[0], S[1], S[2], S[3] - 100)
+    rail = (VSS_SP[0], YB, S[2], Gb[1] - 1000)
+    c.met3("VSS", *rail)
+    for k in range(len(segs) + 1):
+        xb = segs[0]["box"][0] if k == 0 else segs[k - 1]["box"][2]
+        xb = min(max(xb, S[0] + 1000), S[2] - 1000)
+        c.met3("VSS", xb - 1000, rail[3] - 100, xb + 1000, splate[1] + 100)
+    for r in s_strips:
+        c.cuts("via2", r[0] + 40, max(r[1], splate[1]) + 85, r[2] - 40, min(r[3], splate[3]) - 85, V2, V2_P)
     lab("met3", "VSS", VSS_SP[0], YB, VSS_SP[0] + 1000, YB + 1000)
+    # met4 on the source plate, inset 1 um so that the plate shields it from the drain
+    # columns and the gate strap: it carries the sources' current to the spine in place of
+    # the met2 band that the strips replace
+    m4s = (splate[0], splate[1] + M4_INSET, splate[2] - M4_INSET, splate[3] - M4_INSET)
+    c.box("met4", *m4s)
+    c.via3(*m4s)
     # drain plate (met3, SWD): 1.2 um from the source plate and from the gate straps' met3
     dp = (D[0], S[3] - 100 + 1200, 0, Gt[1] - 1240)
 
@@ -417,13 +457,18 @@ def build():
     cn_bot, cn_top = c.mim(cn_x, dp[3] - 200 - nm(CN[1]), CN, "SWD")
     cd_x = cn_x + nm(CN[0]) + 1000
     cd_bot, cd_top = c.mim(cd_x, dp[3] - 200 - nm(CD[1]), CD, "SWD")
-    # one met3 plate: switch drains and both MIMs' bottom plates
+    # one met3 plate: switch drains and both MIMs' bottom plates (joined by a strip in the
+    # gap between them, not across the area under CD)
     xr = cd_bot[2]
     c.met3("SWD", D[0], dp[1], cn_bot[0] + 400, dp[3], plate=True)
-    c.met3("SWD", cn_bot[0], cn_bot[1], xr, dp[3], plate=True)
-    for seg in segs:
-        c.via2(seg["D"][0], dp[1], seg["D"][2], dp[3])
+    c.met3("SWD", cn_bot[2] - 400, cd_bot[1] - 1200, cd_bot[0] + 400, dp[3], plate=True)
+    for r in d_strips:
+        c.cuts("via2", r[0] + 40, max(r[1], dp[1]) + 85, r[2] - 40, min(r[3], dp[3]) - 85, V2, V2_P)
     lab("met3", "SWD", xr - 1000, dp[1], xr, dp[1] + 1000)
+    # met4 on the drain plate over the switch, the same way: the drains' current to CN
+    m4d = (dp[0] + M4_INSET, dp[1] + M4_INSET, S[2], dp[3] - M4_INSET)
+    c.box("met4", *m4d)
+    c.via3(*m4d)
 
     # ---------------------------------------------------------------- drv_last and neutralisers
     yn1 = sby1 + 1000 + nm(DL_N[0] / DL_N[2])        # N row: diffusion tops aligned
@@ -431,8 +476,8 @@ def build():
     wn = nm(DL_N[0] / DL_N[2])
     wdn = DL_N[2] * (150 + SD) + SD
     wdp = DL_P[2] * (150 + SD) + SD
-    dn = c.mos("XDL.XMN", "n18", xc - wdn // 2, yn1 - wn, DL_N, gate="top", split="SD")
-    dpm = c.mos("XDL.XMP", "p18", xc - wdp // 2, yp0, DL_P, gate="bottom", split="DS")
+    dn = c.mos("XDL.XMN", "n18", xc - wdn // 2, yn1 - wn, DL_N, gate="top", split="SD", band_h=DL_BAND)
+    dpm = c.mos("XDL.XMP", "p18", xc - wdp // 2, yp0, DL_P, gate="bottom", split="DS", band_h=DL_BAND)
     box_w = lambda size: size[2] * (nm(size[1]) + SD) + SD + 2 * (400 + TAPW + MARG)
     nacol = max(box_w(NA_N), box_w(NA_P))
     x_na = dpm["box"][2]

@@ -46,3 +46,6 @@ extracted.
 - net: feed inductor 2.5 nH with C0 28 um: second harmonic only 28.4 dB below the carrier at tt (stretch row 30). Cause: the smaller feed inductance puts more second harmonic on the drain. Fix: 2.8 nH, C0 25.5 um (33.4 dB).
 - CI time (R11): the CI run on a clean clone of 2026-12-23 took 31 min 23 s and 195 CPU-minutes, over the 30-minute aim; det took 803 s a run at tt against its 6-minute budget (9 runs, 114 CPU-minutes), top 451 s against 6 minutes. Cause: 80 ns windows (twice the budget's) at a 2 ps step limit, with eight runs sharing the cores. Fix: det and top step at most 5 ps (82 points a carrier period); at tt the readings move by under 0.1 mV, and alone a det run takes 313 s instead of 655 s and a top run 286 s instead of 471 s (dev runs).
 - mod bench: the feed inductor was typed into the bench (3.378 nH, the first cut's) and stayed there after net's LF became 2.8 nH, so the loop was judged on a feed the IP no longer has. Fix: the bench reads LF and its R from the IP's own network before any analysis; at tt the figures moved by under 0.1 deg and 0.04 MHz (dev run), since the bypass dominates the load.
+- core layout: Magic's full rules failed LU.2 (n-diffusion more than 15 um from a p-tap) on the switch drawn as one row of 82 fingers with tap columns at its two ends only (about 32 um from its middle fingers). Fix: the fingers in three groups of 28, 26 and 28 with a p-tap column between groups.
+- core layout: the joining plate between the two neutralising MIMs' bottom plates, when the SWD metal under CD was cut back, ended too short of CD and broke the MIM bottom-plate spacing rule capm.2b. Fix: the strip reaches 1.2 um below CD.
+- core layout (partly mended): on the extracted core SWG carries about 0.42 pF of wiring and SWD about 0.44 pF, against the 40 fF each that core.sp estimated; the SWG 20-80 % rise at ss_hot is 70.27 ps against its 70 ps budget (68.6 ps on the schematic without the estimates). Cause: the fringe between the gate fingers and the source/drain contacts and strips of the switch and drv_last (the switch's gate to drain alone about 90 fF), and the side-by-side source/drain strips of drv_last's fingers (SWG to VDD about 0.11 pF). The gate straps' width hardly counts (1.5 to 0.8 um: 7 fF). Mended in part: drain and source on separate met2 strips a column with their met3 plates side by side (never stacked), the source plate pulled off the lower gate strap, drv_last's met2 bands narrowed: SWD 432 to 370 fF, SWG 420 to 392 fF; what is left lies in the finger columns themselves (about 2.1 fF a finger of SWD to VSS, 1.0 fF of SWD to SWG) and drv_last's 0.18 um column pitch (about 90 fF of SWG to VDD). With the MIMs of this cut, SWG's rise at ss_hot is 68.6 ps on the core bench (limit 70).

@@ -1,0 +1,121 @@
+# The output stage as class E: the trade and its figures
+
+The class-E stage switches at the carrier with the drain supply at 1.3 V; ideally its switch
+turns on with zero voltage across it (ZVS), so that no energy stored in the shunt capacitance
+on SWD is dumped into the switch. The project row `turn_on` holds V(SWD) at the switch's
+turn-on (SWG rising through VDD/2) at 40 % of that cycle's peak or less, at every corner;
+the turn-on loss goes as the square of that share. This page says what the stage does now,
+what bounds it, and what was tried.
+
+Figures say which run made them:
+- **sweep**: dev runs of a sweep deck (drv, core and net as in design/, the core
+  parametrised, the drain fed from an ideal 1.3 V source instead of the modulator; 30 ns,
+  Fourier sums over the last 10 carrier periods), schematic or extracted core as stated;
+  the deck is not committed. Its supply power is drv and core only, with 6 mW added for the
+  rest: it reads about 4 mW above the pa bench for the same circuit.
+- **pa**: `signoff sim signoff/azodrainpa.toml pa --corner C` of 2026-12-23, extracted
+  core (build/extracted/core_merged.spice), the rest schematic.
+
+## Where it stands
+
+| | tt | ss_hot | ss_cold | ff_cold | view, run |
+|---|---|---|---|---|---|
+| turn-on share, first cut (%) | 84 | 87 | 87 | 83 | schematic, sweep |
+| turn-on share, first cut (%) | 95 | 99 | 70 (skips cycles) | 96 | extracted, sweep |
+| turn-on share, this cut (%) | 61 | 69 | about 83 | about 58 | extracted: pa (tt, ss_hot), sweep (others) |
+
+The stage does not reach 40 %; `turn_on` stands on signoff/pending with these figures. It
+switches about halfway between hard switching and class E: at tt the turn-on loss fell from
+12.1 to 6.0 mW (loss breakdown below), and drain efficiency on the extracted core rose from
+40.1 to 44.3 % (pa, tt).
+
+## The bound
+
+The switch is the kit's nfet_g5v0d10v5 at L 0.5 with only the core rail on its gate. At
+ss_hot it carries about 40 uA per um at 0.35 V with about 0.67 fF per um of drain
+capacitance (design review of the first circuit, C1). Three things sit on SWD besides the
+switch's own capacitance:
+
+1. The switch's gate-drain path. The part of each gate edge below threshold couples into
+   SWD while the switch is off. Unneutralised, it adds an output of about 0.29 to 0.35 V
+   peak on RFOUT whatever the drain voltage (sweep, schematic, 0 V drain): as large as the
+   wanted output at 0.26 V drain (ratio 1.02 to 1.07 over the corners), so AM-AM is 3.5
+   to 4.9 dB and AM-PM 51 to 60 deg (limits 1 dB and 25 deg).
+2. The two neutralisers of core.sp, which cancel that coupling with charge from the driver
+   (NEU for the turn-off edge, DRVO for the turn-on edge). Their MIMs are driven from
+   low-impedance nodes that rest during the off time: to the class-E waveform they are
+   shunt capacitance, 0.61 and 0.45 pF now.
+3. The drawn wiring: about 0.44 pF of SWD's extracted capacitance is wiring, 0.09 pF of it
+   to SWG (more gate-drain coupling); SWG carries 0.42 pF (the README compares each core net with its schematic estimate).
+
+So the shunt is about 2.7 pF at 1.3 V drain, where the class-E equations allow K_C/(w R_E):
+at R_E = 40 ohm and K_C between 0.18 (choke) and 0.69 (parallel-circuit feed) that is 0.3 to
+1.1 pF. Lowering R_E to fit the shunt raises the drain current: at the R_E of 22 to 26 ohm
+that a ZVS tuning with the neutralisers asks, supply power at tt is 125 to 145 mW (sweep,
+schematic, limit 120), and the switch saturates at ss_hot, which costs Pout and drain
+efficiency there. Pout at ss_hot and supply power at tt are both within 0.2 dB and 2 mW of
+their limits at this cut; the turn-on share is what is left to trade.
+
+## What was tried (three recorded attempts and a fourth)
+
+1. **No neutraliser, the stage tuned for ZVS** (sweep, schematic; W 2065 um, R_E 32 ohm,
+   feed 3.1 nH, branch 0.69 R_E inductive): turn-on 34, 30, 24, 33 % (ss_hot, tt, ss_cold,
+   ff_cold), Pout 11.39 dBm at ss_hot, drain efficiency 50 % at tt. AM-AM 4.9, 4.0, 3.5 dB
+   and AM-PM 60, 58, 51 deg at ss_hot, tt, ff_cold: the locked rows fail. With the 0 V
+   drain output subtracted, as an ideal neutraliser outside the shunt would do, AM-AM would
+   be 0.75, 0.20, 0.12 dB and AM-PM 28, 23, 17 deg: the stage's own AM-PM at ss_hot (the
+   switch near saturation at 1.3 V drain) is already over 25 deg there.
+2. **Cancellation at the output instead of SWD** (sweep, schematic): a MIM from a driver
+   node to RFOUT sits inside the L-match's own shunt capacitor, so it costs no class-E
+   shunt. But its phase against the coupled output moves with the driver's delay while the
+   coupling follows SWG: from NEU it lies 146, 137, 132, 154 deg from the coupled output
+   (ss_hot, tt, ff_cold, ss_cold) where 180 is needed; two taps (NA and NEU) need from 3 to
+   54 times the capacitance from corner to corner; NOT(SWG) into the series branch (both
+   sides of L0) detuned the match (Pout 7.9 dBm at ss_hot).
+3. **Neutralisers scaled with the switch, inside the shunt, tuned for ZVS** (sweep,
+   schematic, 80 random points over width, load, feed, branch reactance, loaded Q and both
+   MIMs): the points at or under 40 to 45 % at every corner need R_E of 22 to 26 ohm:
+   supply power 125 to 145 mW at tt, AM-PM 30 to 43 deg. Those under 120 mW and 25 deg
+   turn on at 60 % or more.
+4. **A raised low level on the switch gate** (sweep, schematic, drv_last's NMOS source on an
+   ideal 0.3 or 0.45 V bench source): the coupled output falls to 0.36 to 0.63 of its value
+   at 0.3 V, since less of the gate swing lies below threshold, and the gate charge a cycle
+   falls by the same step. But drv_last then leaves SWG at 0.88 V or more at ss_hot, where
+   the switch conducts (Pout 11.36 dBm at 21.7 % efficiency); a real 0.3 to 0.45 V rail
+   sinking the 12 mA of gate charge would be a new regulator and about 50 to 100 pF of
+   decoupling. Not pursued in this cut.
+
+The cut kept: the neutralised stage of the first circuit, its network and neutralisers
+retuned on the extracted core for the least turn-on share that keeps Pout at ss_hot, supply
+power at tt, AM-AM and AM-PM within their limits (a hill-climb over feed, C0, L0, the
+L-match and both MIMs, about 300 points of the sweep deck on the extracted core). The feed
+fell from 2.8 to 1.86 nH (0.7 R_E: its reactive current charges the shunt ahead of turn-on),
+R_E rose from about 36 to 40 ohm (less drain current at tt), the turn-off MIM fell from 19 to
+17.5 um and the turn-on MIM rose from 14 to 15 um (AM-AM and AM-PM on the extracted core).
+
+## Loss breakdown at 1.3 V drain (sweep, extracted core, this cut)
+
+Drain DC power into the feed, and where it goes; switch losses split by the gate: turn-on
+from SWG rising through 0.2 VDD for 80 ps, turn-off from 0.8 VDD falling to 20 ps past
+0.2 VDD, conduction the rest of the on time. The remainder is what the shunt's neutraliser
+MIMs carry into their drivers, and the detector.
+
+| mW | tt | ss_hot |
+|---|---|---|
+| drain DC power | 43.0 | 36.7 |
+| Pout | 19.1 | 13.0 |
+| switch, turn-on | 6.0 | 4.9 |
+| switch, turn-off | 1.7 | 2.4 |
+| switch, conduction | 4.3 | 6.8 |
+| feed inductor's R | 4.5 | 3.2 |
+| L0's R | 2.0 | 1.4 |
+| L-match inductor's R | 0.5 | 0.4 |
+| remainder (neutraliser MIM currents, detector) | 5.0 | 4.6 |
+| driver (drv, drv_last, neutraliser inverters; from VDD) | 56.5 | 48.9 |
+
+The first cut on the same extracted core and sweep deck lost 12.1 mW at tt in turn-on and
+4.7 mW in the feed's R, with 44.7 mW of drain power for 17.9 mW out.
+
+The driver is now the largest single term of supply power at tt (about 14.6 mW in drv's three
+stages and 41.3 mW in the core's drv_last and neutralisers, sweep, extracted): the switch's
+gate with its drawn wiring (about 3.4 pF) alone takes about 27 mW.
