@@ -29,13 +29,15 @@ XNBP NEU NA VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=8
 + ad=75.4 as=75.4 pd=266 ps=266
 XNBN NEU NA VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4
 + ad=16.2 as=16.2 pd=59 ps=59
-* turn-off neutralising MIM 17.5 x 17.5 um (0.61 pF), from NEU; turn-on neutralising MIM
+* turn-off neutralising MIM 19 x 19 um (0.72 pF), from NEU; turn-on neutralising MIM
 * 15 x 15 um (0.45 pF), from DRVO. Sized on the extracted core (drawn gate-drain fringe
-* included) against AM-AM and AM-PM at every corner with the network of net.sp: a larger
-* turn-off MIM (19 um and more) left more in-phase residue (AM-AM 0.94 to 1.3 dB at ss_hot),
-* a smaller one (16 um) more quadrature residue (AM-PM 24 to 27 deg); a larger turn-on MIM
-* (16 um) loaded DRVO past what drv swings cleanly at ss_cold (drain efficiency there 39
-* against 41 %). Both MIMs sit in the class-E shunt: docs/class_e.md
-XCN NEU SWD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+* included) with the network of net.sp, against AM-AM and AM-PM at every corner and the
+* output left at 0 V drain (the detector's idle level, which its first step must clear):
+* at 17.5 um that output is 0.103 V peak at ss_hot and the detector's idle-to-code-0 rise
+* falls under 20 mV; 20.5 um and more leave more in-phase residue (AM-AM 0.87 to 1.07 dB
+* at ss_hot and ss_cold), 16 um more quadrature residue (AM-PM 24 to 27 deg); a larger
+* turn-on MIM (16 um) loaded DRVO past what drv swings cleanly at ss_cold (drain
+* efficiency there 39 against 41 %). Both MIMs sit in the class-E shunt: docs/class_e.md
+XCN NEU SWD sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XCD DRVO SWD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends core

@@ -49,3 +49,10 @@ extracted.
 - core layout: Magic's full rules failed LU.2 (n-diffusion more than 15 um from a p-tap) on the switch drawn as one row of 82 fingers with tap columns at its two ends only (about 32 um from its middle fingers). Fix: the fingers in three groups of 28, 26 and 28 with a p-tap column between groups.
 - core layout: the joining plate between the two neutralising MIMs' bottom plates, when the SWD metal under CD was cut back, ended too short of CD and broke the MIM bottom-plate spacing rule capm.2b. Fix: the strip reaches 1.2 um below CD.
 - core layout (partly mended): on the extracted core SWG carries about 0.42 pF of wiring and SWD about 0.44 pF, against the 40 fF each that core.sp estimated; the SWG 20-80 % rise at ss_hot is 70.27 ps against its 70 ps budget (68.6 ps on the schematic without the estimates). Cause: the fringe between the gate fingers and the source/drain contacts and strips of the switch and drv_last (the switch's gate to drain alone about 90 fF), and the side-by-side source/drain strips of drv_last's fingers (SWG to VDD about 0.11 pF). The gate straps' width hardly counts (1.5 to 0.8 um: 7 fF). Mended in part: drain and source on separate met2 strips a column with their met3 plates side by side (never stacked), the source plate pulled off the lower gate strap, drv_last's met2 bands narrowed: SWD 432 to 370 fF, SWG 420 to 392 fF; what is left lies in the finger columns themselves (about 2.1 fF a finger of SWD to VSS, 1.0 fF of SWD to SWG) and drv_last's 0.18 um column pitch (about 90 fF of SWG to VDD). With the MIMs of this cut, SWG's rise at ss_hot is 68.6 ps on the core bench (limit 70).
+- guard (C2), first cut: a six-transistor Schmitt trigger as the threshold on the filtered RFIN. Its hysteresis was wide and moved with the corner (it released only below 0.22 to 0.31 VDD on its input at ss_cold, where the running carrier sits at 0.35 VDD): at ss_cold the guard would never have let the carrier back. Fix: a plain inverter as the threshold with a resistive hysteresis of 0.025 VDD from the trip node (R3).
+- guard: the threshold inverter at L 1 crossed so slowly at ss_cold (both devices in weak inversion) that the carrier came back through the guard only 63 ns after it returned. Fix: L 0.5 (31 ns).
+- guard: the first gate sizes (NAND P 4, N 4 over 6; inverter P 8 / N 4) lengthened SWG's on-time by 20 ps at tt and 49 ps at ss_hot, and at ss_cold the driver no longer pulled SWG below 1.14 V. Cause: the gate's rising and falling edges differ in delay, and the driver, marginal at the slow corners, stretches the difference. Fix: sizes chosen by a sweep of the on-time at SWG against the unguarded driver (NAND P 8, N 4 over 6; inverter P 8 / N 3): within 5 ps at the four corners, Pout within 0.05 dB and drain efficiency within 0.3 points (pa, schematic).
+- guard (open): with RFIN held high the switch carries the feed current that the saturated modulator holds (about 0.18 A at ff_cold), and the guard's turn-off 7 to 18 ns later rings the drain up: peak V(SWD) 5.9 V and drain-gate 5.9 V at ff_cold (4.8 V at tt) on the first output stage, against 5.5 V. The guard cannot trip before the feed current has built up (it reaches the modulator's limit within about 1 ns, and a carrier detector needs several periods). Fix needed outside the guard: bound the modulator's current, or let the guard idle the modulator and open the switch only after the drain supply has discharged through it.
+- mod clamp (C6): a 1 ns ENV edge to 1.95 V at ff_cold with the carrier running took the drain to 1.84 V for 70 ns, then rang between 1.30 and 1.56 V for another 100 ns (edge run, first output stage: peak drain-gate 3.9 V, which a class-E stage would multiply to 6 V or more). Cause: the edge reaches the input tap at once through the divider's MIM and the modulator follows it within about 2 ns, while the clamp amplifier (2.5 uA tail, its output on a bare 0.4 pF MIM) slewed at 3 mV/ns. Fix: 150 uA tail, the MIM behind a 60 kohm resistor (a flat fast gain above 7 MHz), a W 10 L 0.15 sink: drain peak 1.47 to 1.48 V at tt and ff_cold (modulator alone, 28 ohm load).
+- mod clamp: the faster amplifier's offset put the clamp at 1.39 to 1.42 V (its output rests below its mirror diode's voltage, the gain being low). Fix: VC raised 14 mV (VREF weight 0.446 to 0.457): 1.42 to 1.45 V with ENV at VDD, and the drain at ENV 1.3 V within 1 mV of the old clamp's.
+- mod clamp: the larger clamp pair on INN cut the closed-loop bandwidth at 0.26 V drain from 28.9 to 25.9 MHz (ss_hot), the input divider's high-frequency ratio having fallen 1.4 %. Fix: the input side's bottom MIM trimmed (l 17.5 to 16.7): 29.4 MHz. Against the old clamp (mod bench, schematic, the first output stage) the bandwidth is equal or higher and the phase margin within 0.4 deg at ss_hot (0.1625, 0.26, 0.8 and 1.3 V, and 1.3 V with no carrier) and at ff_cold (0.26 and 1.3 V, and 1.3 V with no carrier).
