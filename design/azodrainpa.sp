@@ -7,6 +7,7 @@
 * TEST mode (1: DAC drives the modulator); CODE0..2 RUN from the sequencer;
 * RFOUT 50 ohm output; DET detector DC output.
 .include core.sp
+.include guard.sp
 .include mod.sp
 .include drv.sp
 .include net.sp
@@ -27,7 +28,10 @@ Xbias VDD VSS ibota ibdet bias
 Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin idle dac
 * FB: the modulator senses the drain supply at the feed inductor (remote sense).
 Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF mod
-Xdrv VDD VSS RFIN drvo drv
+* Carrier-loss guard (C2): RFIN reaches the driver through it; a carrier stopped high
+* leaves the driver's input low, so the switch is off.
+Xgrd VDD VSS RFIN rfg guard
+Xdrv VDD VSS rfg drvo drv
 Xcore VDD VSS drvo SWD RFOUT ibdet DET core
 Xnet SWD VDRAIN RFOUT VSS net
 * Estimated wiring of the undrawn top level: VDRAIN runs from the modulator to the feed

@@ -8,7 +8,8 @@
 * IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about
 * 2.1 mA at 1.3 V at tt with no carrier (OTA 0.5 mA, VB dividers 0.09 mA, minimum load
 * 1.45 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
-* minimum load released); below 0.5 V drain the boost load adds up to 6 mA.
+* minimum load released); below 0.5 V drain the boost load adds up to 6 mA. The clamp
+* amplifier's tail (C6) adds 0.15 mA to both.
 .subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF
 XOTA VDD VSS INP INN OUT IB ota
 *
@@ -29,7 +30,10 @@ XSIN VIN DTI VDD VSS VDD VSS tgate
 XRT1 DTI INN VSS sky130_fd_pr__res_high_po w=1 l=368
 XRB1 INN VB1 VSS sky130_fd_pr__res_high_po w=1 l=245
 XCT1 DTI INN sky130_fd_pr__cap_mim_m3_1 w=10 l=20
-XCB1 INN VB1 sky130_fd_pr__cap_mim_m3_1 w=10 l=17.5
+* l 16.7 against the feedback side's 17.5: the clamp's pair and sink on INN add about
+* 16 fF, and at l 17.5 the input divider's ratio fell 1.4 % at 26 MHz, which took the
+* closed-loop bandwidth at 0.26 V from 28.9 to 25.9 MHz (ss_hot, mod bench, schematic)
+XCB1 INN VB1 sky130_fd_pr__cap_mim_m3_1 w=10 l=16.7
 * Feedback side: FB in run, the replica's drain in idle (DT: divider top)
 XSFB FB DT IDLEB IDLEI VDD VSS tgate
 XSRP REPD DT IDLEI IDLEB VDD VSS tgate
@@ -113,14 +117,17 @@ XMBD BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6
 * W 400 L 0.5: 100 units of the diode
 XMBS VDRAIN BD VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=90 as=95 pd=440 ps=460
 *
-* Clamp (R6): the input-side tap INN may not exceed VC, the tap that a 1.45 V input would
-* give. VC = 0.446 VREF + 0.164 VDD (resistors from VREF, VDD and VSS, about 280 k, 760 k
-* and 320 k; 1.5 uA from VREF) tracks 0.4 x 1.45 + 0.6 VB with VB = 0.274 VDD (its value
-* with 1.45 V on the input divider). A PMOS pair compares INN with VC; above VC the clamp
-* sinks INN's excess through MCL (about 3 uA at VIN 1.8 V). Below 1.3 V MCL is off.
-XRC1 VREF VC VSS sky130_fd_pr__res_high_po w=0.35 l=299
+* Clamp (R6, C6): the input-side tap INN may not exceed VC, the tap that a 1.45 V input
+* would give. VC = 0.457 VREF + 0.164 VDD (res_high_po from VREF, VDD and VSS, about
+* 290 k, 810 k and 350 k; 1.4 uA from VREF) tracks 0.4 x 1.45 + 0.6 VB with VB = 0.274 VDD
+* (its value with 1.45 V on the input divider), plus 14 mV for the clamp amplifier's
+* offset: its output rests below its mirror diode's voltage, and at 0.446 VREF (a first
+* sizing) the drain was held at 1.39 to 1.42 V with ENV at VDD. A PMOS pair compares INN with VC; above
+* VC the clamp sinks INN's excess through MCL. With ENV at 1.3 V MCL is off (the drain
+* within 1 mV of the old clamp's at every corner, DC sweep of the modulator, schematic).
+XRC1 VREF VC VSS sky130_fd_pr__res_high_po w=0.35 l=292
 XRC2 VDD VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
-XRC3 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=342
+XRC3 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=352
 XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCLA VDD VSS INN VC IB INN clamp
 .ends mod
@@ -140,15 +147,30 @@ XN A EN B VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=8.7 as=11.6 pd=44 ps=5
 XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=43.5 as=46.4 pd=220 ps=240
 .ends tgbig
 
-* clamp: error amplifier that sinks current from X when IN rises above REF
-* PMOS lvt pair, 2.5 uA tail mirrored from the OTA's bias diode (IB)
+* clamp: error amplifier that sinks current from X when IN rises above REF (R6, C6).
+* A 1 ns ENV edge reaches INN at once through the input divider's MIM, and the modulator
+* carries it to the drain within about 2 ns, so the clamp must pull INN back within a
+* nanosecond. With a 2.5 uA tail and its output pole on a bare 0.4 pF MIM it slewed at
+* 3 mV/ns: the drain went to 1.83 V for 70 ns (ff_cold, ENV to 1.95 V, 28 ohm load).
+* Now: 150 uA tail; the 0.4 pF MIM behind RZ 60 kohm, so above about 7 MHz the amplifier
+* is a flat gain gm RZ and O (MCL's gate) moves within a fraction of a nanosecond, while
+* the MIM keeps the DC gain that sets the clamp level; drain peak 1.47 to 1.48 V there,
+* settled without ringing (modulator alone, schematic).
 .subckt clamp VDD VSS IN REF IB X
-XMT CT IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1 D1 IN CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XM2 O REF CT CT sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 O D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole of the clamp loop
-XCO O VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XMCL X O VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail W 60 L 0.5: 15 x the OTA's bias diode (W 4, 10 uA), 150 uA
+XMT CT IB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.4 pd=69 ps=83
+* pair, lvt, W 12 L 0.5: at W 24 the drain peaked 0.04 V lower, but its gate on INN
+* would need a larger trim of the input divider; at L 1 (and a 100 uA tail) the peak
+* was about 0.08 V higher
+XM1 D1 IN CT CT sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
+XM2 O REF CT CT sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
+* mirror W 6 L 0.5: wider mirrors (W 16 to 24, a 100 uA tail) cut the offset by about
+* 15 mV at the drain but let the edge's peak rise by about 0.1 V
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XM4 O D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* RZ 60 kohm (res_high_po) in series with CO, 14 x 14 um MIM (0.4 pF)
+XRZ O OZ VSS sky130_fd_pr__res_high_po w=0.35 l=60
+XCO OZ VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* sink W 10 L 0.15: mA at a volt of gate drive, to take the MIM's charge off INN
+XMCL X O VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
 .ends clamp

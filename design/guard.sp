@@ -1,0 +1,69 @@
+* guard: carrier-loss guard of azodrainpa, between RFIN and the driver (review C2).
+* OUT follows RFIN while the carrier runs; once RFIN has rested high for about 7 to 18 ns
+* OUT is held low, so the driver leaves the switch gate SWG low, and it follows RFIN again
+* about 11 to 31 ns after the carrier returns (stopped bench, schematic). RFIN resting low
+* gives OUT low through the gate itself. Two inversions from RFIN to OUT: the driver's
+* polarity (RFIN static low leaves SWG low) is kept.
+*
+* Detector: the mean of RFIN. R1 from RFIN and R2 to VSS divide it by a = 0.56 onto X, and
+* C filters it (about 30 kohm and 0.35 pF: 10 ns, so the 2.45 GHz ripple on X is a few mV).
+* With the 50 % carrier X sits at 0.28 VDD; with RFIN held high it rises to 0.56 VDD. The
+* threshold is inverter A's switching point, 0.38 to 0.46 VDD over the corners and the
+* crossings (supply 1.65 to 1.95 V, -40 to 125 C). R3 from TRIP adds b = 0.025 VDD to X
+* once tripped (hysteresis: no chatter on X's ripple as the carrier returns). As a share
+* of time RFIN spends high, the guard trips above 0.68 to 0.82 and releases below 0.63 to
+* 0.78 (DC sweep of RFIN, schematic, those corners): the 50 % carrier is at least 0.13
+* below release and RFIN held high at least 0.18 above the trip point. All three resistors
+* are the same res_high_po at one width, so the ratios hold over process and temperature.
+* Gate: NAND of RFIN and OK, then an inverter into the driver. Its extra delay (about
+* 60 to 90 ps) is harmless; sized so that it adds almost no skew between the carrier's
+* rising and falling edges, which would move the switch's on-time: rising edge through
+* the NAND's NMOS stack and the output PMOS, falling edge through the NAND's PMOS and the
+* output NMOS, the two paths of equal delay at every corner to within a few ps at SWG.
+* RFIN sees 9 to 17 fF at tt (the driver's first stage, which it replaces there: 14 to 18 fF).
+.subckt guard VDD VSS RFIN OUT
+*
+* Detector divider and filter (res_high_po, 325 ohm/sq, w 0.35: weff about 0.33 um)
+* R1 53.6 kohm, RFIN to X: a = R2||R3 / (R1 + R2||R3) = 0.56
+XR1 RFIN X VSS sky130_fd_pr__res_high_po w=0.35 l=52.8
+* R2 72.3 kohm, X to VSS
+XR2 X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=71.6
+* R3 1.2 Mohm, TRIP to X: b = R1||R2 / (R3 + R1||R2) = 0.025 (41 mV at 1.65 V, against a
+* ripple of a few mV on X)
+XR3 TRIP X VSS sky130_fd_pr__res_high_po w=0.35 l=1203
+* C 13 x 13 um MIM, 0.35 pF: with 30 kohm a 10 ns filter; 6.6 ns to trip at ff_cold (the
+* fastest), 17.7 ns at ss_hot
+XC X VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+*
+* Inverter A, X to OKA (high while the carrier runs): N 1 / P 4 at L 0.5. Its switching
+* point sets the threshold; at L 1 it spread about as much over the corners but crossed
+* so slowly at ss_cold (both devices in weak inversion) that release took 63 ns
+XAN OKA X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAP OKA X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Inverter B, OKA to TRIP: minimum size, it drives only R3
+XBN TRIP OKA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBP TRIP OKA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Inverter C, TRIP to OK: N 1 / P 2 for the NAND's OK input (7 um of gate), a static level
+*   while the carrier runs
+XCN OK TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP OK TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* NAND of RFIN and OK. RFIN's devices are the ones next to the output (the switching
+* input); OK's NMOS below is always on while the carrier runs, W 6 so that the stack
+* (about W 2.4 in all) pulls NG down as fast as P 8 pulls it up
+* P 8 on RFIN: sets the carrier's falling edge through the gate
+XNPA NG RFIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* P 1 on OK: only holds NG high once tripped
+XNPB NG OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* N 4 on RFIN: with the RFIN PMOS, 12 um of gate on RFIN
+XNNA NG RFIN NM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNNB NM OK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+*
+* Output inverter into the driver's first stage (P 10 / N 5, about 18 fF): P 8 / N 3.
+* Of the sizes tried (NAND P 5 to 9, N 3 to 5; inverter P 6 to 12, N 3 to 5), this set
+* moved SWG's on-time least against the unguarded driver: -1.8, -3.0, -4.8 and +4.0 ps at
+* tt, ss_hot, ss_cold and ff_cold (mean over 30 carrier periods, driver on a 3 pF load);
+* the driver stretches a skew at its input 2 to 3 times at the slow corners
+XIP OUT NG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XIN OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends guard

@@ -56,3 +56,8 @@ extracted.
 - mod clamp (C6): a 1 ns ENV edge to 1.95 V at ff_cold with the carrier running took the drain to 1.84 V for 70 ns, then rang between 1.30 and 1.56 V for another 100 ns (edge run, first output stage: peak drain-gate 3.9 V, which a class-E stage would multiply to 6 V or more). Cause: the edge reaches the input tap at once through the divider's MIM and the modulator follows it within about 2 ns, while the clamp amplifier (2.5 uA tail, its output on a bare 0.4 pF MIM) slewed at 3 mV/ns. Fix: 150 uA tail, the MIM behind a 60 kohm resistor (a flat fast gain above 7 MHz), a W 10 L 0.15 sink: drain peak 1.47 to 1.48 V at tt and ff_cold (modulator alone, 28 ohm load).
 - mod clamp: the faster amplifier's offset put the clamp at 1.39 to 1.42 V (its output rests below its mirror diode's voltage, the gain being low). Fix: VC raised 14 mV (VREF weight 0.446 to 0.457): 1.42 to 1.45 V with ENV at VDD, and the drain at ENV 1.3 V within 1 mV of the old clamp's.
 - mod clamp: the larger clamp pair on INN cut the closed-loop bandwidth at 0.26 V drain from 28.9 to 25.9 MHz (ss_hot), the input divider's high-frequency ratio having fallen 1.4 %. Fix: the input side's bottom MIM trimmed (l 17.5 to 16.7): 29.4 MHz. Against the old clamp (mod bench, schematic, the first output stage) the bandwidth is equal or higher and the phase margin within 0.4 deg at ss_hot (0.1625, 0.26, 0.8 and 1.3 V, and 1.3 V with no carrier) and at ff_cold (0.26 and 1.3 V, and 1.3 V with no carrier).
+- mod (crossings, open): at ff, 1.65 V, 125 C with the drain at 1.3 V the modulator bench reads a phase margin of -90.1 deg (DC loop gain 71.6 dB; 58.3 deg or more at every other crossing point). Cause: the PA's 30.9 mA lies at the minimum-load release's threshold at that crossing, so the release comparator (MLS, MLSB, LREF) sits at its highest gain and adds a second path from the pass gate to the drain inside the loop; with MLS held at AC the same point reads 109.4 deg and 42.6 dB. A PA transient of 800 ns there settles to 1.2986 V after one 13 mV excursion while the release toggles (dev run). Fix needed in mod: hysteresis on the release, or a threshold clear of the PA's current at every corner and crossing.
+- mod (crossings, open): start-up at ff, 1.65 V, 125 C leaves the drain 21.2 mV above ENV at 0.26 V with no carrier (limit 20). Cause: the OTA's systematic offset (8.6 mV at its inputs; its second stage's gate 95 mV below the mirror's with its output at 1.33 V of 1.65 V), as at ff_cold at code 0.
+- core (crossings, open): the SWG 20-80 % rise on the extracted core is 72.8 ps with slow transistors and low passives at 1.8 V, 27 C, and 71.4 ps at ff, 1.65 V, 125 C, against the 70 ps budget (R4; 64.9 and 68.2 ps at the other two crossings). Cause: drv_last's drive into the extracted gate wiring (about 0.39 pF on SWG) at the slower of these crossings.
+- guard turn-off (the open guard note above), on the re-centred output stage (feed 1.86 nH): the drain-gate peak as the guard opens the switch on the held feed current is 5.29 V at ff_cold and 4.18 V at tt (stopped bench, extracted core): met, but only 0.21 V from the 5.5 V limit; the stopped_vgd row holds it. Bounding the modulator's current while the carrier is stopped would widen the margin (not done).
+- mod clamp (C6), on the re-centred output stage at ff_cold, ENV edge to 1.95 V (edge bench, schematic core): the old clamp let the drain reach 1.86 V and the switch's drain-gate voltage 4.89 V; the new one 1.49 V and 3.92 V (3.59 V with the extracted core, after the detector and neutraliser change of the same day).
