@@ -92,9 +92,16 @@ XMLS VDRAIN LREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=55 as=60 p
 XMSR MSD PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD MSD MSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSM MLS MSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W 12 L 0.5: 3 x XMLR, about 36 uA at tt; W 8 released at 15 mA (inside the PA's range
-* at 0.26 V drain with the boost load), W 14 at 33 mA (too near the PA's 35 mA)
-XMSP MLS IB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* Reference W 12 L 0.5 in all (3 x XMLR, about 36 uA at tt) while the load is on: W 8
+* released at 15 mA (inside the PA's range at 0.26 V drain with the boost load), W 14 at
+* 33 mA (too near the PA's 35 mA). Once released, XMSHS drops the W 4 part: the load comes
+* back only below about two thirds of the release current. Without that hysteresis a pass
+* current at the release point (30.9 mA at ff, 1.65 V, 125 C) held the comparator at its
+* highest gain inside the modulator's loop: phase margin -90 deg there (crossings run)
+XMSP MLS IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMSH MLH IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* switch: on (MLSB low) while the load is on
+XMSHS MLS MLSB MLH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 x 5 um MIM (about 50 fF) on MLS: MLS crosses within a few ns of the pass current's
 * crossing; 0.8 pF (20 x 20 um) held the load on for over 100 ns after the carrier
 * started at 35 mA (the margin to the release is only about 10 uA)

@@ -37,8 +37,13 @@ def project(tmp_path, values, statuses=None):
     (root / "signoff").mkdir(parents=True)
     (root / "signoff/azodrainpa.limits.toml").write_text(LIMITS)
     (root / "signoff/azodrainpa.toml").write_text(OWN)
+    (root / "benches").mkdir()
+    (root / "benches/pa.sp").write_text("* pa\n.include ../design/azodrainpa.sp\nX1 a b azodrainpa\n")
+    (root / "benches/amam.sp").write_text("* amam\nX1 a b c dac\n")
     build = tmp_path / "build"
     (build / "spec/pa/tt").mkdir(parents=True)
+    (build / "netlists").mkdir()
+    (build / "netlists/core.spice").write_text("* core, extracted by the project\n.subckt core A\n.ends\n")
     rows = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},u,schematic" for row, where, value in values]
     (build / "spec/values.csv").write_text("\n".join(rows) + "\n")
     items = [{"name": name, "status": status} for name, status in (statuses or {"pout": "pass", "am_am": "pass"}).items()]
@@ -74,6 +79,22 @@ def test_missed_and_stretch_rows(tmp_path):
     assert "*missed*" in row(text, "pout")[-1]
     assert "met (stretch)" in row(text, "h2")[-1]
     assert "run A" in text
+
+
+def test_view_follows_the_core_netlist_and_the_deck(tmp_path):
+    root, build = project(tmp_path, [("pout", "tt", 12.0), ("am_am", "tt", 0.4)])
+    text = results_table.table(root, "run A", build)
+    assert row(text, "pout")[-2] == "core extracted"
+    assert row(text, "am_am")[-2] == "schematic"   # its deck holds no core
+    (build / "netlists/core.spice").write_text("* core\n.subckt core A\n.ends\n")
+    assert row(results_table.table(root, "run A", build), "pout")[-2] == "schematic"
+
+
+def test_missing_core_netlist_fails(tmp_path):
+    root, build = project(tmp_path, [("pout", "tt", 12.0)])
+    (build / "netlists/core.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        results_table.table(root, "run A", build)
 
 
 def test_missing_report_fails(tmp_path):

@@ -3,7 +3,9 @@
 
 Reads the run's report.json (each row's status and text) and spec/values.csv (every figure at every corner and point), and
 prints a Markdown table: a row each, its limit, the worst figure at each corner (over that
-corner's points and samples), the view, and the status. The README's section between the
+corner's points and samples), the view, and the status. The view is the core's as the run
+simulated it (its netlists/core.spice: Magic's extraction or the schematic) for a bench
+whose deck instantiates the IP, and "schematic" for one that does not. The README's section between the
 markers 'results table: generated' is this script's output, with the run it came from.
 
     python3 tools/results_table.py [--run "CI run of 2026-12-23"] [--build DIR] [--write README.md]
@@ -28,8 +30,24 @@ def limits(root):
         for block in re.split(r"(?m)^\[\[spec\]\]\s*$", text)[1:]:
             block = re.split(r"(?m)^\[", block)[0]
             get = lambda key: (re.search(rf'(?m)^{key}\s*=\s*"?([^"\n]*)"?', block) or [None, None])[1]
-            found[get("name")] = (get("min"), get("max"), get("unit") or "", get("stretch") == "true")
+            found[get("name")] = (get("min"), get("max"), get("unit") or "", get("stretch") == "true", get("figure"))
     return found
+
+
+def core_view(build):
+    """How the run simulated the core: from the header of the netlist it used."""
+    path = build / "netlists/core.spice"
+    head = path.read_text()[:200].lower()   # a missing netlist raises: no view is guessed
+    return "core extracted" if "extracted" in head else "schematic"
+
+
+def bench_view(root, build, figure):
+    """The view of a row whose figure is BENCH.NAME: the core's if its deck holds the IP."""
+    bench = figure.split(".")[0]
+    deck = root / "benches" / f"{bench}.sp"
+    text = deck.read_text()
+    holds_core = "azodrainpa.sp" in text or re.search(r"(?im)^x\S*\s.*\bcore\s*$", text)
+    return core_view(build) if holds_core else "schematic"
 
 
 def table(root, run, build):
@@ -41,12 +59,13 @@ def table(root, run, build):
             corner = line["where"].split()[0]
             figures.setdefault(line["row"], {}).setdefault(corner, []).append((float(line["value"]), line["netlist"]))
     lines = [BEGIN, "",
-             f"Figures from {run}: schematic transistors (no layout is drawn yet), the worst over each",
-             "corner's points and mismatch samples. A row marked *missed* or *not built* stands on",
-             "signoff/pending with its reason.", "",
-             "| row | limit | tt | ss_hot | ss_cold | ff_cold | unit | status |",
-             "|---|---|---|---|---|---|---|---|"]
-    for name, (low, high, unit, stretch) in limits(root).items():
+             f"Figures from {run}, the worst over each corner's points and mismatch samples. View:",
+             "*core extracted* is Magic's capacitance extraction of the drawn core with every other",
+             "block schematic; *schematic* is transistors with no layout. A row marked *missed* or",
+             "*not built* stands on signoff/pending with its reason.", "",
+             "| row | limit | tt | ss_hot | ss_cold | ff_cold | unit | view | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, (low, high, unit, stretch, figure) in limits(root).items():
         limit = " and ".join(filter(None, [f">= {low}" if low else "", f"<= {high}" if high else ""]))
         cells = []
         for corner in CORNERS:
@@ -68,7 +87,8 @@ def table(root, run, build):
             status = "met" + (" (stretch)" if stretch else "")
         elif status in ("fail", "error"):
             status = "*missed*" if any(cells) else "*not measured*"
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {status} |")
+        view = bench_view(root, build, figure) if any(cells) else ""
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {view} | {status} |")
     lines += ["", "Bench run times in that run (R11): wall time of one run at tt, and the runs and",
               "CPU-minutes each bench took over all corners, points and samples (one ngspice thread",
               "a run; signoff runs them side by side on the machine's cores).", "",

@@ -11,11 +11,15 @@ detector reads each back on a DC pin, so a tester checks the PA without RF instr
 Everything is hand-written SPICE on the kit's devices (one block a file in design/, the
 reasons for the sizes beside the devices), plain ngspice decks as benches (benches/), the
 sequencer in synthesisable SystemVerilog (rtl/), run inside ngspice through d_cosim with
-Icarus Verilog. The class-E shunt is the switch's own drain capacitance (1.2 pF at 1.3 V
-drain, tt schematic, as design/sw.sp gives it) with cap_mim_m3_1 making up the rest: the
-two MIMs of the gate-drain neutralisers (0.72 and 0.39 pF), which cancel the gate swing's
-feedthrough at each edge and so keep AM-AM and AM-PM within their rows, and which take the
-place of a separate trim.
+Icarus Verilog. The core (the switch, its last driver stage, the neutralisers and the
+detector) is drawn by a klayout.db script (layout/core.py) and every bench simulates it as
+extracted. The class-E shunt is the switch's own drain capacitance with its drawn wiring
+(about 1.6 pF at 1.3 V drain) and cap_mim_m3_1 making up the rest: the two MIMs of the
+gate-drain neutralisers (0.72 and 0.45 pF), which cancel the gate swing's feedthrough at
+each edge and so keep AM-AM and AM-PM within their rows, and which take the place of a
+separate trim. That shunt is more than the class-E equations allow at the load that 11 dBm
+at ss_hot needs, so the stage turns on at about 60 to 80 % of its peak drain voltage, not
+near zero: docs/class_e.md gives the trade, its figures and what was tried.
 
 ## Block diagram
 
@@ -27,25 +31,26 @@ place of a separate trim.
           ENV ───────────────────────────────▶└─────┘ │ idle │ PMOS pass + │  └ min load  │ SWD
                   bias (constant gm) ──▶ ota, det      └─────▶│ bypass,clamp│              │
                                                              └─────────────┘              │
-  RFIN ──▶ drv ──▶ ┌──────────────────── core ──────────────────────┐                    │
-                   │ drv_last ──SWG──▶ sw (g5v0d10v5)  ◀─────────────┼────────────────────┘
-                   │ neutralisers (DRVO, NEU) ──MIM──▶ SWD          │
-                   │                       det ◀── Cc ◀──────────────┼── RFOUT ◀── net: L0 C0 + match ◀── SWD
-                   └────────────────────────┬────────────────────────┘     (50 ohm load)
-                                            DET (DC pin)
+  RFIN ──▶ guard ──▶ drv ──▶ ┌─────────────── core (drawn) ───────────────┐              │
+                             │ drv_last ──SWG──▶ sw (g5v0d10v5)  ◀─────────┼──────────────┘
+                             │ neutralisers (DRVO, NEU) ──MIM──▶ SWD      │
+                             │                   det ◀── Cc ◀─────────────┼── RFOUT ◀── net: L0 C0 + match ◀── SWD
+                             └──────────────────────┬─────────────────────┘     (50 ohm load)
+                                                    DET (DC pin)
 ```
 
 | block | file | what it is |
 |---|---|---|
+| carrier-loss guard | design/guard.sp | RFIN's mean against a threshold (poly divider, MIM, inverter with hysteresis); a carrier stopped high or low leaves SWG low; NAND and inverter in the carrier's path |
 | driver | design/drv.sp | three inverters (P10/N5, P42/N21, P230/N115); RFIN static low leaves SWG low |
 | last stage | design/drv_last.sp | P540/N198 inverter on the switch gate |
 | switch | design/sw.sp | nfet_g5v0d10v5 W 1800 L 0.5, 82 fingers |
-| core | design/core.sp | drv_last, sw, two gate-drain neutralisers (one per gate edge), det |
-| network | design/net.sp | finite DC feed inductor (2.8 nH), series L0-C0, L-match to 50 ohm; inductors of Q 15 with their series R |
-| detector | design/det.sp | MIM-coupled native follower rectifier with replica bias, hold cap, native follower |
+| core | design/core.sp, layout/core.py | drv_last, sw, two gate-drain neutralisers (19 and 15 um MIMs, one per gate edge), det; drawn by the layout script (about 116 x 99 um) |
+| network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm); inductors of Q 15 with their series R |
+| detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |
 | OTA | design/ota.sp | two-stage, lvt PMOS pair, Miller cap with nulling resistor |
-| modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 1.45 mA minimum-load sink (off while the PA draws current), low-drain boost load, idle replica, 1.45 V clamp from VREF, remote sense FB |
+| modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 1.45 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, remote sense FB |
 | test DAC | design/dac.sp | eight res_high_po units, one lvt transmission gate a tap, DAC/ENV mux, idle logic |
 | top | design/azodrainpa.sp | all blocks and the network; the sequencer's outputs enter through sky130_fd_sc_hd__buf_2 |
 | sequencer | rtl/seq.sv | reset (asynchronous assert, two-flop release), codes 0..7 one a TCLK rise, run, done |
@@ -55,7 +60,7 @@ place of a separate trim.
 | port | dir | what |
 |---|---|---|
 | VDD, VSS | supply | 1.65 to 1.95 V, one rail for every block |
-| RFIN | in | carrier, 0/VDD square wave at 2.45 GHz, 50 %; static low = no carrier (SWG rests low, the PA draws nothing) |
+| RFIN | in | carrier, 0/VDD square wave at 2.45 GHz, 50 %; static low or high = no carrier (SWG rests low; held high, the guard turns the switch off within about 7 to 18 ns) |
 | ENV | in | mission envelope 0 to 1.3 V; the drain follows it, clamped at 1.45 V |
 | VREF | in | 1.3 V reference of the DAC string (the clamp's divider takes 1.4 uA from it) |
 | TEST | in | 1: the DAC drives the modulator; 0: ENV does |
