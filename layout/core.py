@@ -564,6 +564,9 @@ def build():
     mp2 = c.mos_at("XDET.XMP2", "p18", mp1["box"][2], y, MP2, gate="top", split="SD")
     gib = (mp0["G"][0], mp0["G"][1], mp2["G"][2], mp0["G"][3])
     c.box("met2", *gib)
+    # The mirror row's n-well meets drv_last's only along the row's right end: a 2 um wide
+    # n-well bridge there keeps the join wider than nwell.1's 0.84 um whatever the row's length.
+    c.box("nwell", mp2["box"][2] - 2000, ytop_ps - 1000, mp2["box"][2], mp2["box"][1] + 1000)
     # Row 2: the nfet sinks (gates NB, one strap) and MY.
     y = mp0["box"][3] + 1000 + 300 + 290 + nm(DL_GATE_STRAP)
     my = c.mos_at("XDET.XMY", "nlvt", 0, y, MY, gate="bottom", split="DS")

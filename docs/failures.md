@@ -62,3 +62,4 @@ extracted.
 - guard turn-off (the open guard note above), on the re-centred output stage (feed 1.86 nH): the drain-gate peak as the guard opens the switch on the held feed current is 5.29 V at ff_cold and 4.18 V at tt (stopped bench, extracted core): met, but only 0.21 V from the 5.5 V limit; the stopped_vgd row holds it. Bounding the modulator's current while the carrier is stopped would widen the margin (not done).
 - mod clamp (C6), on the re-centred output stage at ff_cold, ENV edge to 1.95 V (edge bench, schematic core): the old clamp let the drain reach 1.86 V and the switch's drain-gate voltage 4.89 V; the new one 1.49 V and 3.92 V (3.59 V with the extracted core, after the detector and neutraliser change of the same day).
 - mod, minimum-load release (crossing ff, 1.65 V, 125 C): the modulator's phase margin read -90 deg at 1.3 V drain. Cause: the PA's 30.9 mA sat at the release threshold, so the release comparator ran at its highest gain inside the loop. Fix: hysteresis on the release (a third of the reference is dropped once released): 107.7 deg there (signoff sim of the crossings configuration, mod at 1.3 V); the four corners' mod rows unchanged (tt, ss_hot, ff_cold at 0.26 and 1.3 V).
+- core layout: after the detector's mirror MP1 fell from W 32 to W 16, the mirror row's n-well met drv_last's along 0.17 um only, under nwell.1's 0.84 um (KLayout and Magic DRC). Fix: a 2 um n-well bridge at the row's right end, whatever the row's length.

@@ -7,7 +7,8 @@ at every corner it names), **open** (the test runs and misses, or part of it is 
 listed on signoff/pending), **partial** (what is built passes; part of the test is not
 built or not run yet).
 
-Figures are from the CI run recorded in the README: schematic transistors, no layout drawn.
+Figures of R1 to R11 are from the first circuit's CI run (schematic transistors, no layout
+drawn); those of C1 to C7 name their runs.
 
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
@@ -23,5 +24,17 @@ Figures are from the CI run recorded in the README: schematic transistors, no la
 | R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.2 mV over the seeds at tt; readings settled within 0.93 mV |
 | R11 | CI time under-costed | README's bench-time table and CI wall time | partial: CI 17 min 23 s and about 119 CPU-minutes on 8 cores; every bench within its budget at tt (README); extraction, the model and the faults are not in yet |
 
+## Review of the first circuit (C1 to C7)
+
+| id | finding | test or run that closes it | status |
+|---|---|---|---|
+| C1 | the output stage is hard-switched, not class E | project row `turn_on` (pa, every corner, at most 40 %); loss breakdown at tt and ss_hot (docs/class_e.md) | open: the stage was retuned on the extracted core and turns on at 62 % (tt) to 70 % (ss_hot) of its peak, from 95 to 99 % for the first cut extracted; turn-on loss at tt 12.1 to 6.0 mW; the row stands on signoff/pending after three recorded attempts (docs/class_e.md gives the bound and the trade) |
+| C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | met: see the README's results table; the guard costs at most 0.03 dB of Pout (dev runs with and without it) |
+| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | see the README's results table: every locked row is judged on the extracted core; the margins of Pout at ss_hot and supply power at tt stay thin |
+| C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | see the README's results table; the coupling MIM (14 um) and a 10 uA rectifier bias raised the idle-to-code-0 rise at ss_hot from 13 to 22.7 mV on the extracted core (dev runs) |
+| C5 | modulator offset at code 0 | project row with 5 seeds on the start-up bench's drain error at 0.26 V; the drain-accuracy budget (docs/accuracy.md) | see the README's results table and docs/accuracy.md |
+| C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.59 V at ff_cold (edge bench, before the last core change), drain at most 1.49 V; `clamp_edge` closed |
+| C7 | tool trap for the reset test | the Icarus reset test, failing on a planted unknown | not built yet: the sequencer's bench and reset test are on signoff/pending |
+
 The second review of the plan (cases read from the plan, nothing simulated) is in
-doc/design_review.rst, with what was done for each case.
+docs/review_cases.md, with what was done for each case.
