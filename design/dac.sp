@@ -22,16 +22,19 @@
 .subckt dac VDD VSS VREF ENV C0 C1 C2 TEST RUN VIN IDLE
 *
 * ---- resistor string: eight separate units (matched; each its own mismatch draw)
-* w 1.41, l 3.4: about 1.06 kohm each at tt (0.90 kohm at res low, cold; 1.17 kohm at
-* res high, cold): 8 units keep the string under 200 uA and mid-taps under 3 kohm.
-XR8 VREF T7 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR7 T7 T6 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR6 T6 T5 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR5 T5 T4 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
-XR1 T1 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.4
+* w 2.85, l 8.05: about 1.06 kohm each at tt (0.89 kohm at res low, cold; 1.17 kohm at
+* res high, cold): 8 units keep the string under 200 uA and mid-taps under 3 kohm. The
+* kit's next standard width above 1.41 um, at the same resistance: the contact heads'
+* mismatch falls with the width and the body's with the area, so the tap error's
+* mismatch sigma at code 2 is 1.5 mV (3.6 mV at w 1.41, l 3.4; tt, 40 seeds, dev run).
+XR8 VREF T7 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR7 T7 T6 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR6 T6 T5 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR5 T5 T4 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR1 T1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
 * tap k is node Tk (T8 is VREF itself)
 *
 * ---- input inverters: complements of the code bits, buffered TEST and RUN
@@ -62,96 +65,16 @@ XMP_IO IDLE IDLEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.1
 *
 * ---- one-level decode: for code n, SB_n = NAND4(TESTI, c2, c1, c0) with each bit taken
 * true or complemented; S_n = !SB_n. SB_n drives the tap gate's pfet, S_n its nfet.
-* NAND4: n 2 um (four in series), p 1 um each; inverter n 2 um, p 2 um. SB_n loads with
-* the 48 um pfet gate (about 0.15 pF): about 1 ns edges, far inside an 80 ns step.
-* code 0 (000): tap T1
-XMN_D0_0 SB0 TESTI ND0_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D0_1 ND0_1 C2B ND0_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D0_2 ND0_2 C1B ND0_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D0_3 ND0_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D0_0 SB0 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D0_1 SB0 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D0_2 SB0 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D0_3 SB0 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S0 S0 SB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S0 S0 SB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 1 (001): tap T2
-XMN_D1_0 SB1 TESTI ND1_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D1_1 ND1_1 C2B ND1_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D1_2 ND1_2 C1B ND1_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D1_3 ND1_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D1_0 SB1 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D1_1 SB1 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D1_2 SB1 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D1_3 SB1 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S1 S1 SB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S1 S1 SB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 2 (010): tap T3
-XMN_D2_0 SB2 TESTI ND2_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D2_1 ND2_1 C2B ND2_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D2_2 ND2_2 C1 ND2_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D2_3 ND2_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D2_0 SB2 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D2_1 SB2 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D2_2 SB2 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D2_3 SB2 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S2 S2 SB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S2 S2 SB2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 3 (011): tap T4
-XMN_D3_0 SB3 TESTI ND3_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D3_1 ND3_1 C2B ND3_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D3_2 ND3_2 C1 ND3_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D3_3 ND3_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D3_0 SB3 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D3_1 SB3 C2B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D3_2 SB3 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D3_3 SB3 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S3 S3 SB3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S3 S3 SB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 4 (100): tap T5
-XMN_D4_0 SB4 TESTI ND4_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D4_1 ND4_1 C2 ND4_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D4_2 ND4_2 C1B ND4_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D4_3 ND4_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D4_0 SB4 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D4_1 SB4 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D4_2 SB4 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D4_3 SB4 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S4 S4 SB4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S4 S4 SB4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 5 (101): tap T6
-XMN_D5_0 SB5 TESTI ND5_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D5_1 ND5_1 C2 ND5_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D5_2 ND5_2 C1B ND5_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D5_3 ND5_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D5_0 SB5 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D5_1 SB5 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D5_2 SB5 C1B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D5_3 SB5 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S5 S5 SB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S5 S5 SB5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 6 (110): tap T7
-XMN_D6_0 SB6 TESTI ND6_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D6_1 ND6_1 C2 ND6_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D6_2 ND6_2 C1 ND6_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D6_3 ND6_3 C0B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D6_0 SB6 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D6_1 SB6 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D6_2 SB6 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D6_3 SB6 C0B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S6 S6 SB6 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S6 S6 SB6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* code 7 (111): tap T8
-XMN_D7_0 SB7 TESTI ND7_1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D7_1 ND7_1 C2 ND7_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D7_2 ND7_2 C1 ND7_3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN_D7_3 ND7_3 C0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_D7_0 SB7 TESTI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D7_1 SB7 C2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D7_2 SB7 C1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP_D7_3 SB7 C0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN_S7 S7 SB7 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP_S7 S7 SB7 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* One selector cell (dacsel, below) a code; SB_n loads with the 48 um pfet gate (about
+* 0.15 pF): about 1 ns edges, far inside an 80 ns step.
+Xsel0 TESTI C2B C1B C0B SB0 S0 VDD VSS dacsel
+Xsel1 TESTI C2B C1B C0 SB1 S1 VDD VSS dacsel
+Xsel2 TESTI C2B C1 C0B SB2 S2 VDD VSS dacsel
+Xsel3 TESTI C2B C1 C0 SB3 S3 VDD VSS dacsel
+Xsel4 TESTI C2 C1B C0B SB4 S4 VDD VSS dacsel
+Xsel5 TESTI C2 C1B C0 SB5 S5 VDD VSS dacsel
+Xsel6 TESTI C2 C1 C0B SB6 S6 VDD VSS dacsel
+Xsel7 TESTI C2 C1 C0 SB7 S7 VDD VSS dacsel
 *
 * ---- tap gates: lvt transmission gates, tap to VIN
 * nfet lvt W 16 (4 fingers), L 0.15; pfet lvt W 48 (8 fingers), L 0.35 (the lvt pfet's
@@ -179,3 +102,20 @@ XMP_G7 VREF SB7 VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=
 XMN_GE ENV TESTB VIN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMP_GE ENV TESTI VIN VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 .ends dac
+
+* dacsel: one code's selector. SB = NAND4(A, B, C, D), S = !SB; A is the top of the
+* series stack (TESTI), D the bottom (the LSB).
+* NAND4: n 2 um (four in series, about the pull-down of a 0.5 um inverter), p 1 um each
+* (one conducts to pull up); inverter n 2 um, p 2 um: S drives the 16 um nfet gate
+.subckt dacsel A B C D SB S VDD VSS
+XMN0 SB A N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 N1 B N2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 N2 C N3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN3 N3 D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0 SB A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 SB B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 SB C VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 SB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS S SB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS S SB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dacsel

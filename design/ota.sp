@@ -1,36 +1,64 @@
 * ota: two-stage OTA for the supply modulator. lvt PMOS input pair (fed by the
-* modulator's level-shifting dividers), NMOS lvt mirror load, NMOS lvt common-source
-* second stage, Miller cap (cap_mim_m3_1) with a res_high_po resistor in series, the
-* same poly as the bias resistor.
+* modulator's level-shifting dividers), source-degenerated NMOS lvt mirror load, NMOS lvt
+* common-source second stage, Miller cap (cap_mim_m3_1) with a res_high_po resistor in
+* series, the same poly as the bias resistor.
 * IB: 10 uA sunk out of the pin by the bias block. INP is the non-inverting input.
-* Supply current about 0.5 mA. Input common mode 0.25 to 0.8 V at VDD 1.65 V.
+* Supply current about 0.63 mA at tt (tail 0.25 mA, second stage 0.37 mA, reference
+* 10 uA). Input common mode 0.31 to 0.85 V at VDD 1.65 V.
+* Offset (review C5). The modulator's dividers multiply the input offset by 2.5.
+* Systematic: the second stage has the mirror's device and length and rests at the
+* mirror's gate voltage plus the degeneration drop, so NX sits within 25 mV of ND at every
+* corner and the first stage stays balanced: drain error against ENV at 0.26 V, no
+* carrier, -1.4 to +1.0 mV over the four corners (it was -5.4 to +9.2 mV with the second
+* stage at L 0.15 against a mirror at L 0.5). Mismatch: 3.6 mV sigma at the drain at
+* 0.26 V and 3.9 mV at 0.1625 V, tt (it was 8.7 mV): the pair's and the mirror's shares
+* about equal. The runs behind these figures: the drain-accuracy budget.
 .subckt ota VDD VSS INP INN OUT IB
-* Reference diode for IB, W 4 L 0.5 (10 uA)
-XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* Tail, 19.5 x reference = 195 uA: gm1 sets the proportional gain gm1 RZ at the lowest
-* RZ-NX pole cost
-XMPT TS IB VDD VDD sky130_fd_pr__pfet_01v8 w=78 l=0.5 nf=8 ad=11.3 as=13.6 pd=84 ps=98
-* Input pair, lvt, bulk to the common source (no body effect, widest input range);
-* W 80 L 1 at 98 uA each: L 1 for output resistance (first-stage gain, so the second
-* stage's Vgs mismatch against the mirror gives little input offset)
-XMP1 ND INN TS TS sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=17.4 as=20.3 pd=86 ps=98
-XMP2 NX INP TS TS sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=17.4 as=20.3 pd=86 ps=98
-* Mirror load, lvt, W 60 L 0.5: Vgs about 0.5 V at 98 uA (the current density of MN5 over
-* its width ratio as before) keeps the pair saturated down to 0.25 V at its gates
-XMN3 ND ND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=14.5 as=17.4 pd=65 ps=78
-XMN4 NX ND VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=14.5 as=17.4 pd=65 ps=78
-* Second stage, lvt, W 105 L 0.15 at 0.3 mA: gm about 5 mS against the pass gate's
-* 1.5 pF; W sets its Vgs near the mirror's over corners (systematic offset); the short
-* channel keeps NX's capacitance, and so the RZ-NX pole, low
-XMN5 OUT NX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=105 l=0.15 nf=10 ad=27 as=30 pd=126 ps=137
-* Second-stage load, 30 x reference = 0.3 mA
-XMP6 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=31 as=35 pd=150 ps=162
-* Miller compensation: CC 4.3 pF (70 x 31 um) in series with RZ 2.8 kohm. Above the zero
-* at 1/(2 pi RZ CC), about 13 MHz, the OTA's gain is flat (gm1 RZ) and the loop's
-* crossover with the PA's load follows the output pole; the zero is high enough that the
-* integrator's doublet settles a code step within the 80 ns window (R8), and low enough
-* for 50 deg with no carrier, when the drain carries only the minimum load (mod.sp).
-* RZ sets gm1 RZ: higher gives more bandwidth at code 0 but a lower RZ-NX pole at 1.3 V.
-XCC NX NZ sky130_fd_pr__cap_mim_m3_1 w=70 l=31
-XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=1 l=8
+* Reference diode for IB, W 4 L 0.5 (10 uA); the modulator's other mirrors share it
+XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Tail, 29 x the reference: 0.25 mA at tt (0.15 mA at ss_cold). The first-stage current
+* buys gm1 for the proportional gain gm1 RZ with a small RZ, whose pole with NX's
+* capacitance limits the margin at 0.8 and 1.3 V drain; 0.17 V of drain-source voltage
+* (0.12 V saturation) at the top of the input range (1.3 V, ss_cold)
+XMPT TS IB VDD VDD sky130_fd_pr__pfet_01v8 w=117 l=0.5 nf=12 ad=25.4 as=29.7 pd=122 ps=143
+* Input pair, lvt, bulk to the common source (no body effect, widest input range).
+* W 240 L 0.7 at 124 uA each, near weak inversion: gm 1.56 mS; 168 um2 a device for its
+* matching (0.84 mV sigma, about half the offset); L 0.7 keeps its Vgs, and so its drain
+* headroom over the mirror (0.25 V of drain-source voltage at 0.31 V input, ss_hot). Its
+* gate is part of the divider's bottom arm in mod.sp: a larger pair costs no-carrier
+* phase margin through the divider's pole-zero pair
+XMP1 ND INN TS TS sky130_fd_pr__pfet_01v8_lvt w=240 l=0.7 nf=24 ad=52.2 as=56.5 pd=250 ps=271
+XMP2 NX INP TS TS sky130_fd_pr__pfet_01v8_lvt w=240 l=0.7 nf=24 ad=52.2 as=56.5 pd=250 ps=271
+* Mirror load, lvt, W 160 L 0.35, each device with its own source resistor RD. Near weak
+* inversion the mirror's gm (2.7 mS) is twice the pair's, and its threshold mismatch would
+* count twice; RD (271 ohm, 34 mV at 124 uA, tt) brings its effective gm to the pair's
+* (1.55 mS) and halves that share. Vgs 0.53 V plus RD's drop keeps the pair saturated
+* down to 0.31 V at its gates (ss_hot). 56 um2 a device (0.73 mV sigma). L 0.35 is the
+* second stage's length (below)
+XMN3 ND ND S3 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=34.8 as=39.1 pd=167 ps=188
+XMN4 NX ND S4 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=34.8 as=39.1 pd=167 ps=188
+* RD: w 5.73 (the kit's widest standard high_po strip: its contact heads match best),
+* l 3.5; 0.23 mV of offset at its gate per sigma of its mismatch
+XRD3 S3 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRD4 S4 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=3.5
+* Second stage, lvt, W 160 L 0.35 at 0.37 mA: the mirror's device type and length, so its
+* threshold follows the mirror's over corners (at L 0.15 against the mirror's L 0.5 it
+* moved 140 mV, review C5). With no source resistor it rests at the mirror's gate voltage
+* plus RD's drop (22 to 42 mV over the corners) and carries 3 times the mirror's current
+* density there; sized so, NX sits within 25 mV of ND at every corner. gm 6.8 mS
+* against the pass gate's 3.5 pF; 56 um2 of gate on NX
+XMN5 OUT NX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=34.8 as=39.1 pd=167 ps=188
+* Second-stage load, 45 x reference = 0.37 mA: gm5 for the output pole at 0.8 and 1.3 V
+* drain
+XMP6 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=39.1 as=43.5 pd=188 ps=209
+* Miller compensation: CC 7.0 pF (112 x 31 um) in series with RZ 2.0 kohm (tt). Above
+* the zero at 1/(2 pi RZ CC), about 11 MHz, the OTA's gain is flat (gm1 RZ, 3.1) and the
+* loop's crossover with the PA's load follows the output pole; the zero is high enough
+* that the integrator's doublet settles a code step within the 80 ns window (R8), and
+* low enough for 50 deg with no carrier, when the drain carries only the minimum load
+* (mod.sp). Below the zero the loop at 0.1625 V drain is an integrator, gm1/CC: its
+* bandwidth at ss_hot and the no-carrier margin (gm1 RZ^2 CC) pull CC opposite ways,
+* and RZ against NX's capacitance sets the margin at 0.8 V drain.
+XCC NX NZ sky130_fd_pr__cap_mim_m3_1 w=112 l=31
+XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=1 l=5.0
 .ends ota

@@ -63,3 +63,8 @@ extracted.
 - mod clamp (C6), on the re-centred output stage at ff_cold, ENV edge to 1.95 V (edge bench, schematic core): the old clamp let the drain reach 1.86 V and the switch's drain-gate voltage 4.89 V; the new one 1.49 V and 3.92 V (3.59 V with the extracted core, after the detector and neutraliser change of the same day).
 - mod, minimum-load release (crossing ff, 1.65 V, 125 C): the modulator's phase margin read -90 deg at 1.3 V drain. Cause: the PA's 30.9 mA sat at the release threshold, so the release comparator ran at its highest gain inside the loop. Fix: hysteresis on the release (a third of the reference is dropped once released): 107.7 deg there (signoff sim of the crossings configuration, mod at 1.3 V); the four corners' mod rows unchanged (tt, ss_hot, ff_cold at 0.26 and 1.3 V).
 - core layout: after the detector's mirror MP1 fell from W 32 to W 16, the mirror row's n-well met drv_last's along 0.17 um only, under nwell.1's 0.84 um (KLayout and Magic DRC). Fix: a 2 um n-well bridge at the row's right end, whatever the row's length.
+- mod (C5, offset repair): the second stage moved to the mirror's L 0.5 and current density (W 183) took the ff_cold offset away (drain error at 0.26 V, no carrier, +0.7 to +2.4 mV over the corners) but put about six times the gate capacitance on NX (0.07 to 0.42 pF): phase margin 42.7 deg at 1.3 V drain (ff_cold) and 45.3 deg at 0.8 V (ss_cold) with the carrier (mod bench, schematic). Fix: more first-stage gm (tail 0.25 mA, pair W 240 L 0.7) for a smaller RZ (2.0 kohm) with CC 7.0 pF, mirror and second stage both at L 0.35, second-stage current 0.37 mA.
+- mod: input pair at L 0.5 (W 240 to 320, near weak inversion) left 9 to 30 mV of drain-source voltage above saturation at 0.31 V input, ss_hot; with a standard-Vt mirror the pair went into triode there (+10.9 mV drain error at 0.1625 V). Fix: pair at L 0.7 with the lvt mirror (0.25 V of drain-source voltage there).
+- mod: drain-error mismatch sigma 8.7 mV at 0.26 V, tt (40 seeds, dev run): near weak inversion the mirror's gm was twice the pair's, so its threshold mismatch counted twice. Fix: a 271 ohm source resistor on each mirror device (effective gm equal to the pair's), the second stage sized for the mirror's gate plus that drop (22 to 42 mV over the corners), a larger mirror: 3.6 mV (3.9 mV at 0.1625 V).
+- mod: the ff_cold offset at code 0 (open above) is closed by that repair: drain error against ENV at 0.26 V, no carrier, -1.4 to +1.0 mV over the four corners (startup bench, schematic). At the crossing ff, 1.65 V, 125 C the start-up error at 0.26 V falls from 21.2 to 0.4 mV (crossings configuration, startup bench).
+- dac: tap mismatch sigma 2.3, 2.8 and 3.6 mV at codes 0, 1, 2 (40 seeds, tt, dev run) with the string's units at w 1.41 l 3.4: the contact heads' mismatch (6.3 %/sqrt(w) of about 220 ohm a unit) outweighed the body's. Fix: w 2.85 l 8.05, the same resistance at every corner within 1 %: 0.97, 1.20 and 1.52 mV.
