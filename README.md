@@ -167,8 +167,54 @@ own rows (in signoff/azodrainpa.toml). Its last line is the verdict: only **SIGN
 is signed off. SIGNOFF OPEN means that everything that failed is listed, with its reason,
 in signoff/pending, which is the one list of what is not met or not built yet.
 
+Three configurations, each run whole by `make test`:
+
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/azodrainpa.toml | models | every locked row and the project's own, on the whole circuit at the four corners; the core is the one drawn cell, simulated as its extraction |
+| signoff/core.toml | analog | the drawn core: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen against core.sp, drv_last.sp, sw.sp and det.sp), capacitance extraction, the core-alone row `swg_rise` and the planted layout fault |
+| signoff/crossings.toml | models | the short benches (pa, mod, startup, dac_taps, stopped, core) at the crossings: ff at 1.65 V and 125 C, ss at 1.95 V and -40 C, ff with res and cap high, ss with them low |
+
+How the core is simulated: `make layout` runs layout/core.py (klayout.db) to write
+build/layout/core.gds, `signoff extract signoff/core.toml core` (Magic, capacitance only,
+with its LVS match) writes build/extracted/core.spice, and tools/merge_fingers.py writes it
+again with each device's parallel fingers as one multi-finger device (306 fingers into 18
+devices; every extracted capacitor kept), which the models configuration names as the
+core's extracted view. On the sweep deck at tt that netlist ran in 2.3 s against 34.6 s
+for the unmerged one, with Pout within 0.05 dB.
+
+Each core net's capacitance, Magic's extraction of the layout script as committed (every
+capacitor on the net, to any other net; of it, to VSS), against what the schematic
+estimated before the core was drawn (core.sp's CWG and CWD, removed once it was drawn):
+
+| net | extracted, fF | of it to VSS, fF | schematic estimate, fF |
+|---|---|---|---|
+| SWG (switch gate) | 392 | 183 | 40 |
+| SWD (switch drain) | 376 | 232 | 40 |
+| NEU (turn-off neutraliser) | 113 | 15 | none |
+| H (detector hold) | 94 | 61 | none |
+| DRVO (turn-on neutraliser, drv_last input) | 81 | 20 | none |
+| DET | 53 | 19 | none |
+| NA | 49 | 18 | none |
+| G (detector input) | 48 | 19 | none |
+| VB | 47 | 21 | none |
+| NB | 42 | 20 | none |
+| IBDET | 39 | 7 | none |
+| N0 | 22 | 7 | none |
+| RFOUT (inside the core) | 20 | 3 | none |
+
+The estimates missed SWG and SWD by about ten times: the finger columns themselves (about
+2.1 fF a finger of SWD to VSS and 1.0 fF of SWD to SWG) and drv_last's tight column pitch
+(about 90 fF of SWG to VDD). The output network was retuned once on the extracted core
+(design/net.sp, docs/class_e.md).
+
 ## Documents
 
 - docs/review.md: the design review's findings R1 to R11, the test that closes each, status.
 - docs/review_cases.md: the second review's cases and what was done for each.
 - docs/failures.md: each design failure met on the way: what, cause, fix.
+- docs/class_e.md: the output stage as class E: the bound, the trade, what was tried, the
+  loss breakdown at tt and ss_hot.
+- docs/crossings.md: the crossings run, every figure.
+- docs/accuracy.md: the drain-accuracy budget in test mode (R5, C5).
+- docs/core_layout.png: the drawn core (rendered from the layout script's GDS).
