@@ -6,7 +6,7 @@
 * IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
 * closed at the code-0 operating point, so release is a plain 162.5 mV step.
 * IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about
-* 2.1 mA at 1.3 V at tt with no carrier (OTA 0.5 mA, VB dividers 0.09 mA, minimum load
+* 2.1 mA at 1.3 V at tt with no carrier (OTA 0.63 mA, VB dividers 0.09 mA, minimum load
 * 1.45 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
 * minimum load released); below 0.5 V drain the boost load adds up to 6 mA. The clamp
 * amplifier's tail (C6) adds 0.15 mA to both.

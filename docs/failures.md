@@ -68,3 +68,4 @@ extracted.
 - mod: drain-error mismatch sigma 8.7 mV at 0.26 V, tt (40 seeds, dev run): near weak inversion the mirror's gm was twice the pair's, so its threshold mismatch counted twice. Fix: a 271 ohm source resistor on each mirror device (effective gm equal to the pair's), the second stage sized for the mirror's gate plus that drop (22 to 42 mV over the corners), a larger mirror: 3.6 mV (3.9 mV at 0.1625 V).
 - mod: the ff_cold offset at code 0 (open above) is closed by that repair: drain error against ENV at 0.26 V, no carrier, -1.4 to +1.0 mV over the four corners (startup bench, schematic). At the crossing ff, 1.65 V, 125 C the start-up error at 0.26 V falls from 21.2 to 0.4 mV (crossings configuration, startup bench).
 - dac: tap mismatch sigma 2.3, 2.8 and 3.6 mV at codes 0, 1, 2 (40 seeds, tt, dev run) with the string's units at w 1.41 l 3.4: the contact heads' mismatch (6.3 %/sqrt(w) of about 220 ohm a unit) outweighed the body's. Fix: w 2.85 l 8.05, the same resistance at every corner within 1 %: 0.97, 1.20 and 1.52 mV.
+- mod (crossing ss, 1.95 V, -40 C, after the OTA's offset repair): phase margin 42.0 deg at 1.3 V drain with the carrier (58.3 deg with the earlier OTA; mod bench, crossings configuration, extracted core). Cause: the repaired OTA's proportional gain gm1 RZ (3.1) and its second stage's larger gate on NX put the crossover at 140 MHz at that supply, where the output and NX poles turn the phase fast. Open: a smaller RZ (4.4 squares) gives 52 deg there but 48 to 49 deg with no carrier; the mirror and second stage at L 0.25 give 48 deg and lose the offset's tracking at ff, 1.65 V, 125 C (+10.9 mV) (dev runs of the modulator's loop with the bench's R_avg).

@@ -29,11 +29,11 @@ drawn); those of C1 to C7 name their runs.
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
 | C1 | the output stage is hard-switched, not class E | project row `turn_on` (pa, every corner, at most 40 %); loss breakdown at tt and ss_hot (docs/class_e.md) | open: the stage was retuned on the extracted core and turns on at 62 % (tt) to 70 % (ss_hot) of its peak, from 95 to 99 % for the first cut extracted; turn-on loss at tt 12.1 to 6.0 mW; the row stands on signoff/pending after three recorded attempts (docs/class_e.md gives the bound and the trade) |
-| C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | met: see the README's results table; the guard costs at most 0.03 dB of Pout (dev runs with and without it) |
-| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | see the README's results table: every locked row is judged on the extracted core; the margins of Pout at ss_hot and supply power at tt stay thin |
-| C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | see the README's results table; the coupling MIM (14 um) and a 10 uA rectifier bias raised the idle-to-code-0 rise at ss_hot from 13 to 22.7 mV on the extracted core (dev runs) |
-| C5 | modulator offset at code 0 | project row with 5 seeds on the start-up bench's drain error at 0.26 V; the drain-accuracy budget (docs/accuracy.md) | see the README's results table and docs/accuracy.md |
-| C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.59 V at ff_cold (edge bench, before the last core change), drain at most 1.49 V; `clamp_edge` closed |
+| C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | partial: `stopped_carrier_power` met, 3.2 to 5.6 mW (CI run of 2026-12-23); `stopped_vgd` missed by 1 mV at ff_cold (5.501 V, on signoff/pending); the guard costs at most 0.03 dB of Pout (dev runs with and without it) |
+| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | met: every locked row on the extracted core at every corner in the CI run of 2026-12-23 (Pout 11.16 dBm at ss_hot, supply power 119.1 mW at tt, AM-AM at most 0.76 dB, AM-PM at most 18.8 deg); the network was retuned once on the extracted core; the margins stay thin |
+| C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | open: nominal 24.3 mV at ss_hot, 18.9 mV at the worst of five seeds (CI run of 2026-12-23), on signoff/pending; the coupling MIM (14 um), a 10 uA rectifier bias and the OTA's offset repair raised the nominal rise from 13 mV |
+| C5 | modulator offset at code 0 | project row with 5 seeds on the start-up bench's drain error at 0.26 V; the drain-accuracy budget (docs/accuracy.md) | met: offset at 0.26 V -1.4 to +1.0 mV over the corners (was -5.4 to +9.2); `startup_mismatch` 4.6 mV worst of five seeds (CI run); the budget in docs/accuracy.md closes at 19.6 mV for code 2 |
+| C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.69 V at ff_cold (`edge_vgd`, CI run), 3.20 V on the full-scale step (`envstep_vgd`); `clamp_edge` closed |
 | C7 | tool trap for the reset test | the Icarus reset test, failing on a planted unknown | not built yet: the sequencer's bench and reset test are on signoff/pending |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in
