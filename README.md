@@ -144,8 +144,9 @@ That run ended SIGNOFF FAIL on two rows that were not yet on signoff/pending, bo
 project rows of this cut: `stopped_vgd` (5.501 V at ff_cold against 5.5) and the crossing
 `mod_phase_margin` (42.0 deg at ss, 1.95 V, -40 C, 1.3 V drain, after the OTA's offset
 repair). Both were then put on signoff/pending with those figures; nothing else changed
-after the run (the modulator's header comment aside), so a rerun is expected to end SIGNOFF
-OPEN. signoff/core.toml ended SIGNOFF PASS (DRC, LVS, extraction, `swg_rise`, the layout
+after the run (the modulator's header comment aside). A second clean-clone run of
+`.ci/run` then ended with exit 0 in 24 min 46 s: azodrainpa and crossings SIGNOFF OPEN,
+core SIGNOFF PASS. signoff/core.toml ended SIGNOFF PASS (DRC, LVS, extraction, `swg_rise`, the layout
 fault).
 
 Thinnest margins in that run, all on the extracted core: Pout 11.16 dBm at ss_hot (0.16 dB),
