@@ -4,8 +4,8 @@
 * the switch that keeps the locked rows with margin at every corner: Pout at ss_hot, supply
 * power at tt, AM-AM and AM-PM (docs/class_e.md gives the trade and its figures). The
 * shunt on SWD is the switch's own drain capacitance with its drawn wiring (about 1.6 pF
-* at 1.3 V drain) and the two neutralising MIMs of core.sp (0.61 and 0.45 pF), about
-* 2.7 pF; the class-E equations ask for less at any load that gives 11 dBm at ss_hot, so
+* at 1.3 V drain) and the two neutralising MIMs of core.sp (0.72 and 0.45 pF), about
+* 2.8 pF; the class-E equations ask for less at any load that gives 11 dBm at ss_hot, so
 * the stage turns on at about 60 to 80 % of its peak drain voltage (docs/class_e.md).
 * Every inductor is an ideal L with its series R = w L / 15 (Q 15, at DC too);
 * w = 2 pi 2.45 GHz. The 50 ohm load is the bench's, on RFOUT.

@@ -22,12 +22,16 @@ Figures say which run made them:
 |---|---|---|---|---|---|
 | turn-on share, first cut (%) | 84 | 87 | 87 | 83 | schematic, sweep |
 | turn-on share, first cut (%) | 95 | 99 | 70 (skips cycles) | 96 | extracted, sweep |
-| turn-on share, this cut (%) | 61 | 69 | about 83 | about 58 | extracted: pa (tt, ss_hot), sweep (others) |
+| turn-on share, this cut (%) | 61.6 | 69.4 | 78.7 | 58.6 | extracted: pa, clean-clone CI run of 2026-12-23 |
+
+At low drain voltage the stage switches hard: at 0.26 V drain the turn-on share is 97 to 100 %
+at every corner (sweep, schematic and extracted), since the gate-drain coupling, not the class-E
+waveform, then sets V(SWD) at turn-on; the turn-on loss there is small in absolute terms.
 
 The stage does not reach 40 %; `turn_on` stands on signoff/pending with these figures. It
 switches about halfway between hard switching and class E: at tt the turn-on loss fell from
 12.1 to 6.0 mW (loss breakdown below), and drain efficiency on the extracted core rose from
-40.1 to 44.3 % (pa, tt).
+40.1 to 44.0 % (pa, tt, clean-clone CI run).
 
 ## The bound
 
@@ -44,11 +48,11 @@ switch's own capacitance:
 2. The two neutralisers of core.sp, which cancel that coupling with charge from the driver
    (NEU for the turn-off edge, DRVO for the turn-on edge). Their MIMs are driven from
    low-impedance nodes that rest during the off time: to the class-E waveform they are
-   shunt capacitance, 0.61 and 0.45 pF now.
+   shunt capacitance, 0.72 and 0.45 pF now.
 3. The drawn wiring: about 0.44 pF of SWD's extracted capacitance is wiring, 0.09 pF of it
    to SWG (more gate-drain coupling); SWG carries 0.42 pF (the README compares each core net with its schematic estimate).
 
-So the shunt is about 2.7 pF at 1.3 V drain, where the class-E equations allow K_C/(w R_E):
+So the shunt is about 2.8 pF at 1.3 V drain, where the class-E equations allow K_C/(w R_E):
 at R_E = 40 ohm and K_C between 0.18 (choke) and 0.69 (parallel-circuit feed) that is 0.3 to
 1.1 pF. Lowering R_E to fit the shunt raises the drain current: at the R_E of 22 to 26 ohm
 that a ZVS tuning with the neutralisers asks, supply power at tt is 125 to 145 mW (sweep,
@@ -90,10 +94,11 @@ retuned on the extracted core for the least turn-on share that keeps Pout at ss_
 power at tt, AM-AM and AM-PM within their limits (a hill-climb over feed, C0, L0, the
 L-match and both MIMs, about 300 points of the sweep deck on the extracted core). The feed
 fell from 2.8 to 1.86 nH (0.7 R_E: its reactive current charges the shunt ahead of turn-on),
-R_E rose from about 36 to 40 ohm (less drain current at tt), the turn-off MIM fell from 19 to
-17.5 um and the turn-on MIM rose from 14 to 15 um (AM-AM and AM-PM on the extracted core).
+R_E rose from about 36 to 40 ohm (less drain current at tt) and the turn-on MIM rose from 14 to
+15 um (AM-AM and AM-PM on the extracted core). The turn-off MIM was first cut to 17.5 um and
+then set back to 19 um for a smaller output at 0 V drain, the detector's idle level (core.sp).
 
-## Loss breakdown at 1.3 V drain (sweep, extracted core, this cut)
+## Loss breakdown at 1.3 V drain (sweep, extracted core, with the turn-off MIM at 17.5 um)
 
 Drain DC power into the feed, and where it goes; switch losses split by the gate: turn-on
 from SWG rising through 0.2 VDD for 80 ps, turn-off from 0.8 VDD falling to 20 ps past
