@@ -24,8 +24,8 @@ Figures say which run made them:
 | turn-on share, first cut (%) | 95 | 99 | 70 (skips cycles) | 96 | extracted, sweep |
 | turn-on share, this cut (%) | 61.6 | 69.4 | 78.7 | 58.6 | extracted: pa, clean-clone CI run of 2026-12-23 |
 
-At low drain voltage the stage switches hard: at 0.26 V drain the turn-on share is 97 to 100 %
-at every corner (sweep, schematic and extracted), since the gate-drain coupling, not the class-E
+At low drain voltage the stage switches hard: at 0.26 V drain the turn-on share was 87 to 100 %
+over the corners in the sweep runs of the candidate designs, since the gate-drain coupling, not the class-E
 waveform, then sets V(SWD) at turn-on; the turn-on loss there is small in absolute terms.
 
 The stage does not reach 40 %; `turn_on` stands on signoff/pending with these figures. It
