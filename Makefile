@@ -3,6 +3,7 @@
 #   make test    everything CI does: build from source, measurement tests, signoff run on
 #                each configuration in signoff/, and the list of open items
 #   make bench B=pa C=ss_hot [AT=vdrain=0.26]   one bench at one corner while designing
+#   make flow    the sequencer through the stock OpenROAD flow (build/flow), with its figures
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -10,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-.PHONY: all deps rtl layout main test unit signoff pending bench clean
+.PHONY: all deps rtl layout main test unit signoff pending bench flow clean
 
 all: rtl layout
 
@@ -43,6 +44,11 @@ main: deps rtl layout
 
 bench: deps rtl layout
 	signoff sim signoff/azodrainpa.toml $(B) --corner $(C) $(if $(AT),--at $(AT))
+
+# The sequencer through OpenROAD-flow-scripts ($FLOW_HOME, sky130hd): routed, then timed at
+# the slow and fast corners with a 5 % derate (flow/flow.py; the bench flow runs the same).
+flow: deps
+	$(PYTHON) flow/flow.py
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
