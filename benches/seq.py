@@ -5,8 +5,10 @@
     python3 benches/seq.py reset      the reset test alone
     python3 benches/seq.py bench      the self-checking bench alone
 
-bench: benches/seq_tb.sv, rtl/seq.sv and the real-number model (model/azodrainpa_model.sv,
-its includes found with -I model); prints every failed check and `failures = N`.
+bench: benches/seq_tb.sv, rtl/seq.sv and the real-number model (model/azodrainpa_model.sv;
+its includes found with -I model, the modules it instantiates in model/MODULE.sv with
+-y model), run from the project's root so that the model reads its own default parameters,
+the typical corner's; prints every failed check and `failures = N`.
 reset: benches/seq_reset_tb.sv and rtl/seq.sv; prints every unknown output and
 `x_outputs = N`.
 
@@ -26,11 +28,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 BENCHES = {
     "reset": {"top": "benches/seq_reset_tb.sv", "files": ["rtl/seq.sv"],
-              "inc": [], "figure": "x_outputs", "end": "seq_reset_tb: end",
+              "inc": [], "lib": [], "figure": "x_outputs", "end": "seq_reset_tb: end",
               "other": "reset_failures", "shown": ("x_output:", "reset:")},
     "bench": {"top": "benches/seq_tb.sv",
               "files": ["rtl/seq.sv", "model/azodrainpa_model.sv"],
-              "inc": ["model"], "figure": "failures", "end": "seq_tb: end",
+              "inc": ["model"], "lib": ["model"], "figure": "failures", "end": "seq_tb: end",
               "other": None, "shown": ("FAIL", "det:")},
 }
 
@@ -66,6 +68,8 @@ def run(name, work):
     vvp = os.path.join(work, "seq_%s.vvp" % name)
     cmd = ["iverilog", "-g2012", "-Wall", "-o", vvp]
     cmd += ["-I" + os.path.join(ROOT, d) for d in spec["inc"]]
+    for d in spec["lib"]:
+        cmd += ["-y", os.path.join(ROOT, d), "-Y", ".sv"]
     cmd += [os.path.join(ROOT, p) for p in [spec["top"]] + spec["files"]]
     try:
         comp = subprocess.run(cmd, capture_output=True, text=True, timeout=300)
@@ -76,7 +80,7 @@ def run(name, work):
         raise BenchError("iverilog failed (exit %d)" % comp.returncode)
     try:
         sim = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True,
-                             cwd=work, timeout=600)
+                             cwd=ROOT, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as e:
         raise BenchError("vvp: %s" % e)
     text = sim.stdout + sim.stderr
