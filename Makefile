@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-.PHONY: all deps rtl layout main test unit signoff pending bench clean
+.PHONY: all deps rtl layout main test unit signoff pending bench clean model-params phase-table model-records
 
 all: rtl layout
 
@@ -58,6 +58,25 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff pending
+
+# The real-number model (model/). Its parameters come from the model bench's block runs at
+# a corner; model/params_tt.txt (the typical corner's, read by the sequencer's bench) and the
+# phase table are generated here and committed. The records too long for CI run the model at
+# 50 envelope points at every corner: docs/model_records.md and its plot.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-params: deps rtl layout
+	signoff sim signoff/azodrainpa.toml model --corner tt --out build/signoff/model_tt
+	cp build/signoff/model_tt/spec/model/tt/params.txt model/params_tt.txt
+
+phase-table:
+	$(PYTHON) tools/model_sweep.py table model/params_tt.txt model/phase_table_tt.csv
+
+model-records: deps rtl layout
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/azodrainpa.toml model --corner $$c --out build/signoff/model_$$c > build/model_$$c.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/model_sweep.py records docs/model_records.md \
+	  $(foreach c,$(MODEL_CORNERS),build/signoff/model_$(c)/spec/model/$(c)/params.txt) --plot docs/model_amam.png
 
 clean:
 	rm -rf build

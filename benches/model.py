@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+"""model: the real-number model against the transistors, at one corner (a command bench).
+
+Runs under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VREF),
+or by hand with those set. Every number it compares it makes here, at the corner:
+
+1. Block runs give the model's parameters (ngspice, one thread each, one after another):
+   - iv:    the switch's drain current I(vg, vd), DC sweep of the extracted switch device
+   - cv:    everything on SWD with the switch off, C(vd) from AC at the carrier; what the
+            core adds at RFOUT; the network's MIMs (C0 and the match's shunt) at the corner
+   - drive: guard, driver and core with RFIN's carrier and SWD held at 0 V: the gate
+            waveform and the charge the driven nodes inject into SWD over one period
+   - mod:   the modulator's static transfer with the PA's DC load, its bandwidth and idle level
+   - det:   the detector's DC output against a carrier's amplitude on RFOUT, and its settling
+   The network's inductors and their resistances are read from net.sp as the netlist gives it.
+2. The transistors: the whole IP (benches' mission mode) at ENV 0.26, 0.65 and 1.3 V: Pout
+   at 1.3 V over 20 carrier periods, and the output phase against RFIN at each level over
+   10 periods, relative to 1.3 V.
+3. The model (model/*.sv, Icarus) with those parameters at the same ENV levels.
+
+Prints: pout_tr_dbm, pout_model_dbm, pout_err_db (|model - transistors| at 1.3 V),
+ph_tr_N_deg, ph_model_N_deg and phase_err_deg (largest |model - transistors| at 0.26 and
+0.65 V), de_model_pct, and the parameters' headline values (ron_ohm, csh_1v3_pf).
+Writes params.txt (the model's parameter file) in SIGNOFF_DIR; with --params-out PATH, a
+copy there too (how model/params_tt.txt is made: `make model-params`).
+
+Any failed simulation, missing output or unreadable value ends the bench with a message
+and a non-zero exit: it prints no figure that it could not measure.
+"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+FREQ = 2.45e9
+R_LOAD = 50.0
+ENV_LEVELS = [0.26, 0.65, 1.3]       # the transistors' windows, in this order
+LEVEL_ENDS = [60e-9, 100e-9, 160e-9]  # each window's end, s
+PHASE_PERIODS = 10
+POUT_PERIODS = 20
+GATE_POINTS = 400                     # samples of the gate waveform a period
+
+
+class BenchError(Exception):
+    """A step of the bench that did not give its result."""
+
+
+# ---------------------------------------------------------------- netlist reading
+
+def subckt_body(text, name):
+    """Lines of one .subckt in a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"no subckt {name} in the netlist")
+    return match.group(1).split(), [line for line in match.group(2).split("\n") if line.strip()]
+
+
+def switch_device(core_lines):
+    """The class-E switch's device line in the core: the nfet_g5v0d10v5 with its drain on SWD."""
+    found = [line for line in core_lines
+             if "nfet_g5v0d10v5" in line and not line.startswith("*") and line.split()[1].upper() == "SWD"]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} g5v0d10v5 devices drain on SWD in the core, where one is expected")
+    words = found[0].split()
+    return " ".join(words[6:])  # w= l= nf= ad= as= pd= ps=
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix (1.86n, 3.99, 40f)."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"unreadable value {text!r}")
+    return float(match.group(1)) * scales.get(match.group(2) or "", 1.0)
+
+
+def network(net_lines):
+    """The network's elements by name: inductors and resistors as values, MIMs as (w, l)."""
+    parts = {}
+    for line in net_lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0].upper()
+        if name[0] in "LR":
+            parts[name] = spice_number(words[3])
+        elif name[0] == "X" and "cap_mim" in line:
+            size = dict(re.findall(r"\b([wl])=([0-9.]+)", line.lower()))
+            parts[name] = (float(size["w"]), float(size["l"]))
+    for name in ("LF", "RF", "XC0", "L0", "R0", "LM", "RM", "XCP"):
+        if name not in parts:
+            raise BenchError(f"the network has no {name}")
+    return parts
+
+
+def top_wire_rfout(top_text):
+    """The top level's estimated wiring capacitance on RFOUT (Cwrfout)."""
+    match = re.search(r"^Cwrfout\s+RFOUT\s+VSS\s+(\S+)", top_text, re.M | re.I)
+    if not match:
+        raise BenchError("no Cwrfout in azodrainpa.sp")
+    return spice_number(match.group(1))
+
+
+def without_includes(text):
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+
+
+# ---------------------------------------------------------------- running ngspice
+
+def run_deck(folder, name, body, header, cells, extra=""):
+    """Write NAME.sp (title, corner header, cells, extra text, body) and run ngspice on it."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(f"* model bench: {name}\n.include {header}\n.include {cells}\n{extra}\n{body}\n.end\n")
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0 or re.search(r"^\s*(error|Error)\b|simulation\(s\) aborted|Transient analysis failed"
+                                            r"|doAnalyses: TRAN", text, re.M):
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): see {log}")
+    return text
+
+
+def read_table(path, columns):
+    """Rows of a wrdata file without header (each row: scale, value, or re, im pairs)."""
+    try:
+        rows = [[float(word) for word in line.split()] for line in open(path) if line.strip()]
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if not rows or any(len(row) != columns for row in rows):
+        raise BenchError(f"{path}: rows of {sorted({len(row) for row in rows})} values where {columns} are expected")
+    return np.array(rows)
+
+
+# ---------------------------------------------------------------- the block runs
+
+def switch_iv(folder, header, cells, device, vdd):
+    """I(vg, vd) of the switch on a uniform grid: vg 0 to VDD + 0.1, vd -1 to 5 V."""
+    vg_top = math.ceil((vdd + 0.1) / 0.05) * 0.05
+    nvg, nvd = int(round(vg_top / 0.05)) + 1, 61
+    body = f"""\
+.subckt swx D G S
+XM D G S S sky130_fd_pr__nfet_g5v0d10v5 {device}
+.ends swx
+Vd d 0 0
+Vg g 0 0
+X1 d g 0 swx
+.control
+set num_threads=1
+dc Vd -1 5 0.1 Vg 0 {vg_top:.3f} 0.05
+wrdata iv.dat i(Vd)
+.endc"""
+    run_deck(folder, "iv", body, header, cells)
+    rows = read_table(os.path.join(folder, "iv.dat"), 2)
+    if len(rows) != nvg * nvd:
+        raise BenchError(f"iv: {len(rows)} points where {nvg} x {nvd} are swept")
+    current = -rows[:, 1].reshape(nvg, nvd)   # into the drain; outer sweep vg, inner vd
+    vd = rows[:nvd, 0]
+    if abs(vd[0] + 1) > 1e-6 or abs(vd[-1] - 5) > 1e-6:
+        raise BenchError("iv: the drain sweep is not -1 to 5 V")
+    ron = 0.2 / (np.interp(0.1, vd, current[-1]) - np.interp(-0.1, vd, current[-1]))
+    return {"nvg": nvg, "nvd": nvd, "vg0": 0.0, "dvg": 0.05, "vd0": -1.0, "dvd": 0.1,
+            "i": current, "ron_ohm": float(ron)}
+
+
+def capacitances(folder, header, cells, parts, vdd):
+    """C(vd) on SWD with the switch off; the core's capacitance at RFOUT; the network's MIMs."""
+    omega = 2 * math.pi * FREQ
+    biases = [round(-1.0 + 0.25 * k, 3) for k in range(25)]   # -1 to 5 V
+    w0, l0 = parts["XC0"]
+    wp, lp = parts["XCP"]
+    steps = "\n".join(f"alter Vswd dc = {v}\nac lin 1 {FREQ:g} {FREQ:g}\nwrdata cv.dat i(Vswd)" for v in biases)
+    body = f"""\
+Vdd vdd 0 {{vdd}}
+* DRVO held high: SWG low, the switch off, both neutralising nodes still
+Vdrvo drvo 0 {{vdd}}
+Vswd swd 0 dc 0 ac 1
+Vrf rfout 0 dc 0 ac 1
+Ib ibdet 0 10u
+X1 vdd 0 drvo swd rfout ibdet det core
+Cdet det 0 10p
+Rdet det 0 1meg
+Vc0 nc0 0 dc 0 ac 1
+XC0 nc0 0 sky130_fd_pr__cap_mim_m3_1 w={w0} l={l0}
+Vcp ncp 0 dc 0 ac 1
+XCP ncp 0 sky130_fd_pr__cap_mim_m3_1 w={wp} l={lp}
+.control
+set num_threads=1
+set appendwrite
+set wr_singlescale
+ac lin 1 {FREQ:g} {FREQ:g}
+wrdata cfix.dat i(Vrf) i(Vc0) i(Vcp)
+{steps}
+.endc"""
+    for name in ("cv.dat", "cfix.dat"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    run_deck(folder, "cv", body, header, cells)
+    rows = read_table(os.path.join(folder, "cv.dat"), 3)
+    if len(rows) != len(biases):
+        raise BenchError(f"cv: {len(rows)} AC points where {len(biases)} biases are run")
+    # ngspice's branch current flows into the source's + node: a capacitor on it reads -jwC
+    csh = -rows[:, 2] / omega
+    fixed = read_table(os.path.join(folder, "cfix.dat"), 7)[0]
+    c_rfout, c_c0, c_cp = (-fixed[k] / omega for k in (2, 4, 6))
+    for name, value in (("SWD", csh.min()), ("RFOUT", c_rfout), ("C0", c_c0), ("CP", c_cp)):
+        if not value > 0:
+            raise BenchError(f"cv: the capacitance on {name} reads {value:g} F")
+    return {"v0": biases[0], "dv": 0.25, "c": csh, "c_rfout": c_rfout, "c0": c_c0, "cp": c_cp}
+
+
+def drive(folder, header, cells, vdd):
+    """Gate waveform and injected current at SWD (held at 0 V) over one period, RFIN's phase at zero."""
+    tper = 1.0 / FREQ
+    body = f"""\
+.param tper={{1/{FREQ:g}}} tedge=30p tdel=0.1n
+Vdd vdd 0 {{vdd}}
+Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
+Rrf rfs rfin 50
+Xg vdd 0 rfin rfg guard
+Xd vdd 0 rfg drvo drv
+Vswd swd 0 0
+Ib ibdet 0 10u
+X1 vdd 0 drvo swd rfout ibdet det core
+Rl rfout 0 50
+Cdet det 0 10p
+Rdet det 0 1meg
+.save v(rfin) v(x1.swg) i(Vswd)
+.control
+set num_threads=1
+tran 1p 8n 0 1p
+let rfin = v(rfin)
+let swg = v(x1.swg)
+let inj = i(Vswd)
+set wr_singlescale
+set wr_vecnames
+wrdata drive.dat rfin swg inj
+.endc"""
+    run_deck(folder, "drive", body, header, cells)
+    data = measure.read_wrdata(os.path.join(folder, "drive.dat"))
+    time = measure.column(data, "time")
+    t_end = time[-1]
+    ta = t_end - 4 * tper
+    ref = measure.phasor(time, measure.column(data, "rfin"), FREQ, ta, 4)
+    # RFIN ~ |A| cos(w (t - ta) + phi): its phase is zero at t0 = ta - phi / w
+    t0 = ta - np.angle(ref) / (2 * math.pi * FREQ)
+    if t0 < t_end - 5 * tper:
+        t0 += tper
+    grid = t0 + np.arange(GATE_POINTS) * tper / GATE_POINTS
+    swg = np.interp(grid, time, measure.column(data, "swg"))
+    # the source's branch current flows into its + node, SWD: the charge the core pushes into SWD
+    inj = np.interp(grid, time, measure.column(data, "inj"))
+    if swg.max() < 0.8 * vdd or swg.min() > 0.2 * vdd:
+        raise BenchError(f"drive: SWG swings only {swg.min():.3f} to {swg.max():.3f} V")
+    return {"gate": swg, "inject": inj}
+
+
+def modulator(folder, header, cells, vdd, vref, r_load, mod_text):
+    """Static transfer V(VDRAIN) against VIN with a resistive DC load, -3 dB bandwidth at
+    0.65 V, and the drain level with IDLE high."""
+    body = f"""\
+{mod_text}
+Vdd vdd 0 {{vdd}}
+Vref vrefs 0 {{vref}}
+Rref vrefs vref 100
+Xb vdd 0 ibota ibdet bias
+Ib vdd ibdet 10u
+Vin vin 0 dc 0.65 ac 1
+Vidle idle 0 0
+Xm vdd 0 vin idle vdrain vdrain ibota vref mod
+Rl vdrain 0 {r_load:.4g}
+.control
+set num_threads=1
+dc Vin 0 1.5 0.05
+wrdata mod_dc.dat v(vdrain)
+ac dec 40 1e5 1e9
+wrdata mod_ac.dat v(vdrain)
+alter Vidle dc = {vdd}
+alter Vin dc = {vref / 8:.5f}
+op
+print v(vdrain)
+.endc"""
+    text = run_deck(folder, "mod", body, header, cells)
+    dc = read_table(os.path.join(folder, "mod_dc.dat"), 2)
+    if len(dc) != 31:
+        raise BenchError(f"mod: {len(dc)} DC points where 31 are swept")
+    ac = read_table(os.path.join(folder, "mod_ac.dat"), 3)
+    gain = np.hypot(ac[:, 1], ac[:, 2])
+    below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+    if not len(below):
+        raise BenchError("mod: the closed loop has no -3 dB point below 1 GHz")
+    f3db = float(ac[below[0], 0])
+    match = re.findall(r"^v\(vdrain\)\s*=\s*(\S+)", text, re.M)
+    if len(match) != 1:
+        raise BenchError("mod: no idle level printed")
+    return {"v0": 0.0, "dv": 0.05, "m": dc[:, 1], "f3db": f3db, "idle": float(match[0])}
+
+
+DET_LEVELS = [0.0, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.3, 1.6, 2.0]
+DET_WINDOW = 30e-9
+
+
+def detector(folder, header, cells, vdd):
+    """DET against the carrier's amplitude on RFOUT (one window per level, sources in series
+    that start on whole periods, so their sines add), and DET's settling time constant."""
+    tper = 1.0 / FREQ
+    lines, node = [], "rfout"
+    for k in range(1, len(DET_LEVELS)):
+        start = round(k * DET_WINDOW / tper) * tper
+        nxt = f"s{k}" if k < len(DET_LEVELS) - 1 else "0"
+        lines.append(f"Vs{k} {node} {nxt} sin(0 {DET_LEVELS[k] - DET_LEVELS[k - 1]:.4f} {FREQ:g} {start:.6e})")
+        node = nxt
+    stop = len(DET_LEVELS) * DET_WINDOW
+    body = "\n".join(lines) + f"""
+Vdd vdd 0 {{vdd}}
+Vdrvo drvo 0 {{vdd}}
+Vswd swd 0 1.3
+Xb vdd 0 ibota ibdet bias
+Iota vdd ibota 10u
+X1 vdd 0 drvo swd rfout ibdet det core
+Cdet det 0 10p
+Rdet det 0 1meg
+.save v(det)
+.control
+set num_threads=1
+tran 5p {stop:.4g} 0 5p
+let det = v(det)
+set wr_singlescale
+set wr_vecnames
+wrdata det.dat det
+.endc"""
+    run_deck(folder, "det", body, header, cells)
+    data = measure.read_wrdata(os.path.join(folder, "det.dat"))
+    time, det = measure.column(data, "time"), measure.column(data, "det")
+    levels = [measure.mean(time, det, (k + 1) * DET_WINDOW - 3e-9, (k + 1) * DET_WINDOW - 1e-9)
+              for k in range(len(DET_LEVELS))]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise BenchError(f"det: DET does not rise with the amplitude: {levels}")
+    # settling: the largest step's 63 % point after it starts
+    k = int(np.argmax(np.diff(levels))) + 1
+    start = k * DET_WINDOW
+    target = levels[k - 1] + 0.632 * (levels[k] - levels[k - 1])
+    tau = measure.crossing(time, det, target, True, after=start) - start
+    grid = np.arange(0.0, 2.0 + 1e-9, 0.05)
+    return {"a0": 0.0, "da": 0.05, "d": np.interp(grid, DET_LEVELS, levels), "tau": tau}
+
+
+def transistors(folder, header, cells, top_text, mod_text):
+    """The whole IP at ENV 0.26, 0.65 and 1.3 V: Pout at 1.3 V, phases relative to 1.3 V."""
+    body = f"""\
+{mod_text}
+{top_text}
+.param tper={{1/{FREQ:g}}} tedge=30p tdel=0.1n
+Vdd vdd 0 {{vdd}}
+Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
+Rrf rfs rfin 50
+Venv envs 0 pwl(0 0.26 60n 0.26 61n 0.65 100n 0.65 101n 1.3)
+Renv envs env 1k
+Vref vrefs 0 {{vref}}
+Rref vrefs vref 100
+Vtest tests 0 0
+Rtest tests test 1k
+Vlogic logics 0 0
+Rc0 logics code0 50
+Rc1 logics code1 50
+Rc2 logics code2 50
+Rrun logics run 50
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+Rload rfout 0 50
+Cdet det 0 10p
+Rdet det 0 1meg
+.option interp
+.save v(rfout) v(rfin) v(x1.vdrain)
+.control
+set num_threads=1
+tran 2p 160n 0 2p
+let rfout = v(rfout)
+let rfin = v(rfin)
+let vdrain = v(x1.vdrain)
+set wr_singlescale
+set wr_vecnames
+wrdata ref.dat rfout rfin vdrain
+.endc"""
+    run_deck(folder, "ref", body, header, cells)
+    data = measure.read_wrdata(os.path.join(folder, "ref.dat"))
+    figures = measure.amam_figures(data, FREQ, PHASE_PERIODS, LEVEL_ENDS)
+    time = measure.column(data, "time")
+    first = measure.phasor(time, measure.column(data, "rfout"), FREQ, LEVEL_ENDS[-1] - POUT_PERIODS / FREQ,
+                           POUT_PERIODS)
+    return {"pout_dbm": measure.dbm(abs(first) ** 2 / (2 * R_LOAD)),
+            "phases": [figures[f"ph{k}_deg"] for k in range(len(ENV_LEVELS))],
+            "vdrain": [figures[f"vd{k}_v"] for k in range(len(ENV_LEVELS))]}
+
+
+# ---------------------------------------------------------------- the model
+
+def write_params(path, corner, values):
+    """The model's parameter file: '#' comments, then lines 'name count value ...'."""
+    def line(name, numbers):
+        numbers = [float(x) for x in np.ravel(numbers)]
+        if not all(map(math.isfinite, numbers)):
+            raise BenchError(f"parameter {name} is not finite")
+        return f"{name} {len(numbers)} " + " ".join(f"{x:.7g}" for x in numbers)
+    sw, cv, gate, mod, det, parts = (values[k] for k in ("switch", "cv", "drive", "mod", "det", "parts"))
+    lines = [
+        f"# generated by benches/model.py from block runs at corner {corner} (ngspice, the IP's netlists)",
+        "# name count values; units V, A, s, F, H, ohm",
+        line("freq", [FREQ]),
+        line("vref", [values["vref"]]),
+        line("lf", [parts["LF"], parts["RF"]]),
+        line("c0", [cv["c0"]]),
+        line("l0", [parts["L0"], parts["R0"]]),
+        line("lm", [parts["LM"], parts["RM"]]),
+        line("co", [cv["cp"] + cv["c_rfout"] + values["c_wire"]]),
+        line("rl", [R_LOAD]),
+        line("csh", [cv["v0"], cv["dv"], *cv["c"]]),
+        line("switch", [sw["nvg"], sw["nvd"], sw["vg0"], sw["dvg"], sw["vd0"], sw["dvd"], *sw["i"].ravel()]),
+        line("gate", gate["gate"]),
+        line("inject", gate["inject"]),
+        line("mod", [mod["v0"], mod["dv"], *mod["m"]]),
+        line("mod_idle", [mod["idle"]]),
+        line("mod_tau", [1.0 / (2 * math.pi * mod["f3db"])]),
+        line("det", [det["a0"], det["da"], *det["d"]]),
+        line("det_tau", [det["tau"]]),
+    ]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_model(folder, root, params, envs):
+    """Compile and run model/model_run.sv: at each ENV, drain supply, Pout, phase, efficiency."""
+    binary = os.path.join(folder, "model_run.vvp")
+    sources = [os.path.join(root, "model", name) for name in ("classe.sv", "azodrainpa_model.sv", "model_run.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()[:400]}")
+    args = ["vvp", "-n", binary, f"+params={params}", f"+envs={','.join(str(e) for e in envs)}"]
+    result = subprocess.run(args, capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "model_run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return parse_model_output(result.stdout, len(envs))
+
+
+def parse_model_output(text, count):
+    """Lines 'point K env=.. vdrain=.. pout_dbm=.. phase_deg=.. de_pct=.. idc_a=..' of model_run."""
+    points = {}
+    for line in text.split("\n"):
+        if not line.startswith("point "):
+            continue
+        words = line.split()
+        try:
+            number = int(words[1])
+            fields = dict(word.split("=", 1) for word in words[2:])
+            points[number] = {key: float(fields[key]) for key in ("env", "vdrain", "pout_dbm", "phase_deg", "de_pct", "idc_a")}
+        except (ValueError, KeyError, IndexError):
+            raise BenchError(f"unparsed model line {line[:100]!r}") from None
+        if not all(map(math.isfinite, points[number].values())):
+            raise BenchError(f"the model's point {number} is not finite")
+    if sorted(points) != list(range(count)):
+        raise BenchError(f"the model gave points {sorted(points)} where {count} were asked")
+    return [points[k] for k in range(count)]
+
+
+def compare(tr, model):
+    """Figures of the agreement: Pout at 1.3 V (the last level) and the phases at the others."""
+    if len(model) != len(ENV_LEVELS) or len(tr["phases"]) != len(ENV_LEVELS):
+        raise BenchError("the model and the transistors have different levels")
+    figures = {"pout_tr_dbm": tr["pout_dbm"], "pout_model_dbm": model[-1]["pout_dbm"],
+               "pout_err_db": abs(model[-1]["pout_dbm"] - tr["pout_dbm"]),
+               "de_model_pct": model[-1]["de_pct"]}
+    errors = []
+    for k, level in enumerate(ENV_LEVELS[:-1]):
+        ph_model = model[k]["phase_deg"] - model[-1]["phase_deg"]
+        error = (ph_model - tr["phases"][k] + 180.0) % 360.0 - 180.0
+        figures[f"ph_tr_{k}_deg"] = tr["phases"][k]
+        figures[f"ph_model_{k}_deg"] = ph_model
+        errors.append(abs(error))
+    figures["phase_err_deg"] = max(errors)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--params-out", help="also copy the parameter file here")
+    parser.add_argument("--no-transistors", action="store_true",
+                        help="block runs and the model only (parameter files, records)")
+    args = parser.parse_args(argv)
+    root = os.getcwd()
+    try:
+        env = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("header", "netlist", "dir", "vdd", "vref", "corner")}
+        missing = [name for name, value in env.items() if not value]
+        if missing:
+            raise BenchError(f"SIGNOFF_{', SIGNOFF_'.join(m.upper() for m in missing)} not set: run under signoff")
+        folder, header, cells = env["dir"], env["header"], env["netlist"]
+        vdd, vref = float(env["vdd"]), float(env["vref"])
+        netlist = open(cells).read()
+        _, core_lines = subckt_body(netlist, "core")
+        _, net_lines = subckt_body(netlist, "net")
+        top_text = without_includes(open(os.path.join(root, "design", "azodrainpa.sp")).read())
+        mod_text = without_includes(open(os.path.join(root, "design", "mod.sp")).read())
+        parts = network(net_lines)
+        values = {"parts": parts, "vref": vref, "c_wire": top_wire_rfout(top_text)}
+        values["switch"] = switch_iv(folder, header, cells, switch_device(core_lines), vdd)
+        values["cv"] = capacitances(folder, header, cells, parts, vdd)
+        values["drive"] = drive(folder, header, cells, vdd)
+        values["det"] = detector(folder, header, cells, vdd)
+        # the modulator's DC load is the stage's own, from the model at 1.3 V with an ideal supply
+        values["mod"] = {"v0": 0.0, "dv": 1.5, "m": [0.0, 1.5], "f3db": 1e7, "idle": 0.0}
+        params = os.path.join(folder, "params.txt")
+        write_params(params, env["corner"], values)
+        first = run_model(folder, root, params, [1.3])[0]
+        if not first["idc_a"] > 0:
+            raise BenchError(f"the model draws {first['idc_a']:g} A at 1.3 V drain")
+        r_load = first["vdrain"] / first["idc_a"]
+        values["mod"] = modulator(folder, header, cells, vdd, vref, r_load, mod_text)
+        write_params(params, env["corner"], values)
+        if args.params_out:
+            shutil.copyfile(params, args.params_out)
+        model = run_model(folder, root, params, ENV_LEVELS)
+        figures = {"ron_ohm": values["switch"]["ron_ohm"],
+                   "csh_1v3_pf": 1e12 * float(np.interp(1.3, values["cv"]["v0"] + 0.25 * np.arange(len(values["cv"]["c"])), values["cv"]["c"])),
+                   "mod_f3db_mhz": values["mod"]["f3db"] / 1e6, "det_tau_ns": values["det"]["tau"] * 1e9}
+        if not args.no_transistors:
+            figures.update(compare(transistors(folder, header, cells, top_text, mod_text), model))
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,213 @@
+// classe: the class-E output stage of azodrainpa as its state equations, in real numbers.
+//
+// The stage, from the drain supply VD to the 50 ohm load:
+//
+//   VD --LF--RF--+-- SWD --C0--L0--R0--LM--RM--+-- RFOUT
+//                |                              |
+//        switch I(vg, vs) ,  shunt Csh(vs)      CO || RL
+//        injected charge i_inj(t)
+//
+// States: vs (V(SWD)), i_f (feed current), v_c0 (series C0), i_s (series branch current),
+// v_o (V(RFOUT)). With the gate waveform vg(t) of one carrier period:
+//
+//   Csh(vs) dvs/dt = i_f - I(vg(t), vs) - i_s + i_inj(t)
+//   LF di_f/dt     = VD - RF i_f - vs
+//   C0 dv_c0/dt    = i_s
+//   (L0 + LM) di_s/dt = vs - v_c0 - (R0 + RM) i_s - v_o
+//   CO dv_o/dt     = i_s - v_o / RL
+//
+// I(vg, vs) is the switch's own drain current (extracted device, DC sweep at the corner;
+// the reverse region below 0 V, its drain junction included). Csh(vs) is everything on
+// SWD with the switch off and its driven nodes still (AC at the carrier: the switch's
+// drain and gate-drain capacitance, both neutralising MIMs, the drawn wiring). vg(t) and
+// i_inj(t) come from one run of the guard, driver and core with SWD held at 0 V: i_inj is
+// the charge that the gate and the two neutralising nodes push into SWD as they switch
+// (their feedthrough, net of neutralisation). CO is the match's shunt MIM with what the
+// core and the wiring add at RFOUT. Every value comes from the block runs at one corner
+// (benches/model.py writes them); nothing here is fitted to the transistors' Pout.
+//
+// steady() integrates the equations with fourth-order Runge-Kutta, from the DC state, for
+// CYCLES carrier periods, and takes the fundamental of v_o over the last AVERAGE periods
+// (its phase against RFIN's fundamental, whose phase is zero at the tables' t = 0), and the
+// drain supply's mean current.
+`timescale 1ns / 1ps
+module classe;
+    localparam integer STEPS   = 800;   // RK4 steps a carrier period (0.51 ps)
+    localparam integer CYCLES  = 24;    // from the DC state; the slowest mode decays in ~1
+    localparam integer AVERAGE = 4;     // periods of the Fourier sum
+    localparam real    PI      = 3.14159265358979;
+
+    // ---- parameters, from the block runs at one corner
+    real freq;                          // carrier, Hz
+    real lf, rf;                        // DC feed: L and its series R
+    real c0, l0, r0;                    // series branch
+    real lm, rm;                        // L-match series L and R
+    real co, rl;                        // RFOUT: shunt capacitance and the load
+    integer ncv;                        // Csh(vs) on a uniform grid of drain voltage
+    real cv_v0, cv_dv;
+    real cv_c [0:127];
+    integer nvg, nvd;                   // I(vg, vs) on a uniform grid, row by vg
+    real sw_vg0, sw_dvg, sw_vd0, sw_dvd;
+    real sw_i [0:8191];
+    integer ng;                         // vg(t), i_inj(t) over one period, t = k T / ng
+    real g_v [0:1023];
+    real g_i [0:1023];
+
+    // ---- reading the parameter file: lines "name count value ...", '#' lines skipped
+    task automatic load(input string path);
+        integer fd, n, k, code, seen;
+        string key;
+        real x;
+        real vals [0:8191];
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "classe: cannot read %s", path);
+        seen = 0;
+        while (!$feof(fd)) begin
+            code = $fscanf(fd, " %s", key);
+            if (code != 1) break;
+            if (key.substr(0, 0) == "#") begin
+                code = $fgets(key, fd);
+                continue;
+            end
+            code = $fscanf(fd, " %d", n);
+            if (code != 1 || n < 1 || n > 8192) $fatal(1, "classe: %s: bad count after %s", path, key);
+            for (k = 0; k < n; k = k + 1) begin
+                code = $fscanf(fd, " %f", x);
+                if (code != 1) $fatal(1, "classe: %s: unreadable value %0d of %s", path, k, key);
+                vals[k] = x;
+            end
+            if (0) ;
+                else if (key == "freq")  begin freq = vals[0]; seen = seen | 1; end
+                else if (key == "lf")    begin lf = vals[0]; rf = vals[1]; seen = seen | 2; end
+                else if (key == "c0")    begin c0 = vals[0]; seen = seen | 4; end
+                else if (key == "l0")    begin l0 = vals[0]; r0 = vals[1]; seen = seen | 8; end
+                else if (key == "lm")    begin lm = vals[0]; rm = vals[1]; seen = seen | 16; end
+                else if (key == "co")    begin co = vals[0]; seen = seen | 32; end
+                else if (key == "rl")    begin rl = vals[0]; seen = seen | 64; end
+                else if (key == "csh")   begin  // v0 dv c(v0) c(v0+dv) ...
+                    cv_v0 = vals[0]; cv_dv = vals[1]; ncv = n - 2;
+                    if (ncv < 2 || ncv > 128) $fatal(1, "classe: csh has %0d points", ncv);
+                    for (k = 0; k < ncv; k = k + 1) cv_c[k] = vals[k + 2];
+                    seen = seen | 128;
+                end
+                else if (key == "switch") begin // nvg nvd vg0 dvg vd0 dvd, then I row by vg
+                    nvg = $rtoi(vals[0]); nvd = $rtoi(vals[1]);
+                    sw_vg0 = vals[2]; sw_dvg = vals[3]; sw_vd0 = vals[4]; sw_dvd = vals[5];
+                    if (nvg < 2 || nvd < 2 || n != 6 + nvg * nvd)
+                        $fatal(1, "classe: switch table of %0d values for %0d x %0d", n - 6, nvg, nvd);
+                    for (k = 0; k < nvg * nvd; k = k + 1) sw_i[k] = vals[k + 6];
+                    seen = seen | 256;
+                end
+                else if (key == "gate")  begin
+                    ng = n;
+                    if (ng > 1024) $fatal(1, "classe: gate table of %0d points", ng);
+                    for (k = 0; k < n; k = k + 1) g_v[k] = vals[k];
+                    seen = seen | 512;
+                end
+                else if (key == "inject") begin
+                    if (n != ng) $fatal(1, "classe: inject has %0d points, gate %0d", n, ng);
+                    for (k = 0; k < n; k = k + 1) g_i[k] = vals[k];
+                    seen = seen | 1024;
+                end
+        end
+        $fclose(fd);
+        if (seen != 2047) $fatal(1, "classe: %s lacks parameters (mask %0d of 2047)", path, seen);
+    endtask
+
+    // ---- the parts' equations
+    // Csh(vs): linear between grid points, held at the ends
+    function automatic real csh(input real v);
+        real u; integer k;
+        u = (v - cv_v0) / cv_dv;
+        if (u <= 0.0) return cv_c[0];
+        if (u >= ncv - 1) return cv_c[ncv - 1];
+        k = $rtoi(u);
+        return cv_c[k] + (u - k) * (cv_c[k + 1] - cv_c[k]);
+    endfunction
+
+    // I(vg, vs): bilinear between grid points; vs beyond the grid extends the last slope
+    function automatic real isw(input real vg, input real vs);
+        real u, w, a, b; integer i, j;
+        u = (vg - sw_vg0) / sw_dvg;
+        if (u < 0.0) u = 0.0;
+        if (u > nvg - 1) u = nvg - 1;
+        i = $rtoi(u);
+        if (i > nvg - 2) i = nvg - 2;
+        w = (vs - sw_vd0) / sw_dvd;
+        j = $rtoi(w);
+        if (w < 0.0) j = 0;
+        if (j > nvd - 2) j = nvd - 2;
+        a = sw_i[i * nvd + j] + (w - j) * (sw_i[i * nvd + j + 1] - sw_i[i * nvd + j]);
+        b = sw_i[(i + 1) * nvd + j] + (w - j) * (sw_i[(i + 1) * nvd + j + 1] - sw_i[(i + 1) * nvd + j]);
+        return a + (u - i) * (b - a);
+    endfunction
+
+    // a periodic table at t (s), linear between its points
+    function automatic real periodic(input integer which, input real t);
+        real u, a, b; integer k, k1;
+        u = t * freq;
+        u = (u - $floor(u)) * ng;
+        k = $rtoi(u);
+        if (k >= ng) k = ng - 1;
+        k1 = (k + 1) % ng;
+        a = which ? g_i[k] : g_v[k];
+        b = which ? g_i[k1] : g_v[k1];
+        return a + (u - k) * (b - a);
+    endfunction
+
+    // the state equations: derivatives at time t
+    real vdc;                           // drain supply of the present solve
+    task automatic deriv(input real t, input real vs, input real i_f, input real v_c0,
+                         input real i_s, input real v_o,
+                         output real d_vs, output real d_if, output real d_vc0,
+                         output real d_is, output real d_vo);
+        d_vs  = (i_f - isw(periodic(0, t), vs) - i_s + periodic(1, t)) / csh(vs);
+        d_if  = (vdc - rf * i_f - vs) / lf;
+        d_vc0 = i_s / c0;
+        d_is  = (vs - v_c0 - (r0 + rm) * i_s - v_o) / (l0 + lm);
+        d_vo  = (i_s - v_o / rl) / co;
+    endtask
+
+    // ---- one operating point: drain supply vd in; fundamental of V(RFOUT) (amplitude, V,
+    // and phase against RFIN, degrees), mean feed current (A) and peak V(SWD) (V) out
+    task automatic steady(input real vd, output real amp, output real phase,
+                         output real idc, output real vpeak);
+        real T, h, t, vs, i_f, v_c0, i_s, v_o;
+        real a1, a2, a3, a4, a5, b1, b2, b3, b4, b5, c1, c2, c3, c4, c5, e1, e2, e3, e4, e5;
+        real re, im, isum, w;
+        integer n, last;
+        vdc = vd;
+        T = 1.0 / freq;
+        h = T / STEPS;
+        w = 2.0 * PI * freq;
+        vs = vd; i_f = 0.0; v_c0 = vd; i_s = 0.0; v_o = 0.0;   // the DC state
+        re = 0.0; im = 0.0; isum = 0.0; vpeak = vd;
+        last = (CYCLES - AVERAGE) * STEPS;
+        for (n = 0; n < CYCLES * STEPS; n = n + 1) begin
+            t = n * h;
+            if (n >= last) begin        // rectangle sums over whole periods
+                re = re + v_o * $cos(w * t);
+                im = im - v_o * $sin(w * t);
+                isum = isum + i_f;
+                if (vs > vpeak) vpeak = vs;
+            end
+            deriv(t, vs, i_f, v_c0, i_s, v_o, a1, a2, a3, a4, a5);
+            deriv(t + h / 2, vs + h / 2 * a1, i_f + h / 2 * a2, v_c0 + h / 2 * a3,
+                  i_s + h / 2 * a4, v_o + h / 2 * a5, b1, b2, b3, b4, b5);
+            deriv(t + h / 2, vs + h / 2 * b1, i_f + h / 2 * b2, v_c0 + h / 2 * b3,
+                  i_s + h / 2 * b4, v_o + h / 2 * b5, c1, c2, c3, c4, c5);
+            deriv(t + h, vs + h * c1, i_f + h * c2, v_c0 + h * c3,
+                  i_s + h * c4, v_o + h * c5, e1, e2, e3, e4, e5);
+            vs   = vs   + h / 6 * (a1 + 2 * b1 + 2 * c1 + e1);
+            i_f  = i_f  + h / 6 * (a2 + 2 * b2 + 2 * c2 + e2);
+            v_c0 = v_c0 + h / 6 * (a3 + 2 * b3 + 2 * c3 + e3);
+            i_s  = i_s  + h / 6 * (a4 + 2 * b4 + 2 * c4 + e4);
+            v_o  = v_o  + h / 6 * (a5 + 2 * b5 + 2 * c5 + e5);
+        end
+        re = 2.0 * re / (AVERAGE * STEPS);
+        im = 2.0 * im / (AVERAGE * STEPS);
+        amp = $sqrt(re * re + im * im);
+        phase = $atan2(im, re) * 180.0 / PI;
+        idc = isum / (AVERAGE * STEPS);
+    endtask
+endmodule

@@ -1,0 +1,40 @@
+// model_run: the model's static operating points, for the model bench (benches/model.py)
+// and the model's records. +params=FILE names the parameter file, +envs=E1,E2,... the
+// envelope levels (V, mission mode). For each level it prints one line:
+//   point K env=.. vdrain=.. pout_dbm=.. phase_deg=.. de_pct=.. idc_a=.. vpeak_v=..
+// vdrain is the modulator's static transfer at that ENV; the stage is solved there
+// directly (not from the model's grid); phase_deg is against RFIN, not yet referred to 1.3 V.
+`timescale 1ns / 1ps
+module model_run;
+    logic carrier = 1'b1, test = 1'b0, run = 1'b0;
+    logic [2:0] code = 3'd0;
+    real env = 1.3;
+    real vdrain, pout_dbm, phase_deg, det;
+    azodrainpa_model dut(.carrier(carrier), .test(test), .code(code), .run(run), .env(env),
+                         .vdrain(vdrain), .pout_dbm(pout_dbm), .phase_deg(phase_deg), .det(det));
+
+    string list, item;
+    real level, vd, amp, phase, idc, vpeak, pout;
+    integer k, start, count;
+    initial begin
+        if (!$value$plusargs("envs=%s", list)) $fatal(1, "model_run: no +envs=");
+        wait (dut.ready);
+        count = 0;
+        start = 0;
+        for (k = 0; k <= list.len(); k = k + 1) begin
+            if (k == list.len() || list.substr(k, k) == ",") begin
+                item = list.substr(start, k - 1);
+                if ($sscanf(item, "%f", level) != 1) $fatal(1, "model_run: unreadable level %s", item);
+                vd = dut.mod_static(level);
+                dut.stage.steady(vd, amp, phase, idc, vpeak);
+                pout = amp * amp / (2.0 * dut.stage.rl);
+                $display("point %0d env=%.6g vdrain=%.6g pout_dbm=%.6g phase_deg=%.6g de_pct=%.6g idc_a=%.6g vpeak_v=%.6g",
+                         count, level, vd, 10.0 * $log10(pout / 1e-3), phase,
+                         100.0 * pout / (vd * idc), idc, vpeak);
+                count = count + 1;
+                start = k + 1;
+            end
+        end
+        $finish;
+    end
+endmodule
