@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-params phase-table model-records
+.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-params phase-table model-records plots
 
 all: rtl layout
 
@@ -83,6 +83,19 @@ model-records: deps rtl layout
 	done; wait
 	$(PYTHON) tools/model_sweep.py records docs/model_records.md \
 	  $(foreach c,$(MODEL_CORNERS),build/signoff/model_$(c)/spec/model/$(c)/params.txt) --plot docs/model_amam.png
+
+# The datasheet's curves from bench runs at tt (extracted core), each PNG titled with its
+# run folder; the model's curves come from model-records, the layout's from layout/render.py.
+plots: deps rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	# a row missed in these runs (turn_on) ends signoff sim non-zero: the runs are read for
+	# their waveforms only, and tools/plots.py fails on any that is missing
+	-signoff sim signoff/azodrainpa.toml pa --corner tt --out build/signoff/plots_pa
+	-signoff sim signoff/azodrainpa.toml det --corner tt --samples 0 --out build/signoff/plots_det
+	-signoff sim signoff/azodrainpa.toml mod --corner tt --at vdrain=1.3 --out build/signoff/plots_mod
+	$(PYTHON) tools/plots.py switch build/signoff/plots_pa/spec/pa/tt docs/switch_waveforms.png
+	$(PYTHON) tools/plots.py det build/signoff/plots_det/spec/det/tt docs/det_staircase.png
+	$(PYTHON) tools/plots.py mod build/signoff/plots_mod/spec/mod/tt_vdrain_1.3 docs/mod_loop.png
 
 clean:
 	rm -rf build

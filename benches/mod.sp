@@ -113,6 +113,9 @@ if pa_ok < 0.5
   let bw_mhz = -1
 end
 echo "bw_mhz = $&bw_mhz"
+* the closed-loop response, for the datasheet's plot
+set wr_singlescale
+wrdata mod_cl.dat hdb
 * loop gain by injection
 alter @venv[acmag]=0
 alter @vinj[acmag]=1
@@ -120,6 +123,8 @@ ac dec 50 10k 10g
 let lg = -v(vdrain)/v(fb)
 let lgdb = db(lg)
 let lgph = 180/pi*cph(lg)
+* the loop gain, for the datasheet's plot
+wrdata mod_lg.dat lgdb lgph
 let ugf_hz = -1
 let ph_ugf = -1000
 meas ac ugf_hz when lgdb=0 fall=1

@@ -444,7 +444,7 @@ def run_model(folder, root, params, envs):
     result = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()[:400]}")
-    args = ["vvp", "-n", binary, f"+params={params}", f"+envs={','.join(str(e) for e in envs)}"]
+    args = ["vvp", "-n", binary, f"+params={params}", "+static", f"+envs={','.join(str(e) for e in envs)}"]
     result = subprocess.run(args, capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "model_run.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

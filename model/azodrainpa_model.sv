@@ -138,10 +138,15 @@ module azodrainpa_model (
     string path;
     integer k;
     real a, p, i, vp;
-    initial begin
+    initial begin : init
         if (!$value$plusargs("params=%s", path)) path = "model/params_tt.txt";
         stage.load(path);
         load(path);
+        // +static: static points only (model_run), no grid and so no envelope outputs
+        if ($test$plusargs("static")) begin
+            ready = 1'b1;
+            disable init;
+        end
         for (k = 0; k < NVD; k = k + 1) begin
             stage.steady(k * VD_STEP, a, p, i, vp);
             vd_amp[k] = a; vd_ph[k] = p; vd_idc[k] = i;
@@ -159,7 +164,7 @@ module azodrainpa_model (
 
     // the envelope equations, one TICK at a time
     real amp_now;
-    always #(TICK) if (ready) begin
+    always #(TICK) if (ready && !$test$plusargs("static")) begin
         vdrain = vdrain + (vdrain_target() - vdrain) * (1.0 - $exp(-TICK * 1e-9 / tau_mod));
         amp_now = carrier ? amp_at(vdrain) : 0.0;
         pout_dbm = (amp_now > 0.0) ? 10.0 * $log10(amp_now * amp_now / (2.0 * stage.rl) / 1e-3) : -200.0;

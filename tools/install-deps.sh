@@ -5,7 +5,7 @@
 set -euo pipefail
 PYTHON=${PYTHON:-python3}
 missing=()
-for tool in ngspice iverilog signoff stdbuf magic netgen; do
+for tool in ngspice iverilog vvp signoff stdbuf magic netgen openroad yosys sta; do
   command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -14,6 +14,8 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 [ -f "${PDK_ROOT:-/nonexistent}/sky130A/libs.tech/combined/sky130.lib.spice" ] || {
   echo "install-deps: no SKY130 kit under PDK_ROOT=${PDK_ROOT:-}" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/nonexistent}/Makefile" ] || {
+  echo "install-deps: no OpenROAD-flow-scripts under FLOW_HOME=${FLOW_HOME:-}" >&2; exit 1; }
 for module in numpy pytest klayout; do
   "$PYTHON" -c "import $module" 2>/dev/null || "$PYTHON" -m pip install --no-cache-dir -q "$module"
 done

@@ -96,15 +96,17 @@ def write_records(out, params_list, points, plot):
         import matplotlib
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
-        fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(8, 3.2))
+        fig, (ax1, ax3, ax2) = plt.subplots(1, 3, figsize=(9, 3.0))
         for corner, rows in results:
             vd = [r["vdrain"] for r in rows]
             ax1.plot(vd, [r["pout_dbm"] for r in rows], label=corner)
+            ax3.plot(vd, [r["de_pct"] for r in rows], label=corner)
             ax2.plot(vd, [r["phase_rel_deg"] for r in rows], label=corner)
         ax1.set_xlabel("drain supply, V"); ax1.set_ylabel("Pout, dBm"); ax1.grid(True, alpha=0.3)
+        ax3.set_xlabel("drain supply, V"); ax3.set_ylabel("drain efficiency, %"); ax3.grid(True, alpha=0.3)
         ax2.set_xlabel("drain supply, V"); ax2.set_ylabel("phase rel. 1.3 V, deg"); ax2.grid(True, alpha=0.3)
         ax1.legend(fontsize=7)
-        fig.suptitle("AM-AM and AM-PM, real-number model", fontsize=9)
+        fig.suptitle(f"real-number model, 50 ENV points ({', '.join(os.path.relpath(p, ROOT) for p in params_list)})", fontsize=6)
         fig.tight_layout()
         fig.savefig(plot, dpi=80)
 

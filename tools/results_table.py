@@ -45,6 +45,12 @@ def bench_view(root, build, figure):
     """The view of a row whose figure is BENCH.NAME: the core's if its deck holds the IP."""
     bench = figure.split(".")[0]
     deck = root / "benches" / f"{bench}.sp"
+    # command benches: the model against the transistors, the logic around the model, the
+    # logic through the flow
+    commands = {"model": lambda: "model against " + core_view(build), "seq": lambda: "model and logic",
+                "flow": lambda: "logic, routed"}
+    if not deck.exists() and bench in commands:
+        return commands[bench]()
     text = deck.read_text()
     holds_core = "azodrainpa.sp" in text or re.search(r"(?im)^x\S*\s.*\bcore\s*$", text)
     return core_view(build) if holds_core else "schematic"

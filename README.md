@@ -2,7 +2,7 @@
 
 A 2.45 GHz drain-modulated class-E power amplifier on SKY130 for the transmitter of a
 polar radio, with its supply modulator, a 3-bit test DAC, an RF peak detector, a
-sequencer for production test, and (to come) a real-number model. The radio's phase path
+sequencer for production test, and a real-number model. The radio's phase path
 supplies a constant-envelope CMOS carrier on RFIN; the supply modulator sets the PA's drain
 voltage from the envelope ENV, and the output amplitude into 50 ohm follows it. In test
 mode the sequencer steps the DAC through eight drain levels on the tester clock and the
@@ -11,7 +11,9 @@ detector reads each back on a DC pin, so a tester checks the PA without RF instr
 Everything is hand-written SPICE on the kit's devices (one block a file in design/, the
 reasons for the sizes beside the devices), plain ngspice decks as benches (benches/), the
 sequencer in synthesisable SystemVerilog (rtl/), run inside ngspice through d_cosim with
-Icarus Verilog. The core (the switch, its last driver stage, the neutralisers and the
+Icarus Verilog, with its self-checking bench, its reset test and its OpenROAD flow (flow/);
+a real-number SystemVerilog model (model/) whose parameters come from block runs at each
+corner. The datasheet is docs/datasheet.md. The core (the switch, its last driver stage, the neutralisers and the
 detector) is drawn by a klayout.db script (layout/core.py) and every bench simulates it as
 extracted. The class-E shunt is the switch's own drain capacitance with its drawn wiring
 (about 1.6 pF at 1.3 V drain) and cap_mim_m3_1 making up the rest: the two MIMs of the
@@ -164,12 +166,32 @@ fingers merged (tools/merge_fingers.py); the unmerged extraction ran about 13 ti
 than the schematic core on the sweep deck. Each bench is within its budget at tt (det 307
 s, top 225 s, amam 328 s, pa 106 s, mod 74 s a point).
 
+## The model, the sequencer's benches and its flow
+
+- **Model** (model/, docs/model.md): the class-E stage as its state equations (switch I-V,
+  shunt capacitance against drain voltage, gate drive and neutralisers' injected charge,
+  feed, network, load), the modulator's static transfer and the detector's, in real
+  numbers. The command bench `model` (benches/model.py) makes every parameter from block
+  runs at the corner, runs the whole IP for the transistors' Pout and phases, and prints the
+  model's error: rows model_pout (locked), model_phase and model_pout_floor. The phase
+  table is model/phase_table_tt.csv (`make phase-table`); records too long for CI (50 ENV
+  points at every corner) are `make model-records` (docs/model_records.md).
+- **Sequencer's bench** (`seq`, benches/seq.py): benches/seq_tb.sv checks the sequencer
+  around the model in test mode (one code a TCLK rise, RUN, DONE, code 7 held, DET rising at
+  every step) and prints `failures`; benches/seq_reset_tb.sv asserts reset at power-up and
+  mid-sequence, releases it near clock edges and counts unknown outputs (`x_outputs`).
+- **Flow** (`flow`, flow/flow.py, `make flow`): rtl/seq.sv through the kit's stock
+  OpenROAD flow (sky130hd, flow/config.mk, flow/seq.sdc) into build/flow; route violations
+  and setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate (OpenSTA on
+  the routed netlist and its SPEF).
+
 ## Set-up and the two commands
 
 A machine needs: ngspice 45 built with XSPICE d_cosim, Icarus Verilog 13, KLayout's Python
 module (`klayout`, for the layout script), Magic and netgen (which `signoff` runs for DRC,
-LVS and extraction), the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, GNU make, and
-`signoff` on the PATH. With those, two commands do all the set-up:
+LVS and extraction), OpenROAD, Yosys and OpenSTA (`sta`) with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, GNU make, and `signoff`
+on the PATH. With those, two commands do all the set-up:
 
     make main    # the whole-circuit run at tt: builds the sequencer, runs benches/top.sp, prints its figures
     make test    # the tests: measurement tests, then `signoff run` on each configuration in signoff/, then signoff/pending
