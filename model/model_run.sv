@@ -1,6 +1,7 @@
 // model_run: the model's static operating points, for the model bench (benches/model.py)
 // and the model's records. +params=FILE names the parameter file, +envs=E1,E2,... the
-// envelope levels (V, mission mode). For each level it prints one line:
+// envelope levels (V, mission mode); with +static the model builds no grid of solutions.
+// For each level it prints one line:
 //   point K env=.. vdrain=.. pout_dbm=.. phase_deg=.. de_pct=.. idc_a=.. vpeak_v=..
 // vdrain is the modulator's static transfer at that ENV; the stage is solved there
 // directly (not from the model's grid); phase_deg is against RFIN, not yet referred to 1.3 V.
