@@ -6,8 +6,8 @@
 * IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
 * closed at the code-0 operating point, so release is a plain 162.5 mV step.
 * IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about
-* 2.1 mA at 1.3 V at tt with no carrier (OTA 0.63 mA, VB dividers 0.09 mA, minimum load
-* 1.45 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
+* 2.9 mA at 1.3 V at tt with no carrier (OTA 0.63 mA, VB dividers 0.09 mA, minimum load
+* 2.2 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
 * minimum load released); below 0.5 V drain the boost load adds up to 6 mA. The clamp
 * amplifier's tail (C6) adds 0.15 mA to both.
 .subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF
@@ -70,20 +70,22 @@ XMRS REPL IDLEI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 *
 * Bypass: 110 x 30 x 30 um MIM (0.1 mm2), 200 pF: 0.33 ohm at 2.45 GHz
 XCB VDRAIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110
-* Minimum load: an NMOS sink, 120 x the OTA's 10 uA reference (1.45 mA at 1.3 V; a
-* 1 kohm would draw 1.3 mA; the sink's channel-length modulation), about the same current
-* at every drain voltage above 0.15 V, so the pass device's gm with no carrier is that of
-* 1.2 to 1.45 mA at 0.26 V too (5 times a 1 kohm's); it follows the bias block's current
-* (about 1 mA at ss_cold, where that is 6.8 uA); in idle (drain near 0 V) it is in
-* triode and draws nothing
+* Minimum load: an NMOS sink, 180 x the OTA's 10 uA reference (2.2 mA at 1.3 V at tt; the
+* sink's channel-length modulation), about the same current at every drain voltage above
+* 0.15 V, so the pass device's gm with no carrier is that of about 1.9 mA at 0.26 V too;
+* it follows the bias block's current (about 1.6 mA at ss_cold, where that is 6.8 uA); in
+* idle (drain near 0 V) it is in triode and draws nothing. The current sets the loop's
+* crossover with no carrier against the OTA's zero (ota.sp): at 120 x (1.45 mA) the
+* no-carrier margin was 52.5 deg at ss_cold, 1.3 V, and it held RZ where the crossing ss,
+* 1.95 V, -40 C read 42 deg with the carrier (the modulator's loop, dev runs)
 XMLR LREF IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMLD LREF LREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* W 240 L 0.5: 120 units of the diode, Vds(sat) about 0.1 V
-XMLS VDRAIN LREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=55 as=60 pd=268 ps=288
+* W 360 L 0.5: 180 units of the diode, Vds(sat) about 0.1 V
+XMLS VDRAIN LREF VSS VSS sky130_fd_pr__nfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
 * Minimum-load release: the load is needed only with no carrier, when it alone loads the
 * drain. A 1/1600 replica of the pass device (gate on PG) measures the pass current;
 * against a reference from IB it pulls MLS low when the PA draws more, and MLSB then
-* shorts LREF: the sink is off while the PA runs near full drain (1.45 mA, 2.6 mW less
+* shorts LREF: the sink is off while the PA runs near full drain (2.2 mA, 4.0 mW less
 * at 1.3 V, tt). Release at about 26 mA of load at 1.3 V drain at tt (31 ss_hot, 15
 * ss_cold, 24 ff_cold); the PA draws 35 mA there at tt. With no carrier, at code 0 and
 * with the PA at low drain voltage the pass current is far below it and the sink stays
@@ -92,14 +94,18 @@ XMLS VDRAIN LREF VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=55 as=60 p
 XMSR MSD PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD MSD MSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSM MLS MSD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Reference W 12 L 0.5 in all (3 x XMLR, about 36 uA at tt) while the load is on: W 8
-* released at 15 mA (inside the PA's range at 0.26 V drain with the boost load), W 14 at
-* 33 mA (too near the PA's 35 mA). Once released, XMSHS drops the W 4 part: the load comes
-* back only below about two thirds of the release current. Without that hysteresis a pass
-* current at the release point (30.9 mA at ff, 1.65 V, 125 C) held the comparator at its
-* highest gain inside the modulator's loop: phase margin -90 deg there (crossings run)
+* Reference W 12.35 L 0.5 in all (about 37 uA at tt) while the load is on: W 8 released
+* at 15 mA (inside the PA's range at 0.26 V drain with the boost load), W 14 at 33 mA (too
+* near the PA's 35 mA); the 0.35 over W 12 takes in the minimum load's 0.75 mA over its
+* earlier 1.45 mA, so that the PA's current at the release stays where it was (MLS within
+* 30 mV of its earlier level wherever the load stays on, the modulator's operating point
+* at the corners and crossings, dev runs). Once released, XMSHS drops the W 4.35 part:
+* the load comes back only below about two thirds of the release current. Without that
+* hysteresis a pass current at the release point (30.9 mA at ff, 1.65 V, 125 C) held the
+* comparator at its highest gain inside the modulator's loop: phase margin -90 deg there
+* (crossings run)
 XMSP MLS IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMSH MLH IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMSH MLH IB VDD VDD sky130_fd_pr__pfet_01v8 w=4.35 l=0.5 nf=1 ad=1.26 as=1.26 pd=9.28 ps=9.28
 * switch: on (MLSB low) while the load is on
 XMSHS MLS MLSB MLH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 x 5 um MIM (about 50 fF) on MLS: MLS crosses within a few ns of the pass current's
@@ -139,12 +145,15 @@ XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCLA VDD VSS INN VC IB INN clamp
 .ends mod
 
-* tgate: divider transmission gate A-B, EN high = on. W 10 / 20: at most about 2 kohm at
-* mid-rail at ss_cold, 1.65 V (1 % of the 200 kohm divider, matched by the input side's
-* always-on copy; pole with the divider's MIMs above 200 MHz)
+* tgate: divider transmission gate A-B, EN high = on. W 30 / 60: about 1.3 kohm at
+* mid-rail at ss_cold, 1.65 V, and 180 ohm at 1.3 V at ss, 1.95 V, -40 C (0.7 % of the
+* 200 kohm divider at most, matched by the input side's always-on copy). The feedback
+* side's gate in series with the divider's MIMs is a pole inside the loop: at W 10 / 20
+* (530 ohm at 1.3 V there) it cost 8.3 deg at the 141 MHz crossover of that crossing,
+* now 3.3 deg (the modulator's loop, dev runs)
 .subckt tgate A B EN ENB VDD VSS
-XN A EN B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.6 as=2.9 pd=11.6 ps=21.7
-XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=3.2 as=5.8 pd=21.6 ps=41.6
+XN A EN B VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 .ends tgate
 
 * tgbig: transmission gate for the pass gate: PMOS W 200 (about 40 ohm with the gate near

@@ -51,14 +51,18 @@ XMN5 OUT NX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=34.8 as=39
 * Second-stage load, 45 x reference = 0.37 mA: gm5 for the output pole at 0.8 and 1.3 V
 * drain
 XMP6 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=39.1 as=43.5 pd=188 ps=209
-* Miller compensation: CC 7.0 pF (112 x 31 um) in series with RZ 2.0 kohm (tt). Above
-* the zero at 1/(2 pi RZ CC), about 11 MHz, the OTA's gain is flat (gm1 RZ, 3.1) and the
+* Miller compensation: CC 7.0 pF (112 x 31 um) in series with RZ 1.8 kohm (tt). Above
+* the zero at 1/(2 pi RZ CC), about 12.6 MHz, the OTA's gain is flat (gm1 RZ, 2.8) and the
 * loop's crossover with the PA's load follows the output pole; the zero is high enough
 * that the integrator's doublet settles a code step within the 80 ns window (R8), and
 * low enough for 50 deg with no carrier, when the drain carries only the minimum load
 * (mod.sp). Below the zero the loop at 0.1625 V drain is an integrator, gm1/CC: its
 * bandwidth at ss_hot and the no-carrier margin (gm1 RZ^2 CC) pull CC opposite ways,
 * and RZ against NX's capacitance sets the margin at 0.8 V drain.
+* RZ l 4.4 (was 5.0, 2.0 kohm): at ss, 1.95 V, -40 C, the pass device's gm at 1.3 V
+* drain (0.21 S) put the crossover at 141 MHz, where RZ's pole with NX and the output pole
+* cost about 50 deg: 42 deg of margin. The smaller RZ moves that crossover to 123 MHz; the
+* margin it takes with no carrier is won back by the larger minimum load (mod.sp)
 XCC NX NZ sky130_fd_pr__cap_mim_m3_1 w=112 l=31
-XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=1 l=5.0
+XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=1 l=4.4
 .ends ota

@@ -23,6 +23,11 @@ at the crossings that the specification's ranges allow, and a full-scale ENV ste
   modulator bench's loop at ff_hot_1v65, 1.3 V, with the release comparator's node held at
   AC; the pa bench at ff_hot_1v65 extended to 800 ns at 5 ps steps; the envstep bench at
   ff_hot_1v65 (a later netlist: the two modulator changes above and a newer core extraction).
+- **Re-run after the modulator's compensation change** (the section "Modulator phase margin at
+  ss_cold_1v95" below), the same day, 12:32 to 13:34 UTC, on the extraction of 11:35 UTC:
+  `signoff sim signoff/crossings.toml mod -j 2`, `... startup -j 2`, `... stopped -j 2`. Their rows in the table below (mod_bandwidth,
+  mod_phase_margin, startup, startup_ripple, stopped_carrier_power, stopped_vgd)
+  carry these figures, and so do their printed figures; every other row is the first run's.
 
 The crossings (signoff/crossings.toml; res and cap typical where not named):
 
@@ -50,15 +55,15 @@ mod, stopped, core). Two values in a cell: drain (or ENV) at 0.26 V / 1.3 V.
 |---|---|---|---|---|---|---|
 | pout (dBm) | >= 11 | 11.97 | 13.35 | 13.16 | 12.51 | met |
 | drain_efficiency (%) | >= 25 | 38.77 | 47.04 | 44.62 | 44.81 | met |
-| mod_bandwidth (MHz) | >= 10 | 11.09 / 34.12 | 149.5 / 236.1 | 12.81 / 148.5 | 111.1 / 208.0 | met |
-| mod_phase_margin (deg) | >= 50 | 110.9 / **-90.1** | 83.2 / 58.3 | 110.8 / 84.2 | 84.3 / 70.2 | **missed** at ff_hot_1v65, 1.3 V |
-| startup (mV) | <= 20 | **21.15** / 4.52 | 3.16 / 8.95 | 10.14 / 2.53 | 3.46 / 9.95 | **missed** at ff_hot_1v65, 0.26 V |
-| startup_ripple (mV) | <= 5 | 1.6e-6 / 3.6e-5 | 2.1e-6 / 2.8e-6 | 1.8e-6 / 2.6e-6 | 1.7e-6 / 2.4e-6 | met |
+| mod_bandwidth (MHz) | >= 10 | 10.96 / 36.5 | 181.4 / 243.9 | 17.35 / 182.6 | 142.4 / 233.0 | met |
+| mod_phase_margin (deg) | >= 50 | 108.0 / 100.3 | 77.8 / 56.3 | 104.7 / 76.7 | 79.7 / 67.2 | met |
+| startup (mV) | <= 20 | 0.73 / 12.96 | 0.12 / 5.95 | 0.04 / 5.22 | 0.18 / 6.84 | met |
+| startup_ripple (mV) | <= 5 | 3.3e-6 / 2.8e-6 | 6.8e-6 / 1.8e-6 | 2.2e-6 / 2.0e-6 | 1.6e-6 / 1.5e-6 | met |
 | stress_vds (V) | <= 10.5 | 2.69 | 3.09 | 3.04 | 2.83 | met |
 | stress_vgd (V) | <= 5.5 | 2.66 | 3.08 | 3.03 | 2.82 | met |
 | dac_tap_resistance (ohm) | <= 3000 | 2362 | 2143 | 2517 | 1924 | met |
-| stopped_carrier_power (mW) | <= 10 | 4.62 | 4.44 | 3.52 | 5.96 | met |
-| stopped_vgd (V) | <= 5.5 | 3.35 | 4.85 | 4.22 | 4.16 | met |
+| stopped_carrier_power (mW) | <= 10 | 6.52 | 6.29 | 4.97 | 8.47 | met |
+| stopped_vgd (V) | <= 5.5 | 3.39 | 4.73 | 4.27 | 4.15 | met |
 | swg_rise (ps), core bench | <= 70 | **71.39** | 68.24 | 64.88 | **72.78** | **missed** at ss_rc_low and ff_hot_1v65 |
 
 Printed with them (not judged here):
@@ -70,11 +75,11 @@ Printed with them (not judged here):
 | pa turnon_pct | 62.3 | 57.0 | 55.4 | 62.1 |
 | pa vdrain_v | 1.3097 | 1.2901 | 1.2983 | 1.2894 |
 | pa swg_rise_ps | 71.95 | 68.73 | 65.30 | 74.27 |
-| mod ugf_mhz (0.26 / 1.3 V) | 22.4 / 34.2 | 74.0 / 116.3 | 29.4 / 68.6 | 64.9 / 100.4 |
-| mod gm_db (0.26 / 1.3 V) | 17.0 / -22.4 | 11.9 / 7.3 | 15.2 / 10.1 | 13.7 / 9.7 |
-| mod r_avg_ohm (0.26 / 1.3 V) | 30.2 / 42.1 | 27.1 / 36.1 | 28.0 / 36.2 | 31.3 / 41.8 |
+| mod ugf_mhz (0.26 / 1.3 V) | 16.0 / 51.1 | 79.8 / 123.4 | 35.2 / 80.4 | 72.3 / 110.4 |
+| mod gm_db (0.26 / 1.3 V) | 17.3 / 11.0 | 10.0 / 6.3 | 12.9 / 8.1 | 11.9 / 8.3 |
+| mod r_avg_ohm (0.26 / 1.3 V) | 30.2 / 42.1 | 28.8 / 36.2 | 29.7 / 36.3 | 32.5 / 41.8 |
 | startup ibias_ua | 11.7 | 8.2 | 7.8 | 13.1 |
-| stopped running_mw | 104.1 | 134.2 | 120.5 | 116.4 |
+| stopped running_mw | 106.3 | 134.9 | 121.6 | 119.3 |
 | stopped release_ns / trip_ns | 11.1 / 13.6 | 14.4 / 9.1 | 17.2 / 12.0 | 10.7 / 8.6 |
 | core swg_fall_ps | 66.97 | 45.17 | 48.04 | 53.34 |
 
@@ -110,6 +115,153 @@ Each is listed in signoff/pending under crossings:spec:ROW, and in the failures 
 
 Nothing stopped working at a crossing: every bench ran, the start-up settled with no
 ringing, the DAC, the guard and the stress rows met.
+
+## Modulator phase margin at ss_cold_1v95
+
+The CI run of 2026-12-23, after the OTA's offset repair (review C5), read 42.0 deg at ss,
+1.95 V, -40 C with the drain at 1.3 V and the carrier on (58.3 deg in the first run, before
+that repair). This section holds the change that closed it and every figure of its runs.
+
+**Cause.** The loop broken stage by stage at that point (dev run below) crosses over at
+141 MHz: the repaired OTA's flat gain gm1 RZ (3.1) and the pass device's 0.21 S there (0.18 S
+at tt). Beyond the pass stage's integrator and the OTA's zero, RZ's pole with NX and the
+output pole took about 50 deg near that crossover, and the
+feedback divider's transmission gate (W 10 / 20, 530 ohm at 1.3 V at this crossing) in series
+with the divider's MIMs another 8.3 deg. The no-carrier margin held RZ where it was: with
+only the minimum load at 1.3 V drain the crossover is 13 to 23 MHz, just above the OTA's
+zero (11 MHz), and
+the margin is about the zero's phase there (52.3 deg at ss_cold, 1.3 V).
+
+**Change** (design/mod.sp, design/ota.sp):
+
+- the divider gates, both sides alike, W 30 / 60: 180 ohm at 1.3 V at this crossing, 3.3 deg
+  at its crossover;
+- RZ l 5.0 to 4.4 (2.0 to 1.8 kohm at tt; zero 11 to 12.6 MHz; gm1 RZ 3.1 to 2.8): crossover
+  141 to 123 MHz;
+- the minimum load 1.45 to 2.2 mA at tt (W 240 to 360): the pass device's larger gm with no
+  carrier lifts the no-carrier crossover off the OTA's zero; its release reference gains
+  W 0.35 (4 to 4.35), so that the PA's current at the release stays where it was.
+
+**Attempts** (dev runs: the mod bench's loop alone, loaded as the bench loads it, with each
+point's R_avg from the bench runs of the netlist before the change; at the 32 points of the
+mod rows of both configurations it read the bench's margins within 1.6 deg and its two least
+bandwidths within 0.02 MHz). Least figures over those points; the bandwidth's least is at
+ff_hot_1v65, 0.26 V or ss_hot, 0.1625 V.
+
+| change | ss_cold_1v95, 1.3 V (deg) | least no-carrier margin (deg) | least bandwidth (MHz) |
+|---|---|---|---|
+| none (the CI run's netlist) | 42.0 | 52.5 | 10.8 |
+| RZ l 4.4 / 4.0 | 51.7 / 57.5 | 48.6 / 45.7 | 10.8 |
+| RZ l 4.4 / 4.0 with CC l 40 (9.0 pF) | 53.3 / 59.4 | 54.4 / 51.4 | 8.3 / 8.3 |
+| RZ l 4.4, CC l 40, boost load 1.5 or 2 times | 53.2 to 53.3 | 54.4 | 8.3 to 9.2 |
+| pass-gate switch NMOS W 80 or 160 (from 40) | 42.2 / 42.5 | 52.7 / 52.6 | 10.8 |
+| divider gates W 20 / 40, 30 / 60, 40 / 80 | 45.6 / 47.0 / 47.8 | 52.9 / 53.0 / 53.1 | 10.8 |
+| gates 30 / 60, RZ l 4.6 / 4.4 / 4.2 | 53.4 / 56.4 / 59.2 | 50.4 / 49.0 / 47.6 | 10.8 |
+| gates 30 / 60, RZ l 4.6 or 4.4, CC l 34 or 36 | 54.0 to 57.3 | 51.1 to 53.8 | 9.2 to 9.8 |
+| gates 30 / 60, minimum load W 320, RZ l 4.6 / 4.4 / 4.2 | 53.4 / 56.4 / 59.2 | 56.0 / 54.7 / 53.3 | 10.9 |
+| gates 30 / 60, minimum load W 400, RZ l 4.6 / 4.2 | 53.5 / 59.2 | 60.2 / 57.6 | 11.0 |
+| **gates 30 / 60, minimum load W 360, RZ l 4.4, reference trim (kept)** | **56.4** | **57.0** | **10.9** |
+
+A smaller RZ alone costs the no-carrier margin; a larger CC wins it back but takes the
+bandwidth at low drain (the OTA's integrator gm1/CC) under 10 MHz, and a stronger boost load
+does not buy it back; the pass-gate switch is not the pole. W 400 with RZ l 4.2 reads higher still, but its minimum load would take
+stopped_carrier_power at ss_rc_low to about 9.2 mW of 10.
+
+**Bench figures**, before (the netlist of the CI run, run again on 2026-12-23 at 11:36 to
+11:55 UTC) and after (12:32 to 12:45 UTC), both on the extraction of 11:35 UTC; `signoff sim
+signoff/azodrainpa.toml mod -j 2` and `signoff sim signoff/crossings.toml mod -j 2`. Every
+row of mod holds: mod_phase_margin 56.3 deg at the least (ss_cold_1v95, 1.3 V), mod_bandwidth
+10.96 MHz (ff_hot_1v65, 0.26 V), mod_bandwidth_mid 11.6 MHz (ss_hot, 0.1625 V; 12.1 before),
+mod_phase_margin_mid 59.8 deg (ss_cold, 0.8 V), mod_phase_margin_no_carrier 56.8 deg
+(ss_cold, 1.3 V).
+
+| corner | drain (V) | margin before (deg) | after | bandwidth before (MHz) | after | crossover after (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 0.1625 | 103.4 | 106.7 | 19.9 | 18.5 | 34.9 |
+| tt | 0.26 | 85.1 | 90.0 | 133.4 | 66.6 | 53.8 |
+| tt | 0.8 | 63.4 | 72.0 | 199.8 | 180.5 | 83.2 |
+| tt | 1.3 | 59.8 | 70.1 | 226.4 | 206.8 | 94.9 |
+| tt | 0.26, no carrier | 69.8 | 70.1 | 61.2 | 58.2 | 37.0 |
+| tt | 1.3, no carrier | 53.5 | 57.8 | 25.4 | 30.5 | 20.6 |
+| ss_hot | 0.1625 | 109.1 | 111.3 | 12.1 | 11.6 | 22.3 |
+| ss_hot | 0.26 | 88.1 | 92.3 | 57.6 | 36.2 | 40.7 |
+| ss_hot | 0.8 | 57.2 | 67.6 | 148.4 | 140.0 | 65.7 |
+| ss_hot | 1.3 | 72.7 | 82.8 | 169.0 | 140.3 | 63.5 |
+| ss_hot | 0.26, no carrier | 68.0 | 68.4 | 37.6 | 37.4 | 25.1 |
+| ss_hot | 1.3, no carrier | 52.7 | 56.9 | 19.6 | 23.7 | 16.0 |
+| ss_cold | 0.1625 | 87.9 | 92.0 | 82.1 | 45.4 | 43.9 |
+| ss_cold | 0.26 | 77.9 | 82.9 | 152.7 | 117.8 | 56.9 |
+| ss_cold | 0.8 | 51.8 | 59.8 | 126.0 | 155.2 | 73.9 |
+| ss_cold | 1.3 | 61.6 | 73.3 | 198.0 | 181.6 | 82.9 |
+| ss_cold | 0.26, no carrier | 66.1 | 66.7 | 64.4 | 60.5 | 33.9 |
+| ss_cold | 1.3, no carrier | 52.3 | 56.8 | 20.9 | 25.0 | 16.8 |
+| ff_cold | 0.1625 | 106.2 | 108.4 | 23.5 | 22.3 | 40.2 |
+| ff_cold | 0.26 | 90.8 | 95.8 | 164.7 | 45.6 | 61.7 |
+| ff_cold | 0.8 | 68.9 | 77.3 | 250.0 | 223.6 | 99.8 |
+| ff_cold | 1.3 | 58.9 | 71.0 | 282.1 | 263.0 | 121.0 |
+| ff_cold | 0.26, no carrier | 73.0 | 73.7 | 79.3 | 72.6 | 47.5 |
+| ff_cold | 1.3, no carrier | 57.0 | 61.6 | 34.1 | 40.0 | 27.6 |
+| ff_hot_1v65 | 0.26 | 110.7 | 108.0 | 10.8 | 11.0 | 16.0 |
+| ff_hot_1v65 | 1.3 | 91.1 | 100.3 | 172.3 | 36.5 | 51.1 |
+| ss_cold_1v95 | 0.26 | 71.4 | 77.8 | 205.2 | 181.4 | 79.8 |
+| ss_cold_1v95 | 1.3 | 42.0 | 56.3 | 250.6 | 243.9 | 123.4 |
+| ff_rc_high | 0.26 | 100.3 | 104.7 | 19.6 | 17.4 | 35.2 |
+| ff_rc_high | 1.3 | 65.5 | 76.7 | 198.6 | 182.6 | 80.4 |
+| ss_rc_low | 0.26 | 74.8 | 79.7 | 174.2 | 142.4 | 72.3 |
+| ss_rc_low | 1.3 | 57.6 | 67.2 | 258.6 | 233.0 | 110.4 |
+
+Where the bandwidth fell most (tt, ss_cold and ff_cold at 0.26 V and below, ff_hot_1v65 at
+1.3 V) the closed loop has a shelf about 2.5 to 3.5 dB down from about 25 to 100 MHz
+(where the loop gain is 2 to 3), and the -3 dB point is where the shelf first crosses it:
+at ff_hot_1v65, 1.3 V the shelf reads -2.9 dB at 25 MHz and -3.1 dB at 50 MHz before the
+change, -3.0 and -3.4 dB after (dev run of the closed loop); the response itself hardly
+moved.
+
+Not rows, run once at the crossings for the record (same two netlists): with no carrier
+(`--at carrier=0 --at vdrain=0.26,1.3`) the least margin is 52.7 deg at ss_rc_low, 1.3 V
+(49.4 deg before the change); at 0.1625 and 0.8 V with the carrier (`--at
+vdrain=0.1625,0.8`) the least margin is 62.5 deg (ss_cold_1v95, 0.8 V; 53.0 before) and the
+bandwidth at ff_hot_1v65, 0.1625 V is 6.81 MHz (6.66 MHz before), under the 10 MHz that the
+mid-drain row asks at the four corners: that row is not judged at the crossings, and this
+figure was under it before the change too.
+
+**Other benches after the change** (`signoff sim`, extracted core, 2026-12-23, 12:46 to 13:20
+UTC; before: the README's CI run, or the same bench run again on the earlier netlist where
+named):
+
+| bench, row | corner | before | after |
+|---|---|---|---|
+| startup, startup (mV, ENV 0.26 / 1.3 V) | tt; ss_hot; ss_cold; ff_cold | 0.02 / 5.86; 1.30 / 6.77; 1.39 / 6.89; 0.96 / 5.97 | 0.04 / 5.93; 1.36 / 6.86; 1.41 / 6.95; 0.94 / 6.02 |
+| startup at the crossings (mV) | ff_hot_1v65, 1.3 V (the largest) | 12.79 (run again) | 12.96 |
+| startup_ripple (mV) | all | 4.9e-6 at most | 6.8e-6 at most |
+| startup_mismatch (mV, 5 seeds) | tt | 4.59 | 4.57 |
+| edge_vgd (V) | tt; ss_hot; ss_cold; ff_cold | 3.296; 2.685; 2.932; 3.687 | 3.261; 2.668; 2.919; 3.631 |
+| envstep_vgd (V) | ff_cold | 3.196 (run again) | 3.197 |
+| pa supply_power (mW) | tt | 119.1 | 119.06 |
+| pa pout (dBm) | tt; ss_hot | 12.84; 11.16 | 12.84; 11.162 |
+| amam am_am (dB) / am_pm (deg) | ss_hot | 0.7565 / 18.75 | 0.754 / 18.61 |
+| top function_tt | tt | 3 | 3 |
+| det det_step_corners (mV) / det_settled (mV) | tt; ss_hot | 40.73 / 0.39; 24.29 / 0.60 | 41.27 / 0.32; 24.70 / 0.62 |
+| stopped stopped_carrier_power (mW) | tt; ss_hot; ss_cold; ff_cold | 4.96; 4.59; 3.15; 5.63 | 6.31; 5.82; 4.05; 7.16 |
+| the same at the crossings | ff_hot_1v65; ss_cold_1v95; ff_rc_high; ss_rc_low | 5.19; 4.90; 3.93; 6.65 (run again) | 6.52; 6.29; 4.97; 8.47 |
+| stopped stopped_vgd (V) | tt; ss_hot; ss_cold; ff_cold | 4.291; 3.051; 3.632; 5.501 | 4.258; 3.042; 3.606; 5.405 |
+| the same at the crossings | ff_hot_1v65; ss_cold_1v95; ff_rc_high; ss_rc_low | 3.39; 4.85; 4.32; 4.19 (run again) | 3.39; 4.73; 4.27; 4.15 |
+
+The cost is the no-carrier supply power: the minimum load's 0.75 mA more, 0.9 to 1.8 mW on
+stopped_carrier_power (8.47 mW of 10 at ss_rc_low). With the carrier at 1.3 V the load is
+released, and the supply power at tt is unchanged. stopped_vgd at ff_cold fell from 5.501 to
+5.405 V: the compensation's share (5.399 V with the gates and RZ alone, 5.501 V with the
+minimum load alone; stopped bench at ff_cold on copies of the design, dev runs). Not run
+after the change: det with its mismatch seeds, det at ss_cold and ff_cold, amam at tt,
+ss_cold and ff_cold, top at ss_hot, ss_cold and ff_cold, pa at ss_cold and ff_cold and at
+the crossings, and dac_taps (the DAC is untouched).
+
+**Dev runs** (scratch decks, figures not judged): the mod bench's loop alone with each
+point's R_avg fixed (its AC analyses and operating point, the bench's own sources and
+feed); the loop's transfer stage by stage (feedback divider, first stage, second stage,
+pass-gate switch, pass device) at ss_cold_1v95, 1.3 V, and at ss_cold, 1.3 V with no
+carrier; the release comparator's node MLS at every point's operating point; the closed
+loop's response at ff_hot_1v65, 1.3 V and tt, 0.26 V.
 
 ## Full-scale ENV step (envstep bench)
 
