@@ -24,10 +24,12 @@ at the crossings that the specification's ranges allow, and a full-scale ENV ste
   AC; the pa bench at ff_hot_1v65 extended to 800 ns at 5 ps steps; the envstep bench at
   ff_hot_1v65 (a later netlist: the two modulator changes above and a newer core extraction).
 - **Re-run after the modulator's compensation change** (the section "Modulator phase margin at
-  ss_cold_1v95" below), the same day, 12:32 to 13:34 UTC, on the extraction of 11:35 UTC:
-  `signoff sim signoff/crossings.toml mod -j 2`, `... startup -j 2`, `... stopped -j 2`. Their rows in the table below (mod_bandwidth,
-  mod_phase_margin, startup, startup_ripple, stopped_carrier_power, stopped_vgd)
-  carry these figures, and so do their printed figures; every other row is the first run's.
+  ss_cold_1v95" below), the same day, on the extraction of 11:35 UTC: `signoff sim
+  signoff/crossings.toml mod -j 2` (12:32 to 12:36 UTC), `... startup -j 2` (12:50),
+  `... stopped -j 2` (13:03 to 13:05) and `... core` (13:34). Their rows in the table below
+  (mod_bandwidth, mod_phase_margin, startup, startup_ripple, stopped_carrier_power,
+  stopped_vgd, swg_rise) carry these figures, and so do their printed figures; every other
+  row is the first run's.
 
 The crossings (signoff/crossings.toml; res and cap typical where not named):
 
@@ -64,7 +66,7 @@ mod, stopped, core). Two values in a cell: drain (or ENV) at 0.26 V / 1.3 V.
 | dac_tap_resistance (ohm) | <= 3000 | 2362 | 2143 | 2517 | 1924 | met |
 | stopped_carrier_power (mW) | <= 10 | 6.52 | 6.29 | 4.97 | 8.47 | met |
 | stopped_vgd (V) | <= 5.5 | 3.39 | 4.73 | 4.27 | 4.15 | met |
-| swg_rise (ps), core bench | <= 70 | **71.39** | 68.24 | 64.88 | **72.78** | **missed** at ss_rc_low and ff_hot_1v65 |
+| swg_rise (ps), core bench | <= 70 | **71.90** | 68.89 | 65.60 | **73.34** | **missed** at ss_rc_low and ff_hot_1v65 |
 
 Printed with them (not judged here):
 
@@ -81,7 +83,7 @@ Printed with them (not judged here):
 | startup ibias_ua | 11.7 | 8.2 | 7.8 | 13.1 |
 | stopped running_mw | 106.3 | 134.9 | 121.6 | 119.3 |
 | stopped release_ns / trip_ns | 11.1 / 13.6 | 14.4 / 9.1 | 17.2 / 12.0 | 10.7 / 8.6 |
-| core swg_fall_ps | 66.97 | 45.17 | 48.04 | 53.34 |
+| core swg_fall_ps | 66.55 | 45.16 | 48.01 | 53.25 |
 
 Run times (one thread a run, from the runs' logs): pa 132 to 144 s, mod 77 to 99 s a point,
 stopped 75 to 83 s, dac_taps 5 to 7 s, startup and core 1 to 3 s. In CI on 8 cores the whole
@@ -262,6 +264,64 @@ feed); the loop's transfer stage by stage (feedback divider, first stage, second
 pass-gate switch, pass device) at ss_cold_1v95, 1.3 V, and at ss_cold, 1.3 V with no
 carrier; the release comparator's node MLS at every point's operating point; the closed
 loop's response at ff_hot_1v65, 1.3 V and tt, 0.26 V.
+
+## swg_rise at ss_rc_low and ff_hot_1v65: what outside the core sets the edge
+
+The row is the core bench's: the drawn core (drv_last, the switch, the neutralisers, the
+detector) as extracted, its DRVO driven by the bench's own source (0/VDD, 60 ps edges through
+15 ohm), the IP's network on a 1.3 V supply. It reads 73.34 ps at ss_rc_low and 71.90 ps at
+ff_hot_1v65 against 70 (R4), unchanged by the modulator's change above (`signoff sim
+signoff/crossings.toml core`, 13:34 UTC, extraction of 11:35 UTC). The core may not change
+now, so the question was what outside it could bring the edge under 70 ps without costing
+supply power at tt (119.1 of 120 mW) or Pout at ss_hot (11.16 dBm against 11). The driver
+(design/drv.sp) is not in that bench: no change of drv moves the row's figure. Four
+attempts on the driver were still run, on the real chain, with the bench's source as the
+yardstick of what any driver could do. All are dev runs (scratch decks made from the core
+bench: the same extracted core, network, supply and measures, the slowest 20-80 % rise of
+five cycles).
+
+**What the source's edge is worth** (the core bench with its DRVO source changed):
+
+| DRVO source | DRVO fall, 20-80 % (ps), ss_rc_low / ff_hot_1v65 | SWG rise at ss_rc_low (ps) | at ff_hot_1v65 (ps) |
+|---|---|---|---|
+| 60 ps edges through 15 ohm (the bench) | 43.0 / 42.7 | 73.34 | 71.90 |
+| 40 ps, 15 ohm | 34.9 / 35.5 | 73.19 | 71.53 |
+| 20 ps, 15 ohm | 28.5 / 30.1 | 73.12 | 71.35 |
+| 20 ps, 5 ohm | 15.1 / 15.0 | 69.41 | 67.50 |
+| 5 ps, 1 ohm | 3.5 / 3.4 | 70.07 | 68.48 |
+| 1 ps, 0.1 ohm (a step) | 0.6 / 0.6 | 70.36 | 68.89 |
+
+A perfect step on DRVO still leaves 70.4 ps at ss_rc_low: the rise is drv_last's into the
+switch gate and its drawn wiring. The least found, 69.4 ps, needs DRVO to fall in 15 ps
+behind 5 ohm, a last drv stage about three times the present one (P 230 / N 115): at the
+rate of attempt 1 below (45 um more, 0.7 mW) about 10 mW more at tt, where 0.9 mW is left.
+
+**The driver's attempts** (guard, drv and the core in the IP's order, RFIN a 0/VDD square
+wave with 30 ps edges through 50 ohm, the rest as the core bench; power: VDD's mean over the
+last 10 ns, guard, drv and core together, at tt):
+
+| drv | SWG rise ss_rc_low (ps) | ff_hot_1v65 (ps) | tt (ps) | DRVO fall ss_rc_low (ps) | VDD power at tt (mW) |
+|---|---|---|---|---|---|
+| as drawn (stage 3 P 230 / N 115) | 74.96 | 72.74 | 70.55 | 45.1 | 56.32 |
+| 1: stage 3 N 160 | 76.98 | 73.92 | 72.39 | 41.3 | 57.02 |
+| 2: stage 3 P 200 / N 145 (same gate width) | 78.82 | 75.43 | 73.67 | 41.5 | 56.66 |
+| 3: as 2, stage 2 P 56 / N 16 | SWG stops switching (measures fail) | the same | 84.0 | none | 53.81 |
+| 4: stage 3 N 90 | 74.11 | 72.79 | 69.86 | 49.8 | 55.90 |
+
+A faster DRVO fall gives a slower SWG rise with the real chain (1 and 2): likely through the
+turn-on neutraliser's MIM, which carries DRVO's fall onto SWD while SWG rises, and the
+switch's gate-drain capacitance, which carries SWD's fall back onto SWG. The slower stage 3
+of attempt 4 is the only one that gains (0.85 ps at ss_rc_low, 0.4 mW less), and it stays
+over 70 ps; it was not kept, since it cannot move the row and the chain is sized for whole
+cycles at ss_cold, which it was not run at. The row stays on signoff/pending with 73.34 ps at
+ss_rc_low and 71.90 ps at ff_hot_1v65.
+
+The real driver on the extracted core is slower than the bench's source: 70.55 ps at tt
+in the chain above and 70.42 ps printed by the pa bench at tt (`signoff sim
+signoff/azodrainpa.toml pa --corner tt`, 12:55 UTC), where the core bench's source gives
+69.68 ps; 74.96 against 73.34 ps at ss_rc_low. The source's edge was matched to the real
+driver on the schematic core with its wire estimates (the core bench's header), before the
+core was drawn.
 
 ## Full-scale ENV step (envstep bench)
 

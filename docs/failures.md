@@ -70,3 +70,4 @@ extracted.
 - dac: tap mismatch sigma 2.3, 2.8 and 3.6 mV at codes 0, 1, 2 (40 seeds, tt, dev run) with the string's units at w 1.41 l 3.4: the contact heads' mismatch (6.3 %/sqrt(w) of about 220 ohm a unit) outweighed the body's. Fix: w 2.85 l 8.05, the same resistance at every corner within 1 %: 0.97, 1.20 and 1.52 mV.
 - mod (crossing ss, 1.95 V, -40 C, after the OTA's offset repair): phase margin 42.0 deg at 1.3 V drain with the carrier (58.3 deg with the earlier OTA; mod bench, crossings configuration, extracted core). Cause: the repaired OTA's proportional gain gm1 RZ (3.1) and its second stage's larger gate on NX put the crossover at 140 MHz at that supply, where the output and NX poles turn the phase fast. Open: a smaller RZ (4.4 squares) gives 52 deg there but 48 to 49 deg with no carrier; the mirror and second stage at L 0.25 give 48 deg and lose the offset's tracking at ff, 1.65 V, 125 C (+10.9 mV) (dev runs of the modulator's loop with the bench's R_avg).
 - mod (crossing ss, 1.95 V, -40 C: the phase-margin note above), closed. Cause, with the loop broken stage by stage at its 141 MHz crossover: RZ's pole with NX and the output pole took about 50 deg, and the feedback divider's transmission gate (W 10 / 20, 530 ohm at 1.3 V there) with the divider's MIMs another 8.3 deg. A smaller RZ alone cost the no-carrier margin (45.7 to 49.0 deg); with a larger CC to keep it, the bandwidth at 0.1625 V, ss_hot, and 0.26 V, ff, 1.65 V, 125 C fell to 8.3 to 9.8 MHz; a stronger low-drain boost load or a wider pass-gate switch moved neither (dev runs of the modulator's loop with the bench's R_avg). Fix: divider gates W 30 / 60, RZ l 5.0 to 4.4 (2.0 to 1.8 kohm), and the minimum load 1.45 to 2.2 mA (W 360), whose larger pass-device gm with no carrier wins the no-carrier margin back, its release reference trimmed to keep the PA's current at the release: 56.3 deg at that crossing and 56.8 deg or more at every point of the modulator's rows (mod bench, both configurations, extracted core). Cost: 0.9 to 1.8 mW more supply power with no carrier (stopped_carrier_power 8.47 mW of 10 at ss, 1.8 V, 27 C, res and cap low). Figures and runs: the Crossings document, "Modulator phase margin at ss_cold_1v95".
+- core (crossings): the SWG rise (the core note above) cannot be closed outside the core. The core bench drives DRVO from its own source, and even a perfect step there leaves 70.4 ps at ss, 1.8 V, 27 C, res and cap low; on the real chain a stage 3 of drv that makes DRVO fall faster makes SWG rise slower (77.0 and 78.8 ps against 75.0 ps), and a weaker one gains 0.85 ps. Open: 73.34 ps there on the core bench, the row on signoff/pending; figures in the Crossings document, swg_rise section.
