@@ -440,7 +440,7 @@ def write_params(path, corner, values):
 def run_model(folder, root, params, envs):
     """Compile and run model/model_run.sv: at each ENV, drain supply, Pout, phase, efficiency."""
     binary = os.path.join(folder, "model_run.vvp")
-    sources = [os.path.join(root, "model", name) for name in ("classe.sv", "azodrainpa_model.sv", "model_run.sv")]
+    sources = [os.path.join(root, "model", name) for name in ("params_file.sv", "classe.sv", "azodrainpa_model.sv", "model_run.sv")]
     result = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()[:400]}")

@@ -48,47 +48,39 @@ module azodrainpa_model (
     real ph_ref;
     logic ready = 1'b0;
 
+    params_file file();
+
     task automatic load(input string path);
-        integer fd, n, k, code, seen;
-        string key;
-        real x;
-        real vals [0:8191];
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "azodrainpa_model: cannot read %s", path);
+        integer k, ok, seen;
         seen = 0;
-        while (!$feof(fd)) begin
-            code = $fscanf(fd, " %s", key);
-            if (code != 1) break;
-            if (key.substr(0, 0) == "#") begin
-                code = $fgets(key, fd);
-                continue;
+        file.open_file(path);
+        forever begin
+            file.next(ok);
+            if (!ok) break;
+            begin : entry
+                string key;
+                integer n;
+                key = file.key;
+                n = file.n;
+                if (0) ;
+                    else if (key == "vref")     begin vref = file.vals[0]; seen = seen | 1; end
+                    else if (key == "mod_idle") begin mod_idle = file.vals[0]; seen = seen | 2; end
+                    else if (key == "mod_tau")  begin tau_mod = file.vals[0]; seen = seen | 4; end
+                    else if (key == "mod")      begin  // v0 dv M(v0) M(v0+dv) ...
+                        mod_v0 = file.vals[0]; mod_dv = file.vals[1]; nmod = n - 2;
+                        if (nmod < 2 || nmod > 128) $fatal(1, "azodrainpa_model: mod has %0d points", nmod);
+                        for (k = 0; k < nmod; k = k + 1) mod_m[k] = file.vals[k + 2];
+                        seen = seen | 8;
+                    end
+                    else if (key == "det")      begin  // a0 da D(a0) D(a0+da) ...
+                        det_a0 = file.vals[0]; det_da = file.vals[1]; ndet = n - 2;
+                        if (ndet < 2 || ndet > 128) $fatal(1, "azodrainpa_model: det has %0d points", ndet);
+                        for (k = 0; k < ndet; k = k + 1) det_d[k] = file.vals[k + 2];
+                        seen = seen | 16;
+                    end
+                    else if (key == "det_tau")  begin tau_det = file.vals[0]; seen = seen | 32; end
             end
-            code = $fscanf(fd, " %d", n);
-            if (code != 1 || n < 1 || n > 8192) $fatal(1, "azodrainpa_model: %s: bad count after %s", path, key);
-            for (k = 0; k < n; k = k + 1) begin
-                code = $fscanf(fd, " %f", x);
-                if (code != 1) $fatal(1, "azodrainpa_model: %s: unreadable value %0d of %s", path, k, key);
-                vals[k] = x;
-            end
-            if (0) ;
-                else if (key == "vref")     begin vref = vals[0]; seen = seen | 1; end
-                else if (key == "mod_idle") begin mod_idle = vals[0]; seen = seen | 2; end
-                else if (key == "mod_tau")  begin tau_mod = vals[0]; seen = seen | 4; end
-                else if (key == "mod")      begin  // v0 dv M(v0) M(v0+dv) ...
-                    mod_v0 = vals[0]; mod_dv = vals[1]; nmod = n - 2;
-                    if (nmod < 2 || nmod > 128) $fatal(1, "azodrainpa_model: mod has %0d points", nmod);
-                    for (k = 0; k < nmod; k = k + 1) mod_m[k] = vals[k + 2];
-                    seen = seen | 8;
-                end
-                else if (key == "det")      begin  // a0 da D(a0) D(a0+da) ...
-                    det_a0 = vals[0]; det_da = vals[1]; ndet = n - 2;
-                    if (ndet < 2 || ndet > 128) $fatal(1, "azodrainpa_model: det has %0d points", ndet);
-                    for (k = 0; k < ndet; k = k + 1) det_d[k] = vals[k + 2];
-                    seen = seen | 16;
-                end
-                else if (key == "det_tau")  begin tau_det = vals[0]; seen = seen | 32; end
         end
-        $fclose(fd);
         if (seen != 63) $fatal(1, "azodrainpa_model: %s lacks parameters (mask %0d of 63)", path, seen);
     endtask
 

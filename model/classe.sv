@@ -54,63 +54,55 @@ module classe;
     real g_i [0:1023];
 
     // ---- reading the parameter file: lines "name count value ...", '#' lines skipped
+    params_file file();
+
     task automatic load(input string path);
-        integer fd, n, k, code, seen;
-        string key;
-        real x;
-        real vals [0:8191];
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "classe: cannot read %s", path);
+        integer k, ok, seen;
         seen = 0;
-        while (!$feof(fd)) begin
-            code = $fscanf(fd, " %s", key);
-            if (code != 1) break;
-            if (key.substr(0, 0) == "#") begin
-                code = $fgets(key, fd);
-                continue;
+        file.open_file(path);
+        forever begin
+            file.next(ok);
+            if (!ok) break;
+            begin : entry
+                string key;
+                integer n;
+                key = file.key;
+                n = file.n;
+                if (0) ;
+                    else if (key == "freq")  begin freq = file.vals[0]; seen = seen | 1; end
+                    else if (key == "lf")    begin lf = file.vals[0]; rf = file.vals[1]; seen = seen | 2; end
+                    else if (key == "c0")    begin c0 = file.vals[0]; seen = seen | 4; end
+                    else if (key == "l0")    begin l0 = file.vals[0]; r0 = file.vals[1]; seen = seen | 8; end
+                    else if (key == "lm")    begin lm = file.vals[0]; rm = file.vals[1]; seen = seen | 16; end
+                    else if (key == "co")    begin co = file.vals[0]; seen = seen | 32; end
+                    else if (key == "rl")    begin rl = file.vals[0]; seen = seen | 64; end
+                    else if (key == "csh")   begin  // v0 dv c(v0) c(v0+dv) ...
+                        cv_v0 = file.vals[0]; cv_dv = file.vals[1]; ncv = n - 2;
+                        if (ncv < 2 || ncv > 128) $fatal(1, "classe: csh has %0d points", ncv);
+                        for (k = 0; k < ncv; k = k + 1) cv_c[k] = file.vals[k + 2];
+                        seen = seen | 128;
+                    end
+                    else if (key == "switch") begin // nvg nvd vg0 dvg vd0 dvd, then I row by vg
+                        nvg = $rtoi(file.vals[0]); nvd = $rtoi(file.vals[1]);
+                        sw_vg0 = file.vals[2]; sw_dvg = file.vals[3]; sw_vd0 = file.vals[4]; sw_dvd = file.vals[5];
+                        if (nvg < 2 || nvd < 2 || n != 6 + nvg * nvd)
+                            $fatal(1, "classe: switch table of %0d values for %0d x %0d", n - 6, nvg, nvd);
+                        for (k = 0; k < nvg * nvd; k = k + 1) sw_i[k] = file.vals[k + 6];
+                        seen = seen | 256;
+                    end
+                    else if (key == "gate")  begin
+                        ng = n;
+                        if (ng > 1024) $fatal(1, "classe: gate table of %0d points", ng);
+                        for (k = 0; k < n; k = k + 1) g_v[k] = file.vals[k];
+                        seen = seen | 512;
+                    end
+                    else if (key == "inject") begin
+                        if (n != ng) $fatal(1, "classe: inject has %0d points, gate %0d", n, ng);
+                        for (k = 0; k < n; k = k + 1) g_i[k] = file.vals[k];
+                        seen = seen | 1024;
+                    end
             end
-            code = $fscanf(fd, " %d", n);
-            if (code != 1 || n < 1 || n > 8192) $fatal(1, "classe: %s: bad count after %s", path, key);
-            for (k = 0; k < n; k = k + 1) begin
-                code = $fscanf(fd, " %f", x);
-                if (code != 1) $fatal(1, "classe: %s: unreadable value %0d of %s", path, k, key);
-                vals[k] = x;
-            end
-            if (0) ;
-                else if (key == "freq")  begin freq = vals[0]; seen = seen | 1; end
-                else if (key == "lf")    begin lf = vals[0]; rf = vals[1]; seen = seen | 2; end
-                else if (key == "c0")    begin c0 = vals[0]; seen = seen | 4; end
-                else if (key == "l0")    begin l0 = vals[0]; r0 = vals[1]; seen = seen | 8; end
-                else if (key == "lm")    begin lm = vals[0]; rm = vals[1]; seen = seen | 16; end
-                else if (key == "co")    begin co = vals[0]; seen = seen | 32; end
-                else if (key == "rl")    begin rl = vals[0]; seen = seen | 64; end
-                else if (key == "csh")   begin  // v0 dv c(v0) c(v0+dv) ...
-                    cv_v0 = vals[0]; cv_dv = vals[1]; ncv = n - 2;
-                    if (ncv < 2 || ncv > 128) $fatal(1, "classe: csh has %0d points", ncv);
-                    for (k = 0; k < ncv; k = k + 1) cv_c[k] = vals[k + 2];
-                    seen = seen | 128;
-                end
-                else if (key == "switch") begin // nvg nvd vg0 dvg vd0 dvd, then I row by vg
-                    nvg = $rtoi(vals[0]); nvd = $rtoi(vals[1]);
-                    sw_vg0 = vals[2]; sw_dvg = vals[3]; sw_vd0 = vals[4]; sw_dvd = vals[5];
-                    if (nvg < 2 || nvd < 2 || n != 6 + nvg * nvd)
-                        $fatal(1, "classe: switch table of %0d values for %0d x %0d", n - 6, nvg, nvd);
-                    for (k = 0; k < nvg * nvd; k = k + 1) sw_i[k] = vals[k + 6];
-                    seen = seen | 256;
-                end
-                else if (key == "gate")  begin
-                    ng = n;
-                    if (ng > 1024) $fatal(1, "classe: gate table of %0d points", ng);
-                    for (k = 0; k < n; k = k + 1) g_v[k] = vals[k];
-                    seen = seen | 512;
-                end
-                else if (key == "inject") begin
-                    if (n != ng) $fatal(1, "classe: inject has %0d points, gate %0d", n, ng);
-                    for (k = 0; k < n; k = k + 1) g_i[k] = vals[k];
-                    seen = seen | 1024;
-                end
         end
-        $fclose(fd);
         if (seen != 2047) $fatal(1, "classe: %s lacks parameters (mask %0d of 2047)", path, seen);
     endtask
 

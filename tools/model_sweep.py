@@ -77,7 +77,7 @@ def write_table(params, out, points):
         handle.write("env_v,vdrain_v,pout_dbm,phase_deg,correction_deg\n")
         for row in rows:
             handle.write(f"{row['env']:.4f},{row['vdrain']:.4f},{row['pout_dbm']:.3f},"
-                         f"{row['phase_rel_deg']:.3f},{-row['phase_rel_deg']:.3f}\n")
+                         f"{row['phase_rel_deg']:.3f},{0.0 - row['phase_rel_deg'] + 0.0:.3f}\n")
 
 
 def write_records(out, params_list, points, plot):
@@ -106,7 +106,8 @@ def write_records(out, params_list, points, plot):
         ax3.set_xlabel("drain supply, V"); ax3.set_ylabel("drain efficiency, %"); ax3.grid(True, alpha=0.3)
         ax2.set_xlabel("drain supply, V"); ax2.set_ylabel("phase rel. 1.3 V, deg"); ax2.grid(True, alpha=0.3)
         ax1.legend(fontsize=7)
-        fig.suptitle(f"real-number model, 50 ENV points ({', '.join(os.path.relpath(p, ROOT) for p in params_list)})", fontsize=6)
+        fig.suptitle(f"real-number model, {points} ENV points; parameters: model bench runs "
+                     f"{os.path.relpath(os.path.dirname(params_list[0]), ROOT)} and the other corners'", fontsize=7)
         fig.tight_layout()
         fig.savefig(plot, dpi=80)
 
