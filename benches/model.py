@@ -227,7 +227,7 @@ def drive(folder, header, cells, vdd):
 Vdd vdd 0 {{vdd}}
 Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
 Rrf rfs rfin 50
-Xg vdd 0 rfin rfg guard
+Xg vdd 0 rfin 0 rfg gidle guard
 Xd vdd 0 rfg drvo drv
 Vswd swd 0 0
 Ib ibdet 0 10u

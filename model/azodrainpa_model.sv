@@ -12,7 +12,8 @@
 //   solved at init on a grid of drain voltages and interpolated: Pout = A^2 / (2 RL), phase
 //   relative to its value at 1.3 V drain (the phase table's definition).
 // Detector: its static transfer D(A), DET against the fundamental amplitude at RFOUT, and
-//   one pole: tau_det ddet/dt = D(A) - det. With the carrier stopped, A = 0.
+//   one pole: tau_det ddet/dt = D(A) - det. With the carrier stopped, A = 0; so too in test
+//   mode with run low, where the carrier-loss guard holds the switch gate low.
 //
 // Parameters: one file of the block runs at one corner (benches/model.py writes it; the
 // typical corner's is model/params_tt.txt), named by +params=FILE.
@@ -150,7 +151,7 @@ module azodrainpa_model (
         end
         ph_ref = lookup(1.3, 0.0, VD_STEP, NVD, 3);
         vdrain = vdrain_target();
-        det = det_static(carrier ? amp_at(vdrain) : 0.0);
+        det = det_static((carrier && !(test && !run)) ? amp_at(vdrain) : 0.0);
         ready = 1'b1;
     end
 
@@ -158,7 +159,7 @@ module azodrainpa_model (
     real amp_now;
     always #(TICK) if (ready && !$test$plusargs("static")) begin
         vdrain = vdrain + (vdrain_target() - vdrain) * (1.0 - $exp(-TICK * 1e-9 / tau_mod));
-        amp_now = carrier ? amp_at(vdrain) : 0.0;
+        amp_now = (carrier && !(test && !run)) ? amp_at(vdrain) : 0.0;
         pout_dbm = (amp_now > 0.0) ? 10.0 * $log10(amp_now * amp_now / (2.0 * stage.rl) / 1e-3) : -200.0;
         phase_deg = phase_at(vdrain);
         det = det + (det_static(amp_now) - det) * (1.0 - $exp(-TICK * 1e-9 / tau_det));
