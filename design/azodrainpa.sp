@@ -25,12 +25,15 @@ Xbc1 CODE1 VSS VSS VDD VDD c1b sky130_fd_sc_hd__buf_2
 Xbc2 CODE2 VSS VSS VDD VDD c2b sky130_fd_sc_hd__buf_2
 Xbrun RUN VSS VSS VDD VDD runb sky130_fd_sc_hd__buf_2
 Xbias VDD VSS ibota ibdet bias
-Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin idle dac
+* tidle: test mode with RUN low (the DAC's idle logic); it reaches the modulator's idle
+* input through the guard, with the carrier-loss trip (C2)
+Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin tidle dac
 * FB: the modulator senses the drain supply at the feed inductor (remote sense).
 Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF mod
-* Carrier-loss guard (C2): RFIN reaches the driver through it; a carrier stopped high
-* leaves the driver's input low, so the switch is off.
-Xgrd VDD VSS RFIN rfg guard
+* Carrier-loss guard (C2): RFIN reaches the driver through it. A carrier stopped high, or
+* tidle, idles the modulator at once (idle) and leaves the driver's input low after a
+* delay, so the switch opens once the drain supply has discharged through it.
+Xgrd VDD VSS RFIN tidle rfg idle guard
 Xdrv VDD VSS rfg drvo drv
 Xcore VDD VSS drvo SWD RFOUT ibdet DET core
 Xnet SWD VDRAIN RFOUT VSS net

@@ -7,7 +7,9 @@
 * through a single switch and the test/mission mux costs no second series switch.
 * TEST = 0 turns every tap gate off and the ENV gate on. The switches are lvt devices:
 * standard-Vt gates stop conducting mid-rail at ss_cold, 1.65 V (review finding R1).
-* IDLE = TEST & !RUN (logic, VDD = idle) turns the modulator's pass device off. In idle
+* IDLE = TEST & !RUN (logic, VDD = idle) turns the modulator's pass device off; it reaches
+* the modulator through the carrier-loss guard, which also holds the switch gate low in
+* idle, so the detector reads its zero-signal level there. In idle
 * VIN stays on the selected tap (code 0 from the sequencer's reset), so the modulator's
 * input never falls below its common-mode range (R7).
 *

@@ -1,7 +1,13 @@
-* guard: carrier-loss guard of azodrainpa, between RFIN and the driver (review C2).
-* OUT follows RFIN while the carrier runs; once RFIN has rested high for about 7 to 18 ns
-* OUT is held low, so the driver leaves the switch gate SWG low, and it follows RFIN again
-* about 11 to 31 ns after the carrier returns (stopped bench, schematic). RFIN resting low
+* guard: carrier-loss guard of azodrainpa, between RFIN and the driver (review C2), and the
+* modulator's idle. OUT follows RFIN while the carrier runs. Once RFIN has rested high for
+* about 6 to 17 ns the guard trips: IDLE rises at once, the modulator's pass device turns
+* off and the held feed current drains the drain supply through the switch, still on, to
+* 0 V within about 3 to 7 ns; 10 to 22 ns after IDLE, OUT is held low, so the driver leaves
+* SWG low and the switch opens on next to no current (opened on the held feed current, 0.2 A
+* at ff_cold, it rang the drain-gate voltage up to 5.5 V). TIDLE, test mode with RUN low
+* (the DAC's idle logic), does the same, so the detector reads its zero-signal level in
+* the idle window. IDLE falls and OUT follows RFIN again at once when RUN rises, and about
+* 12 to 32 ns after the carrier returns (stopped bench, extracted core). RFIN resting low
 * gives OUT low through the gate itself. Two inversions from RFIN to OUT: the driver's
 * polarity (RFIN static low leaves SWG low) is kept.
 *
@@ -9,19 +15,13 @@
 * C filters it (about 30 kohm and 0.35 pF: 10 ns, so the 2.45 GHz ripple on X is a few mV).
 * With the 50 % carrier X sits at 0.28 VDD; with RFIN held high it rises to 0.56 VDD. The
 * threshold is inverter A's switching point, 0.38 to 0.46 VDD over the corners and the
-* crossings (supply 1.65 to 1.95 V, -40 to 125 C). R3 from TRIP adds b = 0.025 VDD to X
-* once tripped (hysteresis: no chatter on X's ripple as the carrier returns). As a share
-* of time RFIN spends high, the guard trips above 0.68 to 0.82 and releases below 0.63 to
-* 0.78 (DC sweep of RFIN, schematic, those corners): the 50 % carrier is at least 0.13
-* below release and RFIN held high at least 0.18 above the trip point. All three resistors
-* are the same res_high_po at one width, so the ratios hold over process and temperature.
-* Gate: NAND of RFIN and OK, then an inverter into the driver. Its extra delay (about
-* 60 to 90 ps) is harmless; sized so that it adds almost no skew between the carrier's
-* rising and falling edges, which would move the switch's on-time: rising edge through
-* the NAND's NMOS stack and the output PMOS, falling edge through the NAND's PMOS and the
-* output NMOS, the two paths of equal delay at every corner to within a few ps at SWG.
-* RFIN sees 9 to 17 fF at tt (the driver's first stage, which it replaces there: 14 to 18 fF).
-.subckt guard VDD VSS RFIN OUT
+* crossings. R3 from TRIP adds b = 0.025 VDD to X once tripped (hysteresis: no chatter on
+* X's ripple as the carrier returns). As a share of time RFIN spends high, the guard trips
+* above 0.68 to 0.82 and releases below 0.63 to 0.78 (DC sweep of RFIN, schematic, the
+* corners and crossings): the 50 % carrier is at least 0.13 below release and RFIN held
+* high at least 0.18 above the trip point. All three resistors are the same res_high_po
+* at one width, so the ratios hold over process and temperature.
+.subckt guard VDD VSS RFIN TIDLE OUT IDLE
 *
 * Detector divider and filter (res_high_po, 325 ohm/sq, w 0.35: weff about 0.33 um)
 * R1 53.6 kohm, RFIN to X: a = R2||R3 / (R1 + R2||R3) = 0.56
@@ -31,8 +31,8 @@ XR2 X VSS VSS sky130_fd_pr__res_high_po w=0.35 l=71.6
 * R3 1.2 Mohm, TRIP to X: b = R1||R2 / (R3 + R1||R2) = 0.025 (41 mV at 1.65 V, against a
 * ripple of a few mV on X)
 XR3 TRIP X VSS sky130_fd_pr__res_high_po w=0.35 l=1203
-* C 13 x 13 um MIM, 0.35 pF: with 30 kohm a 10 ns filter; 6.6 ns to trip at ff_cold (the
-* fastest), 17.7 ns at ss_hot
+* C 13 x 13 um MIM, 0.35 pF: with 30 kohm a 10 ns filter; 6.3 ns to trip at ff_cold (the
+* fastest), 17 ns at ss_hot
 XC X VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 *
 * Inverter A, X to OKA (high while the carrier runs): N 1 / P 4 at L 0.5. Its switching
@@ -40,20 +40,50 @@ XC X VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * so slowly at ss_cold (both devices in weak inversion) that release took 63 ns
 XAN OKA X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAP OKA X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Inverter B, OKA to TRIP: minimum size, it drives only R3
+* Inverter B, OKA to TRIP: minimum size, it drives only R3 and the NOR's two gates
 XBN TRIP OKA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP TRIP OKA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* Inverter C, TRIP to OK: N 1 / P 2 for the NAND's OK input (7 um of gate), a static level
-*   while the carrier runs
-XCN OK TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP OK TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* NAND of RFIN and OK. RFIN's devices are the ones next to the output (the switching
-* input); OK's NMOS below is always on while the carrier runs, W 6 so that the stack
-* (about W 2.4 in all) pulls NG down as fast as P 8 pulls it up
+* RUNOK = NOR of TRIP and TIDLE: high while the carrier runs and the test sequence is not
+* idle. N 1 each; P 4 each in series (the pull-up of a P 2 inverter); static while the
+* carrier runs
+XCN1 RUNOK TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN2 RUNOK TIDLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP1 CM TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCP2 RUNOK TIDLE CM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IDLE = not RUNOK, to the modulator's idle input (a minimum inverter): N 1 / P 2
+XEN IDLE RUNOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP IDLE RUNOK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* Delay to the gate, on the way off only: once RUNOK falls, D rises through RD onto CD
+* and OK falls as D crosses inverter O's switching point; when RUNOK rises the N 1 empties
+* CD at once, so OK and the carrier return with IDLE. RD 100 um (about 100 kohm) and CD
+* 10 x 10 um (about 0.2 pF): OK falls 10.5, 15.0, 18.9 and 22.1 ns after IDLE rises at
+* ff_cold, tt, ss_cold and ss_hot, about three times the drain supply's discharge after
+* IDLE (3 ns at ff_cold, 7 ns at ss_hot: feed current under 10 mA) (stopped bench, dev
+* runs, extracted core). A longer delay costs nothing but the switch's off-time: with the
+* pass device off and the drain at 0 V, the switch on carries no current.
+XDP DP RUNOK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD DP D VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XDN D RUNOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Inverter O, D to OK: N 1 / P 2 for the NAND's OK input (7 um of gate), a static level
+* while the carrier runs; D's slow rise through it costs a few ns of crossing current
+XON OK D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOP OK D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* Gate: NAND of RFIN and OK, then an inverter into the driver. Its extra delay (about
+* 60 to 90 ps) is harmless; sized so that it adds almost no skew between the carrier's
+* rising and falling edges, which would move the switch's on-time: rising edge through
+* the NAND's NMOS stack and the output PMOS, falling edge through the NAND's PMOS and the
+* output NMOS, the two paths of equal delay at every corner to within a few ps at SWG.
+* RFIN sees 9 to 17 fF at tt (the driver's first stage, which it replaces there: 14 to 18 fF).
+* NAND: RFIN's devices are the ones next to the output (the switching input); OK's NMOS
+* below is always on while the carrier runs, W 6 so that the stack (about W 2.4 in all)
+* pulls NG down as fast as P 8 pulls it up
 * P 8 on RFIN: sets the carrier's falling edge through the gate
 XNPA NG RFIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* P 1 on OK: only holds NG high once tripped
+* P 1 on OK: only holds NG high once OK is low
 XNPB NG OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * N 4 on RFIN: with the RFIN PMOS, 12 um of gate on RFIN
 XNNA NG RFIN NM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
