@@ -4,7 +4,10 @@
 * carrier (0/VDD, 50 %) starts at tdel, runs ncyc whole periods (60 ns) and stops; RFIN then
 * stays at the stop level for 1 us. With rfstop = 1 the run starts with RFIN held high, so
 * its first window also shows the guard letting the carrier through once it returns.
-* Figures: stopped_mw, the supply power (VDD and VREF) averaged over the last 5 ns;
+* Figures: stopped_mw, the supply power (VDD and VREF) averaged over the last 200 ns (the
+* stopped state is static there; a guard that chatters, tripping and releasing with its own
+* 10 to 70 ns period, idles the modulator for part of each period, and a shorter window can
+* fall in that part);
 * running_mw, the same over the last 10 ns before the carrier stops (the PA running);
 * release_ns, the first rise of the switch gate SWG after the carrier starts; trip_ns, the
 * last fall of SWG after the carrier stops; vds_stop_v and vgd_stop_v, the switch's peak
@@ -60,7 +63,7 @@ let vds_stop = 1000
 let vgd_stop = 1000
 let hv = vdd / 2
 let t_run0 = tstop - 10n
-let t_end0 = tend - 5n
+let t_end0 = tend - 200n
 meas tran idd_run avg i(vdd) from=$&t_run0 to=$&tstop
 meas tran iref_run avg i(vref) from=$&t_run0 to=$&tstop
 meas tran idd_end avg i(vdd) from=$&t_end0 to=$&tend
