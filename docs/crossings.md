@@ -30,6 +30,11 @@ at the crossings that the specification's ranges allow, and a full-scale ENV ste
   (mod_bandwidth, mod_phase_margin, startup, startup_ripple, stopped_carrier_power,
   stopped_vgd, swg_rise) carry these figures, and so do their printed figures; every other
   row is the first run's.
+- **After the carrier-loss guard's change** (it idles the modulator before it opens the
+  switch; docs/failures.md): `signoff sim -j 2 signoff/crossings.toml stopped` on the guard's
+  own clone, without the modulator change above, read stopped_vgd 2.56 to 2.98 V and
+  stopped_carrier_power 2.5 to 3.9 mW over the four crossings. The CI run's figures for the
+  merged circuit are in the README.
 
 The crossings (signoff/crossings.toml; res and cap typical where not named):
 

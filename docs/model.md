@@ -70,6 +70,10 @@ Figures from `signoff sim signoff/azodrainpa.toml model --corner C` at each corn
 | model's phase at 0.26 / 0.65 V, deg | -18.7 / -6.3 | -31.4 / -10.8 | -18.6 / -7.3 | -13.8 / -4.4 |
 | phase_err_deg (at most 5) | 4.4 | **12.7** | **22.2** | 3.9 |
 
+The clean-clone CI run of 2026-12-23 (commit 6b70b28, after the modulator's crossing change
+and the guard's change) read pout_err_db 0.33 / 0.68 / 0.57 / 0.09 dB and phase_err_deg
+4.5 / 12.9 / 22.3 / 3.9 deg at tt / ss_hot / ss_cold / ff_cold (README).
+
 The model gives more Pout than the transistors, most at the slow corners, and more drain
 efficiency (46.7 against 35.2 % at ss_hot, pa bench): it misses about 7 mW of loss there. The
 transistors' switch holds a higher on-state voltage than the DC table gives at the same gate

@@ -22,19 +22,19 @@ drawn); those of C1 to C7 name their runs.
 | R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.14 to 14.96 MHz at ss_hot and tt) |
 | R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); constant-gm bias | met: start-up error 11.0 mV at worst; reference current 6.5 uA (ss_cold) to 10.1 uA |
 | R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.2 mV over the seeds at tt; readings settled within 0.93 mV |
-| R11 | CI time under-costed | README's bench-time table and CI wall time | partial: CI 17 min 23 s and about 119 CPU-minutes on 8 cores; every bench within its budget at tt (README); extraction, the model and the faults are not in yet |
+| R11 | CI time under-costed | README's bench-time table and CI wall time | partial: the model bench, the sequencer's benches and the flow are in CI (README bench-time table, same run); CI wall time in the README |
 
 ## Review of the first circuit (C1 to C7)
 
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
 | C1 | the output stage is hard-switched, not class E | project row `turn_on` (pa, every corner, at most 40 %); loss breakdown at tt and ss_hot (docs/class_e.md) | open: the stage was retuned on the extracted core and turns on at 62 % (tt) to 70 % (ss_hot) of its peak, from 95 to 99 % for the first cut extracted; turn-on loss at tt 12.1 to 6.0 mW; the row stands on signoff/pending after three recorded attempts (docs/class_e.md gives the bound and the trade) |
-| C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | partial: `stopped_carrier_power` met, 3.2 to 5.6 mW (CI run of 2026-12-23); `stopped_vgd` missed by 1 mV at ff_cold (5.501 V, on signoff/pending); the guard costs at most 0.03 dB of Pout (dev runs with and without it) |
+| C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | met: `stopped_carrier_power` 2.0 to 3.6 mW and `stopped_vgd` 1.7 to 2.9 V over the corners (clean-clone CI run of 2026-12-23, commit 6b70b28): the guard idles the modulator at once and opens the switch after the drain supply has discharged; the planted fault `guard_wrong_node` caught |
 | C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | met: every locked row on the extracted core at every corner in the CI run of 2026-12-23 (Pout 11.16 dBm at ss_hot, supply power 119.1 mW at tt, AM-AM at most 0.76 dB, AM-PM at most 18.8 deg); the network was retuned once on the extracted core; the margins stay thin |
-| C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | open: nominal 24.3 mV at ss_hot, 18.9 mV at the worst of five seeds (CI run of 2026-12-23), on signoff/pending; the coupling MIM (14 um), a 10 uA rectifier bias and the OTA's offset repair raised the nominal rise from 13 mV |
+| C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | met: the least rise at ss_hot over five seeds is 46.6 mV (same CI run): in test idle the guard holds the switch gate low, so idle reads the detector's zero-signal level |
 | C5 | modulator offset at code 0 | project row with 5 seeds on the start-up bench's drain error at 0.26 V; the drain-accuracy budget (docs/accuracy.md) | met: offset at 0.26 V -1.4 to +1.0 mV over the corners (was -5.4 to +9.2); `startup_mismatch` 4.6 mV worst of five seeds (CI run); the budget in docs/accuracy.md closes at 19.6 mV for code 2 |
 | C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.69 V at ff_cold (`edge_vgd`, CI run), 3.20 V on the full-scale step (`envstep_vgd`); `clamp_edge` closed |
-| C7 | tool trap for the reset test | the Icarus reset test, failing on a planted unknown | not built yet: the sequencer's bench and reset test are on signoff/pending |
+| C7 | tool trap for the reset test | the Icarus reset test, failing on a planted unknown | met: the Icarus reset test (benches/seq_reset_tb.sv) tests each output bit on its own, x_outputs 0 in the CI run; a test applies a planted unknown (done without reset) to a copy and expects x_outputs above 0 (tests/test_seq.py) |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in
 docs/review_cases.md, with what was done for each case.
