@@ -75,4 +75,4 @@ extracted.
 - det (C4), `det_step_mismatch_ss_hot`: the least detector rise at ss_hot with 5 mismatch seeds was 18.86 mV at seed 2 against 20 (18.9 to 30.2 mV; signoff sim of det at ss_hot with its samples, extracted core). Cause: in the idle window (test mode, RUN low) the carrier still ran with the drain supply at about -14 mV, so DET read the neutralisers' residue, not the detector's zero-signal level; that residue spread 11.6 mV over the seeds (v0 0.392 to 0.403 V) where code 0's level spread 1.7 mV. Fix: IDLE from the DAC's idle logic now reaches the modulator through the guard, which also holds the switch gate low in idle (the delayed path of the carrier-loss trip) and lets the carrier through again at once when RUN rises, so the idle window reads the zero-signal level. The idle-to-code-0 rise is still the first and least rise: 46.3 to 48.9 mV over the five seeds at ss_hot (47.4 nominal), 59.2 to 62.9 at tt (60.7 nominal), 79.9 at ss_cold and 89.1 at ff_cold (nominal); det settle 0.25 to 0.60 mV; top at tt: steps_ok 3, step errors -0.49, -2.44 and -5.98 mV (-0.38, -2.46 and -6.01 before) (signoff sim of det and top, extracted core). The guard's added devices, instanced before the driver and the core, move those blocks' mismatch draws for a given seed (code 0's level now spreads 11.5 mV over the seeds where it spread 1.7 mV, with the code windows unchanged; the modulator's draws, instanced before the guard, are unchanged: startup_mismatch reads 4.589 mV as in the CI run): a seed's detector is not that of the earlier run, but every level of a seed now moves together and the rises spread 1.0 mV (sigma) at ss_hot.
 - stopped bench, the planted guard fault (R1 on OUT): with the guard idling the modulator when it trips, the faulty guard chatters (it trips, idles the modulator, opens the switch, releases and passes RFIN's high level again, a period of about 20 ns at ff_cold) and draws about 100 mW on average, but stopped_mw, averaged over the last 5 ns, fell in an idle part of the period at all four corners (2.1 to 4.5 mW: the fault was not caught). Cause: a 5 ns window is shorter than the guard's own period. Fix: stopped_mw averages the last 200 ns: the fault reads 82.8, 62.0, 81.9 and 101.1 mW at tt, ss_hot, ss_cold and ff_cold (fails its row at every corner), and the design itself reads as with the 5 ns window (static there: 3.05, 2.71, 2.00 and 3.57 mW; 2.5 to 3.9 mW at the crossings) (signoff sim of stopped, extracted core, the fault's patch applied to a copy).
 - model (model_pout, model_phase): the real-number model's Pout at 1.3 V is 0.68 dB over the transistors' at ss_hot and 0.57 dB at ss_cold (at most 0.5), and its phase at low drain up to 22 deg off (CI run of 2026-12-23). Cause not found: the model misses about 7 mW of the switch's loss at ss_hot; adding the channel's own charge (BSIM4 qd) made it worse. Open, with two recorded attempts (docs/model.md).
-- model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed: `save` before `dc`, and a check that fails a charge table that does not move; the names are `steady` and `lookup`.
+- model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
