@@ -53,10 +53,16 @@ flow: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (each fills the cores' idle tail of the others), each
+# into its own log, printed whole in order once all have ended; any that fails fails the target.
 signoff: deps rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=(); \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; k=0; for config in $(CONFIGS); do \
+	  wait $${pids[$$k]} || status=1; k=$$((k + 1)); \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:
@@ -81,6 +87,7 @@ model-records: deps rtl layout
 	for c in $(MODEL_CORNERS); do \
 	  signoff sim signoff/azodrainpa.toml model --corner $$c --out build/signoff/model_$$c > build/model_$$c.log 2>&1 & \
 	done; wait
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	$(PYTHON) tools/model_sweep.py records docs/model_records.md \
 	  $(foreach c,$(MODEL_CORNERS),build/signoff/model_$(c)/spec/model/$(c)/params.txt) --plot docs/model_amam.png
 

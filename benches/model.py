@@ -6,10 +6,15 @@ or by hand with those set. Every number it compares it makes here, at the corner
 
 1. Block runs give the model's parameters (ngspice, one thread each, one after another):
    - iv:    the switch's drain current I(vg, vd), DC sweep of the extracted switch device
-   - cv:    everything on SWD with the switch off, C(vd) from AC at the carrier; what the
-            core adds at RFOUT; the network's MIMs (C0 and the match's shunt) at the corner
+   - cv:    everything on SWD with the switch off and the driven nodes held by their own
+            drivers, C(vd) from AC at the carrier; the lossy part of it (a series RB-CB
+            fitted to its conductance at the carrier and at twice it); what the core adds
+            at RFOUT; the network's MIMs (C0 and the match's shunt) at the corner
    - drive: guard, driver and core with RFIN's carrier and SWD held at 0 V: the gate
-            waveform and the charge the driven nodes inject into SWD over one period
+            waveform and the current the driven nodes push into SWD over one period
+   - swing: the same with SWD driven by the model's own V(SWD) at the calibration levels
+            (0.45 and 1.0 V of drain supply), in turn with the model, four passes: the
+            gate's change and the current into SWD that the model's other terms do not give
    - mod:   the modulator's static transfer with the PA's DC load, its bandwidth and idle level
    - det:   the detector's DC output against a carrier's amplitude on RFOUT, and its settling
    The network's inductors and their resistances are read from net.sp as the netlist gives it.
@@ -20,7 +25,9 @@ or by hand with those set. Every number it compares it makes here, at the corner
 
 Prints: pout_tr_dbm, pout_model_dbm, pout_err_db (|model - transistors| at 1.3 V),
 ph_tr_N_deg, ph_model_N_deg and phase_err_deg (largest |model - transistors| at 0.26 and
-0.65 V), de_model_pct, and the parameters' headline values (ron_ohm, csh_1v3_pf).
+0.65 V), de_model_pct, cal_last_step_db (how far the last calibration pass still moved the
+model's Pout at the calibration levels), and the parameters' headline values (ron_ohm,
+csh_1v3_pf, rb_ohm, cb_pf, dgate_max_v and iswing_max_ma at 1.0 V).
 Writes params.txt (the model's parameter file) in SIGNOFF_DIR; with --params-out PATH, a
 copy there too (how model/params_tt.txt is made: `make model-params`).
 
@@ -47,6 +54,8 @@ LEVEL_ENDS = [60e-9, 100e-9, 160e-9]  # each window's end, s
 PHASE_PERIODS = 10
 POUT_PERIODS = 20
 GATE_POINTS = 400                     # samples of the gate waveform a period
+CAL_LEVELS = (0.45, 1.0)              # the drive's calibration levels of the drain supply, V
+CAL_PASSES = 4                        # model and drive runs in turn (the drive's swing settles)
 
 
 class BenchError(Exception):
@@ -173,8 +182,22 @@ wrdata iv.dat i(Vd)
             "i": current, "ron_ohm": float(ron)}
 
 
+def lossy_branch(g1, g2, omega):
+    """The series RB-CB whose conductance is g1 at omega and g2 at 2 omega (siemens): with
+    x = omega RB CB, g(omega) = (omega CB) x / (1 + x^2) and g2 / g1 = 4 (1 + x^2) / (1 + 4 x^2)."""
+    if not (g1 > 0 and g2 > 0):
+        raise BenchError(f"cv: the shunt's conductance reads {g1:g} and {g2:g} S")
+    ratio = g2 / g1
+    if not 1.0 < ratio < 4.0:
+        raise BenchError(f"cv: the shunt's conductance rises {ratio:.3g} times an octave, not that of a series R-C")
+    x = math.sqrt((4.0 - ratio) / (4.0 * ratio - 4.0))
+    cb = g1 * (1.0 + x * x) / (omega * x)
+    return x / (omega * cb), cb
+
+
 def capacitances(folder, header, cells, parts, vdd):
-    """C(vd) on SWD with the switch off; the core's capacitance at RFOUT; the network's MIMs."""
+    """C(vd) on SWD with the switch off and its driven nodes held by their drivers; the
+    shunt's lossy branch; the core's capacitance at RFOUT; the network's MIMs."""
     omega = 2 * math.pi * FREQ
     biases = [round(-1.0 + 0.25 * k, 3) for k in range(25)]   # -1 to 5 V
     w0, l0 = parts["XC0"]
@@ -182,9 +205,11 @@ def capacitances(folder, header, cells, parts, vdd):
     steps = "\n".join(f"alter Vswd dc = {v}\nac lin 1 {FREQ:g} {FREQ:g}\nwrdata cv.dat i(Vswd)" for v in biases)
     body = f"""\
 Vdd vdd 0 {{vdd}}
-* DRVO held high: SWG low, the switch off, both neutralising nodes still
-Vdrvo drvo 0 {{vdd}}
-Vswd swd 0 dc 0 ac 1
+* the driver's input held low: DRVO high from the driver, SWG low, the switch off, both
+* neutralising nodes held by their inverters
+Vin in 0 0
+Xd vdd 0 in drvo drv
+Vswd swd 0 dc 1.3 ac 1
 Vrf rfout 0 dc 0 ac 1
 Ib ibdet 0 10u
 X1 vdd 0 drvo swd rfout ibdet det core
@@ -198,30 +223,79 @@ XCP ncp 0 sky130_fd_pr__cap_mim_m3_1 w={wp} l={lp}
 set num_threads=1
 set appendwrite
 set wr_singlescale
+op
+print v(drvo) v(x1.swg)
 ac lin 1 {FREQ:g} {FREQ:g}
 wrdata cfix.dat i(Vrf) i(Vc0) i(Vcp)
+* the carrier, twice it and three times it (the last as a margin: a linear sweep's last
+* point can fall past its stop by rounding and be dropped)
+ac lin 3 {FREQ:g} {3 * FREQ:g}
+wrdata closs.dat i(Vswd)
 {steps}
 .endc"""
-    for name in ("cv.dat", "cfix.dat"):
+    for name in ("cv.dat", "cfix.dat", "closs.dat"):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
-    run_deck(folder, "cv", body, header, cells)
+    text = run_deck(folder, "cv", body, header, cells)
+    held = {name: re.findall(rf"^v\({name}\)\s*=\s*(\S+)", text, re.M) for name in ("drvo", "x1.swg")}
+    if any(len(found) != 1 for found in held.values()):
+        raise BenchError("cv: no operating point of DRVO and SWG printed")
+    if not (float(held["drvo"][0]) > 0.9 * vdd and float(held["x1.swg"][0]) < 0.1 * vdd):
+        raise BenchError(f"cv: DRVO at {held['drvo'][0]} V and SWG at {held['x1.swg'][0]} V: the switch is not held off")
     rows = read_table(os.path.join(folder, "cv.dat"), 3)
     if len(rows) != len(biases):
         raise BenchError(f"cv: {len(rows)} AC points where {len(biases)} biases are run")
-    # ngspice's branch current flows into the source's + node: a capacitor on it reads -jwC
+    # ngspice's branch current flows into the source's + node: a capacitor on it reads -jwC,
+    # a conductance -G
     csh = -rows[:, 2] / omega
+    loss = read_table(os.path.join(folder, "closs.dat"), 3)
+    if len(loss) < 2 or abs(loss[0, 0] / FREQ - 1.0) > 1e-6 or abs(loss[1, 0] / loss[0, 0] - 2.0) > 1e-6:
+        raise BenchError("cv: the lossy branch's AC is not at the carrier and twice it")
+    rb, cb = lossy_branch(-loss[0, 1], -loss[1, 1], omega)
     fixed = read_table(os.path.join(folder, "cfix.dat"), 7)[0]
     c_rfout, c_c0, c_cp = (-fixed[k] / omega for k in (2, 4, 6))
     for name, value in (("SWD", csh.min()), ("RFOUT", c_rfout), ("C0", c_c0), ("CP", c_cp)):
         if not value > 0:
             raise BenchError(f"cv: the capacitance on {name} reads {value:g} F")
-    return {"v0": biases[0], "dv": 0.25, "c": csh, "c_rfout": c_rfout, "c0": c_c0, "cp": c_cp}
+    x = omega * rb * cb
+    if not csh.min() > cb / (1 + x * x):
+        raise BenchError(f"cv: the lossy branch ({cb:g} F) is larger than the shunt ({csh.min():g} F)")
+    return {"v0": biases[0], "dv": 0.25, "c": csh, "c_rfout": c_rfout, "c0": c_c0, "cp": c_cp,
+            "rb": rb, "cb": cb}
 
 
-def drive(folder, header, cells, vdd):
-    """Gate waveform and injected current at SWD (held at 0 V) over one period, RFIN's phase at zero."""
+def phase_zero_time(time, rfin, ta, freq):
+    """The last time at or before ta where RFIN's fundamental (over the 4 periods from ta) has
+    zero phase. measure.phasor refers its phase to t = 0: RFIN ~ |A| cos(w t + phi), whose
+    phase is zero at t = (2 pi k - phi) / w."""
+    tper = 1.0 / freq
+    ref = measure.phasor(time, rfin, freq, ta, 4)
+    t0 = -np.angle(ref) / (2 * math.pi * freq)
+    return t0 + math.floor((ta - t0) / tper + 1e-9) * tper
+
+
+DRIVE_STOP = 8e-9        # the drive runs' length: the guard and driver settle in about 3 ns
+
+
+def swd_pwl(wave, t_zero, stop):
+    """PWL points of a periodic V(SWD): `wave` over one period from a time where RFIN's
+    fundamental has zero phase (t_zero, or any whole periods from it), brought in over the
+    first 2 ns so that the run starts from rest; 100 points a period."""
     tper = 1.0 / FREQ
+    wave = np.asarray(wave, dtype=float)
+    times = np.arange(0.0, stop + tper / 200, tper / 100)
+    phase = ((times - t_zero) / tper) % 1.0 * len(wave)
+    values = np.interp(phase, np.arange(len(wave) + 1), np.append(wave, wave[0]))
+    values *= np.minimum(1.0, times / 2e-9)
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in zip(times, values))
+
+
+def drive(folder, header, cells, vdd, swd=None, name="drive"):
+    """Gate waveform and the current SWD's source takes over one period, RFIN's phase at zero,
+    and that time. SWD is held at 0 V, or with swd = (wave, t_zero) driven with that periodic
+    wave (the gate's response to the drain swing)."""
+    tper = 1.0 / FREQ
+    source = "Vswd swd 0 0" if swd is None else f"Vswd swd 0 pwl({swd_pwl(swd[0], swd[1], DRIVE_STOP)})"
     body = f"""\
 .param tper={{1/{FREQ:g}}} tedge=30p tdel=0.1n
 Vdd vdd 0 {{vdd}}
@@ -229,7 +303,7 @@ Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}}
 Rrf rfs rfin 50
 Xg vdd 0 rfin 0 rfg gidle guard
 Xd vdd 0 rfg drvo drv
-Vswd swd 0 0
+{source}
 Ib ibdet 0 10u
 X1 vdd 0 drvo swd rfout ibdet det core
 Rl rfout 0 50
@@ -238,31 +312,90 @@ Rdet det 0 1meg
 .save v(rfin) v(x1.swg) i(Vswd)
 .control
 set num_threads=1
-tran 1p 8n 0 1p
+tran 1p {DRIVE_STOP:g} 0 1p
 let rfin = v(rfin)
 let swg = v(x1.swg)
 let inj = i(Vswd)
 set wr_singlescale
 set wr_vecnames
-wrdata drive.dat rfin swg inj
+wrdata {name}.dat rfin swg inj
 .endc"""
-    run_deck(folder, "drive", body, header, cells)
-    data = measure.read_wrdata(os.path.join(folder, "drive.dat"))
+    run_deck(folder, name, body, header, cells)
+    data = measure.read_wrdata(os.path.join(folder, f"{name}.dat"))
     time = measure.column(data, "time")
     t_end = time[-1]
-    ta = t_end - 4 * tper
-    ref = measure.phasor(time, measure.column(data, "rfin"), FREQ, ta, 4)
-    # RFIN ~ |A| cos(w (t - ta) + phi): its phase is zero at t0 = ta - phi / w
-    t0 = ta - np.angle(ref) / (2 * math.pi * FREQ)
-    if t0 < t_end - 5 * tper:
-        t0 += tper
+    t0 = phase_zero_time(time, measure.column(data, "rfin"), t_end - 4 * tper, FREQ)
     grid = t0 + np.arange(GATE_POINTS) * tper / GATE_POINTS
     swg = np.interp(grid, time, measure.column(data, "swg"))
     # the source's branch current flows into its + node, SWD: the charge the core pushes into SWD
     inj = np.interp(grid, time, measure.column(data, "inj"))
     if swg.max() < 0.8 * vdd or swg.min() > 0.2 * vdd:
-        raise BenchError(f"drive: SWG swings only {swg.min():.3f} to {swg.max():.3f} V")
-    return {"gate": swg, "inject": inj}
+        raise BenchError(f"{name}: SWG swings only {swg.min():.3f} to {swg.max():.3f} V")
+    return {"gate": swg, "inject": inj, "t_zero": t0}
+
+
+def switch_current(sw, vg, vd):
+    """I(vg, vd) from the switch's table, bilinear as in model/classe.sv (vg held to the grid,
+    vd beyond it extending the last slope)."""
+    u = np.clip((np.asarray(vg) - sw["vg0"]) / sw["dvg"], 0.0, sw["nvg"] - 1)
+    i = np.minimum(np.floor(u).astype(int), sw["nvg"] - 2)
+    w = (np.asarray(vd) - sw["vd0"]) / sw["dvd"]
+    j = np.clip(np.floor(w).astype(int), 0, sw["nvd"] - 2)
+    table = sw["i"]
+    a = table[i, j] + (w - j) * (table[i, j + 1] - table[i, j])
+    b = table[i + 1, j] + (w - j) * (table[i + 1, j + 1] - table[i + 1, j])
+    return a + (u - i) * (b - a)
+
+
+def periodic_slope(values, period):
+    """d/dt of one period of samples, central differences around the period."""
+    values = np.asarray(values, dtype=float)
+    return (np.roll(values, -1) - np.roll(values, 1)) / (2.0 * period / len(values))
+
+
+def lossy_current(vs, period, rb, cb):
+    """The periodic current of RB in series with CB driven by one period of V(SWD)."""
+    spectrum = np.fft.rfft(vs)
+    omega = 2 * math.pi * np.arange(len(spectrum)) / period
+    admittance = np.zeros(len(spectrum), dtype=complex)
+    admittance[1:] = 1.0 / (rb + 1.0 / (1j * omega[1:] * cb))
+    return np.fft.irfft(spectrum * admittance, n=len(vs))
+
+
+def swing_terms(values, vs, gate_forced, push_forced):
+    """dvg and i_sw at one level: the gate's change and the current into SWD that the
+    equations' other terms do not give, on the V(SWD) wave the drive run was driven with."""
+    tper = 1.0 / FREQ
+    sw, cv, drive0 = values["switch"], values["cv"], values["drive"]
+    omega = 2 * math.pi * FREQ
+    grid = cv["v0"] + cv["dv"] * np.arange(len(cv["c"]))
+    cp = np.interp(vs, grid, cv["c"]) - cv["cb"] / (1 + (omega * cv["rb"] * cv["cb"]) ** 2)
+    pushed = (-switch_current(sw, gate_forced, vs) - cp * periodic_slope(vs, tper)
+              - lossy_current(vs, tper, cv["rb"], cv["cb"]) + drive0["inject"])
+    return gate_forced - drive0["gate"], push_forced - pushed
+
+
+def calibrate(folder, header, cells, vdd, values, corner, root, params):
+    """The drive's answer to the drain swing at the calibration levels: the model's V(SWD)
+    drives SWD in the drive run, which gives dvg and i_sw; the model runs again with them,
+    CAL_PASSES times."""
+    drive0 = values["drive"]
+    drive0["dgate"] = [np.zeros(GATE_POINTS) for _ in CAL_LEVELS]
+    drive0["iswing"] = [np.zeros(GATE_POINTS) for _ in CAL_LEVELS]
+    pout = []
+    for _ in range(CAL_PASSES):
+        write_params(params, corner, values)
+        points, waves = run_model(folder, root, params, list(CAL_LEVELS), wave=True)
+        pout.append([point["pout_dbm"] for point in points])
+        for k in range(len(CAL_LEVELS)):
+            wave = waves[:, k]
+            forced = drive(folder, header, cells, vdd, swd=(wave, drive0["t_zero"]), name=f"swing{k}")
+            vs = np.interp(np.arange(GATE_POINTS) * len(wave) / GATE_POINTS, np.arange(len(wave)), wave)
+            drive0["dgate"][k], drive0["iswing"][k] = swing_terms(values, vs, forced["gate"], forced["inject"])
+    write_params(params, corner, values)
+    pout.append([point["pout_dbm"] for point in run_model(folder, root, params, list(CAL_LEVELS))])
+    # how far the last pass still moved the model's Pout at the calibration levels
+    return max(abs(a - b) for a, b in zip(pout[-1], pout[-2]))
 
 
 def modulator(folder, header, cells, vdd, vref, r_load, mod_text):
@@ -424,9 +557,15 @@ def write_params(path, corner, values):
         line("co", [cv["cp"] + cv["c_rfout"] + values["c_wire"]]),
         line("rl", [R_LOAD]),
         line("csh", [cv["v0"], cv["dv"], *cv["c"]]),
+        line("lossy", [cv["rb"], cv["cb"]]),
         line("switch", [sw["nvg"], sw["nvd"], sw["vg0"], sw["dvg"], sw["vd0"], sw["dvd"], *sw["i"].ravel()]),
         line("gate", gate["gate"]),
         line("inject", gate["inject"]),
+        line("calib", list(CAL_LEVELS)),
+        line("dgate_a", gate["dgate"][0]),
+        line("dgate_b", gate["dgate"][1]),
+        line("iswing_a", gate["iswing"][0]),
+        line("iswing_b", gate["iswing"][1]),
         line("mod", [mod["v0"], mod["dv"], *mod["m"]]),
         line("mod_idle", [mod["idle"]]),
         line("mod_tau", [1.0 / (2 * math.pi * mod["f3db"])]),
@@ -437,20 +576,32 @@ def write_params(path, corner, values):
         handle.write("\n".join(lines) + "\n")
 
 
-def run_model(folder, root, params, envs):
-    """Compile and run model/model_run.sv: at each ENV, drain supply, Pout, phase, efficiency."""
+def run_model(folder, root, params, envs, wave=False):
+    """Compile and run model/model_run.sv: at each ENV, drain supply, Pout, phase, efficiency;
+    with wave, also V(SWD) over one period at each ENV (a second value: a column a level)."""
     binary = os.path.join(folder, "model_run.vvp")
     sources = [os.path.join(root, "model", name) for name in ("params_file.sv", "classe.sv", "azodrainpa_model.sv", "model_run.sv")]
     result = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()[:400]}")
     args = ["vvp", "-n", binary, f"+params={params}", "+static", f"+envs={','.join(str(e) for e in envs)}"]
+    wave_path = os.path.join(folder, "wave_swd.txt")
+    if wave:
+        if os.path.exists(wave_path):
+            os.remove(wave_path)
+        args.append(f"+wave={wave_path}")
     result = subprocess.run(args, capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "model_run.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model failed: {(result.stdout + result.stderr).strip()[-400:]}")
-    return parse_model_output(result.stdout, len(envs))
+    points = parse_model_output(result.stdout, len(envs))
+    if not wave:
+        return points
+    values = read_table(wave_path, len(envs))
+    if len(values) < 100 or not np.all(np.isfinite(values)):
+        raise BenchError(f"the model's V(SWD) wave has {len(values)} usable points")
+    return points, values
 
 
 def parse_model_output(text, count):
@@ -519,6 +670,7 @@ def main(argv=None):
         # the modulator's DC load is the stage's own, from the model at 1.3 V with an ideal supply
         values["mod"] = {"v0": 0.0, "dv": 1.5, "m": [0.0, 1.5], "f3db": 1e7, "idle": 0.0}
         params = os.path.join(folder, "params.txt")
+        settle = calibrate(folder, header, cells, vdd, values, env["corner"], root, params)
         write_params(params, env["corner"], values)
         first = run_model(folder, root, params, [1.3])[0]
         if not first["idc_a"] > 0:
@@ -531,6 +683,10 @@ def main(argv=None):
         model = run_model(folder, root, params, ENV_LEVELS)
         figures = {"ron_ohm": values["switch"]["ron_ohm"],
                    "csh_1v3_pf": 1e12 * float(np.interp(1.3, values["cv"]["v0"] + 0.25 * np.arange(len(values["cv"]["c"])), values["cv"]["c"])),
+                   "cal_last_step_db": settle,
+                   "dgate_max_v": float(np.max(np.abs(values["drive"]["dgate"][-1]))),
+                   "iswing_max_ma": 1e3 * float(np.max(np.abs(values["drive"]["iswing"][-1]))),
+                   "rb_ohm": values["cv"]["rb"], "cb_pf": 1e12 * values["cv"]["cb"],
                    "mod_f3db_mhz": values["mod"]["f3db"] / 1e6, "det_tau_ns": values["det"]["tau"] * 1e9}
         if not args.no_transistors:
             figures.update(compare(transistors(folder, header, cells, top_text, mod_text), model))

@@ -131,8 +131,10 @@ def test_params_file_written_and_rejects_nan(tmp_path):
         "parts": {"LF": 1.86e-9, "RF": 1.91, "L0": 3.89e-9, "R0": 3.99, "LM": 1.04e-9, "RM": 1.07},
         "vref": 1.3, "c_wire": 40e-15,
         "switch": {"nvg": 2, "nvd": 2, "vg0": 0, "dvg": 1.8, "vd0": 0, "dvd": 1, "i": np.array([[0, 0], [0, 0.5]])},
-        "cv": {"v0": 0, "dv": 1, "c": [2e-12, 1.5e-12], "c0": 1.5e-12, "cp": 0.66e-12, "c_rfout": 45e-15},
-        "drive": {"gate": [0, 1.8], "inject": [0.01, -0.01]},
+        "cv": {"v0": 0, "dv": 1, "c": [2e-12, 1.5e-12], "c0": 1.5e-12, "cp": 0.66e-12, "c_rfout": 45e-15,
+               "rb": 18.0, "cb": 1.05e-12},
+        "drive": {"gate": [0, 1.8], "inject": [0.01, -0.01], "dgate": [[0.02, -0.03], [0.05, -0.06]],
+                  "iswing": [[0.001, -0.002], [0.003, -0.004]]},
         "mod": {"v0": 0, "dv": 1.5, "m": [0, 1.5], "f3db": 1e7, "idle": 0.0},
         "det": {"a0": 0, "da": 1, "d": [0.4, 1.0], "tau": 6e-9},
     }
@@ -144,6 +146,123 @@ def test_params_file_written_and_rejects_nan(tmp_path):
     assert float(co[2]) == pytest.approx(0.66e-12 + 45e-15 + 40e-15)
     tau = [line for line in lines if line.startswith("mod_tau ")][0].split()
     assert float(tau[2]) == pytest.approx(1 / (2 * math.pi * 1e7))
+    lossy = [line for line in lines if line.startswith("lossy ")][0].split()
+    assert [float(x) for x in lossy[1:]] == pytest.approx([2, 18.0, 1.05e-12])
+    swing_b = [line for line in lines if line.startswith("dgate_b ")][0].split()
+    assert [float(x) for x in swing_b[1:]] == pytest.approx([2, 0.05, -0.06])   # level B, not A
+    calib = [line for line in lines if line.startswith("calib ")][0].split()
+    assert [float(x) for x in calib[1:]] == pytest.approx([2, *model.CAL_LEVELS])
     values["drive"]["inject"] = [0.01, float("nan")]
     with pytest.raises(model.BenchError):
         model.write_params(str(path), "tt", values)
+
+
+def _series_rc_conductance(rb, cb, omega):
+    """Re of 1 / (RB + 1 / (j omega CB))."""
+    return (1.0 / (rb + 1.0 / (1j * omega * cb))).real
+
+
+def test_lossy_branch_fit_gives_back_a_known_series_rc():
+    omega = 2 * math.pi * 2.45e9
+    for rb, cb in ((18.0, 1.05e-12), (40.0, 0.3e-12)):
+        g1 = _series_rc_conductance(rb, cb, omega)
+        g2 = _series_rc_conductance(rb, cb, 2 * omega)
+        fit_rb, fit_cb = model.lossy_branch(g1, g2, omega)
+        assert fit_rb == pytest.approx(rb, rel=1e-9)
+        assert fit_cb == pytest.approx(cb, rel=1e-9)
+    # the two frequencies swapped (falling with frequency) or a plain conductance: no fit
+    g1 = _series_rc_conductance(18.0, 1.05e-12, omega)
+    g2 = _series_rc_conductance(18.0, 1.05e-12, 2 * omega)
+    for bad in ((g2, g1), (g1, g1), (g1, 4.5 * g1), (-g1, g2), (g1, float("nan"))):
+        with pytest.raises(model.BenchError):
+            model.lossy_branch(*bad, omega)
+
+
+def test_phase_zero_time_of_a_known_carrier():
+    freq = 2.45e9
+    tper = 1 / freq
+    time = np.linspace(0, 8e-9, 80001)
+    for delay in (0.1e-9, 0.23e-9):      # a square-ish carrier delayed by a known time
+        rfin = np.cos(2 * math.pi * freq * (time - delay)) + 0.2 * np.cos(6 * math.pi * freq * (time - delay))
+        ta = 8e-9 - 4 * tper
+        t0 = model.phase_zero_time(time, rfin, ta, freq)
+        assert t0 <= ta and t0 > ta - tper
+        # t0 is the delay plus whole periods: not a half period off (a swapped sign)
+        periods = (t0 - delay) / tper
+        assert periods == pytest.approx(round(periods), abs=1e-3)
+    # a window past the waveform's end fails
+    with pytest.raises(model.measure.MeasureError):
+        model.phase_zero_time(time, rfin, 7.9e-9, freq)
+
+
+def test_swd_pwl_is_the_wave_from_rfin_zero_phase():
+    tper = 1 / 2.45e9
+    wave = 1.5 + np.sin(2 * math.pi * np.arange(400) / 400)   # a sine over one period
+    t_zero = 0.3e-9
+    words = model.swd_pwl(wave, t_zero, 8e-9).split()
+    times, values = np.array(words[0::2], float), np.array(words[1::2], float)
+    assert times[0] == 0 and times[-1] >= 8e-9 - 1e-15
+    assert values[0] == 0                                   # starts from rest
+    # after the 2 ns ramp-in: at t_zero plus whole periods the wave's start, a quarter on its top
+    for k in (5, 12):
+        at = t_zero + k * tper
+        assert np.interp(at, times, values) == pytest.approx(1.5, abs=0.01)
+        assert np.interp(at + tper / 4, times, values) == pytest.approx(2.5, abs=0.01)
+        assert np.interp(at + 3 * tper / 4, times, values) == pytest.approx(0.5, abs=0.01)
+    # half-way through the ramp-in, half the wave
+    at = t_zero + 2 * tper
+    assert np.interp(at, times, values) == pytest.approx(1.5 * at / 2e-9, abs=0.01)
+
+
+def _switch_table():
+    # I = 0.01 vg * vd + 0.002 vd on vg 0..1.5 by 0.5, vd -1..2 by 1: bilinear is exact here
+    vg = np.arange(4) * 0.5
+    vd = -1.0 + np.arange(4)
+    table = 0.01 * np.outer(vg, vd) + 0.002 * vd[None, :]
+    return {"nvg": 4, "nvd": 4, "vg0": 0.0, "dvg": 0.5, "vd0": -1.0, "dvd": 1.0, "i": table}
+
+
+def test_switch_current_bilinear_on_the_table():
+    sw = _switch_table()
+    vg = np.array([0.25, 1.2, 0.7])
+    vd = np.array([0.5, -0.3, 1.9])
+    assert model.switch_current(sw, vg, vd) == pytest.approx(0.01 * vg * vd + 0.002 * vd)
+    # vg and vd not swapped: an asymmetric point
+    assert model.switch_current(sw, np.array([1.5]), np.array([0.0]))[0] == pytest.approx(0.0)
+    assert model.switch_current(sw, np.array([0.0]), np.array([1.5]))[0] == pytest.approx(0.003)
+    # vg above the grid is held at its top; vd beyond it extends the last slope
+    assert model.switch_current(sw, np.array([2.0]), np.array([3.0]))[0] == pytest.approx(0.015 * 3 + 0.006)
+
+
+def test_periodic_slope_and_lossy_current_of_a_sine():
+    period = 1 / 2.45e9
+    omega = 2 * math.pi / period
+    t = np.arange(400) * period / 400
+    vs = 1.3 + 0.8 * np.sin(omega * t)
+    assert model.periodic_slope(vs, period) == pytest.approx(0.8 * omega * np.cos(omega * t), rel=1e-3, abs=1e3)
+    rb, cb = 18.0, 1.05e-12
+    y = 1 / (rb + 1 / (1j * omega * cb))
+    expected = 0.8 * np.abs(y) * np.sin(omega * t + np.angle(y))   # no DC through CB
+    assert model.lossy_current(vs, period, rb, cb) == pytest.approx(expected, abs=1e-6)
+    # twice the frequency: the current is not the same sine scaled (the branch's own response)
+    vs2 = 1.3 + 0.8 * np.sin(2 * omega * t)
+    assert np.max(np.abs(model.lossy_current(vs2, period, rb, cb))) > 1.5 * np.max(np.abs(expected))
+
+
+def test_swing_terms_give_back_a_planted_extra_current():
+    period = 1 / 2.45e9
+    omega = 2 * math.pi / period
+    t = np.arange(400) * period / 400
+    values = {"switch": _switch_table(),
+              "cv": {"v0": -1.0, "dv": 1.0, "c": [2.0e-12, 1.8e-12, 1.6e-12, 1.5e-12], "rb": 18.0, "cb": 1.0e-12},
+              "drive": {"gate": 0.9 + 0.9 * np.cos(omega * t), "inject": 0.004 * np.sin(omega * t)}}
+    vs = 1.0 + 0.9 * np.sin(omega * t)
+    gate = values["drive"]["gate"] + 0.1 * np.sin(omega * t)       # the gate moved by the swing
+    extra = 0.003 * np.cos(2 * omega * t)                           # planted: what no term gives
+    cv = values["cv"]
+    cp = np.interp(vs, -1.0 + np.arange(4), cv["c"]) - cv["cb"] / (1 + (omega * cv["rb"] * cv["cb"]) ** 2)
+    pushed = (-model.switch_current(values["switch"], gate, vs) - cp * model.periodic_slope(vs, period)
+              - model.lossy_current(vs, period, cv["rb"], cv["cb"]) + values["drive"]["inject"] + extra)
+    dgate, iswing = model.swing_terms(values, vs, gate, pushed)
+    assert dgate == pytest.approx(0.1 * np.sin(omega * t), abs=1e-12)   # forced less held, not the reverse
+    assert iswing == pytest.approx(extra, abs=1e-9)

@@ -171,7 +171,9 @@ ran about 13 times slower than the schematic core on the sweep deck.
 ## The model, the sequencer's benches and its flow
 
 - **Model** (model/, docs/model.md): the class-E stage as its state equations (switch I-V,
-  shunt capacitance against drain voltage, gate drive and neutralisers' injected charge,
+  shunt capacitance against drain voltage and its lossy part, gate drive and neutralisers'
+  injected charge, and the drive's answer to the drain swing from drive runs at two
+  calibration levels,
   feed, network, load), the modulator's static transfer and the detector's, in real
   numbers. The command bench `model` (benches/model.py) makes every parameter from block
   runs at the corner, runs the whole IP for the transistors' Pout and phases, and prints the

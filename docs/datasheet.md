@@ -188,5 +188,8 @@ whole-circuit bench (top) runs its first three steps on the transistors.
   rows stress_vds and stress_vgd) can rise. Keep the load near 50 ohm; not characterised.
 - **Class-E operation**: the switch turns on at about 60 to 80 % of its peak drain voltage
   (row turn_on, pending), not at zero: docs/class_e.md.
-- **Model**: its Pout agrees with the transistors within 0.5 dB at tt and ff_cold but not at
-  the slow corners, and its phase within 5 deg only at tt and ff_cold (docs/model.md).
+- **Model**: its Pout at 1.3 V agrees with the transistors' within 0.5 dB and its phase
+  relative to 1.3 V within 5 deg at every corner, at ENV 0.26, 0.65 and 1.3 V (rows
+  model_pout and model_phase). It is calibrated on the drive's answer to the drain swing at
+  0.45 and 1.0 V of drain supply; below 0.26 V and above 1.3 V it is not compared with the
+  transistors (docs/model.md).

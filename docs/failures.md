@@ -74,5 +74,7 @@ extracted.
 - guard (C2), `stopped_vgd`: the drain-gate peak as the guard opened the switch on the held feed current was 5.501 V at ff_cold against 5.5 (4.29, 3.05 and 3.63 V at tt, ss_hot and ss_cold; CI run of 2026-12-23, stopped bench, extracted core). Cause: the switch opened on about 0.2 A that the modulator, saturated by the stopped carrier's load, pushed through the feed inductor; the modulator, wound up against that current, then held the drain supply at VDD for about 50 ns and at 1.6 V still 100 ns after the stop, so a carrier that came back 30 ns after the stop started on 1.95 V of drain: drain-gate 5.23 V (ff_cold, dev run of the stopped deck with the carrier back 30 ns after the stop). Attempts (dev runs of the stopped deck at ff_cold, extracted core): (1) the guard's trip idles the modulator at once and holds the switch gate low about 6 ns later (RC delay on the way off): 1.73 V, the switch opening on under 1 mA once the pass device was off and the feed current had drained the drain supply through the closed switch (3 ns at ff_cold, 7 ns at ss_hot), but that delay is only twice the discharge at ff_cold; (2) the modulator idled only from the trip until the switch opens: 1.95 V, but released with the switch open it drove the drain supply to VDD for about 150 ns, as before; (3) fix: as (1) with the delay at 10.5 to 22 ns (RD 100 um, CD 10 x 10 um), and the modulator idle until the carrier returns. Figures (signoff sim of stopped at the four corners and on the crossings configuration, extracted core): drain-gate after the stop 2.87, 2.47, 2.66 and 1.73 V at tt, ss_hot, ss_cold and ff_cold, 2.56 to 2.98 V at the crossings (3.35 to 4.85 V in the first crossings run); supply power at the end of 1 us 3.05, 2.71, 2.00 and 3.57 mW (4.96, 4.59, 3.15 and 5.63 before), 2.5 to 3.9 mW at the crossings (3.52 to 5.96 mW in the first crossings run). With the carrier running nothing moved: pa at the four corners, amam and edge at ss_hot, edge at tt and ff_cold, envstep at ff_cold read as in the CI run (Pout 11.162 dBm at ss_hot, supply power 119.08 mW at tt before and after). Cost, in no row: a returning carrier now meets the modulator leaving idle with the carrier running, and at ENV 1.3 V the drain overshoots to 1.81 V at ff_cold: drain-gate 4.31 V whenever the carrier returns (30 or 100 ns after the stop, or the bench's first release), against 3.55 V for the bench's first release before (drain already at 1.3 V) and 5.23 and 4.06 V for returns 30 and 100 ns after the stop (dev runs, ff_cold). The overshoot is the modulator's release from idle at a 1.3 V input.
 - det (C4), `det_step_mismatch_ss_hot`: the least detector rise at ss_hot with 5 mismatch seeds was 18.86 mV at seed 2 against 20 (18.9 to 30.2 mV; signoff sim of det at ss_hot with its samples, extracted core). Cause: in the idle window (test mode, RUN low) the carrier still ran with the drain supply at about -14 mV, so DET read the neutralisers' residue, not the detector's zero-signal level; that residue spread 11.6 mV over the seeds (v0 0.392 to 0.403 V) where code 0's level spread 1.7 mV. Fix: IDLE from the DAC's idle logic now reaches the modulator through the guard, which also holds the switch gate low in idle (the delayed path of the carrier-loss trip) and lets the carrier through again at once when RUN rises, so the idle window reads the zero-signal level. The idle-to-code-0 rise is still the first and least rise: 46.3 to 48.9 mV over the five seeds at ss_hot (47.4 nominal), 59.2 to 62.9 at tt (60.7 nominal), 79.9 at ss_cold and 89.1 at ff_cold (nominal); det settle 0.25 to 0.60 mV; top at tt: steps_ok 3, step errors -0.49, -2.44 and -5.98 mV (-0.38, -2.46 and -6.01 before) (signoff sim of det and top, extracted core). The guard's added devices, instanced before the driver and the core, move those blocks' mismatch draws for a given seed (code 0's level now spreads 11.5 mV over the seeds where it spread 1.7 mV, with the code windows unchanged; the modulator's draws, instanced before the guard, are unchanged: startup_mismatch reads 4.589 mV as in the CI run): a seed's detector is not that of the earlier run, but every level of a seed now moves together and the rises spread 1.0 mV (sigma) at ss_hot.
 - stopped bench, the planted guard fault (R1 on OUT): with the guard idling the modulator when it trips, the faulty guard chatters (it trips, idles the modulator, opens the switch, releases and passes RFIN's high level again, a period of about 20 ns at ff_cold) and draws about 100 mW on average, but stopped_mw, averaged over the last 5 ns, fell in an idle part of the period at all four corners (2.1 to 4.5 mW: the fault was not caught). Cause: a 5 ns window is shorter than the guard's own period. Fix: stopped_mw averages the last 200 ns: the fault reads 82.8, 62.0, 81.9 and 101.1 mW at tt, ss_hot, ss_cold and ff_cold (fails its row at every corner), and the design itself reads as with the 5 ns window (static there: 3.05, 2.71, 2.00 and 3.57 mW; 2.5 to 3.9 mW at the crossings) (signoff sim of stopped, extracted core, the fault's patch applied to a copy).
-- model (model_pout, model_phase): the real-number model's Pout at 1.3 V is 0.68 dB over the transistors' at ss_hot and 0.57 dB at ss_cold (at most 0.5), and its phase at low drain up to 22 deg off (CI run of 2026-12-23). Cause not found: the model misses about 7 mW of the switch's loss at ss_hot; adding the channel's own charge (BSIM4 qd) made it worse. Open, with two recorded attempts (docs/model.md).
+- model (model_pout, model_phase): the real-number model's Pout at 1.3 V was 0.68 dB over the transistors' at ss_hot and 0.57 dB at ss_cold (at most 0.5), and its phase at low drain up to 22 deg off (CI run of commit 6b70b28). Causes: (1) the shunt's AC admittance on SWD was read for its capacitance only, and its conductance (the neutralising MIMs and the gate-drain capacitance through the drivers' channels, 4.35 mS at ss_hot) dropped: about 7 mW of loss; (2) the drive's tables were taken with SWD held at 0 V, and the drain's swing answers back through the same capacitances: both gate edges 20 to 30 ps later at 1.3 V drain, and 7 to 18 mA more current drawn around turn-on at ss_cold. Fix: a lossy shunt branch fitted at the carrier and twice it, and the drive's answer to the swing from drive runs with SWD driven by the model's own waveform at two calibration levels (docs/model.md, attempt 3).
+- model, on the way to that fix: the gate's change alone, scaled in proportion to the drain supply from one run at 1.3 V, met the phase but left ss_cold's Pout at 0.56 dB, and its passes drifted (by the fourth the gate no longer fell below 0.33 V at ss_cold). Cause: the current the drive pushes into SWD changes with the swing too, and not in proportion to the drain supply (46 mA a volt at 0.26 V, 17 at 1.3 V, ss_cold). Fix: the current taken with the gate, at two levels, linear between.
+- model bench: the gate and injected-current tables were referred to a time a fixed 0.6 period off RFIN's zero phase (measure.phasor refers its phase to t = 0, and the bench read it as referred to the window's start). Relative phases were unaffected; the model's phase against RFIN was off by about 140 deg. Fix: phase_zero_time, with a test on a carrier of known delay.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.

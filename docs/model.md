@@ -13,10 +13,13 @@ benches and for records too long for the transistors. Synthesis never sees it.
 
 ## The stage's equations
 
-States: V(SWD) vs, the feed current i_f, the series capacitor's voltage v_c0, the series
-branch's current i_s and V(RFOUT) v_o; the drain supply VD; the gate waveform vg(t).
+States: V(SWD) vs, the lossy branch's capacitor voltage v_b, the feed current i_f, the series
+capacitor's voltage v_c0, the series branch's current i_s and V(RFOUT) v_o; the drain supply
+VD; the gate waveform vg(t; VD).
 
-    Csh(vs) dvs/dt     = i_f - I(vg(t), vs) - i_s + i_inj(t)
+    vg                 = vg0(t) + dvg(t; VD)
+    Cp(vs) dvs/dt      = i_f - I(vg, vs) - i_s + i_inj(t) + i_sw(t; VD) - (vs - v_b) / RB
+    CB dv_b/dt         = (vs - v_b) / RB
     LF di_f/dt         = VD - RF i_f - vs
     C0 dv_c0/dt        = i_s
     (L0 + LM) di_s/dt  = vs - v_c0 - (R0 + RM) i_s - v_o
@@ -25,13 +28,28 @@ branch's current i_s and V(RFOUT) v_o; the drain supply VD; the gate waveform vg
 - I(vg, vs): the extracted switch device's drain current, a DC sweep at the corner (vg 0 to
   VDD + 0.1 V by 0.05 V, vs -1 to 5 V by 0.1 V, the reverse region and the drain junction
   included), interpolated bilinearly.
-- Csh(vs): everything on SWD with the switch off and its driven nodes still: AC at 2.45 GHz of
-  the extracted core at drain biases -1 to 5 V (the switch's drain and gate-drain capacitance,
-  both neutralising MIMs, the drawn wiring).
-- vg(t), i_inj(t): one transient of the guard, the driver and the extracted core with the
+- Csh(vs): everything on SWD with the switch off and the driven nodes held by their own
+  drivers (the driver chain's input held low): AC at 2.45 GHz of the extracted core at drain
+  biases -1 to 5 V (the switch's drain and gate-drain capacitance, both neutralising MIMs,
+  the drawn wiring).
+- RB, CB: part of that shunt reaches ground through channels: the neutralising MIMs through
+  the inverters that hold NEU and DRVO, the gate-drain capacitance through the last driver,
+  the drain junction through the switch's body resistance. The shunt's conductance at
+  1.3 V (4.35 mS at 2.45 GHz and 14.1 mS at 4.9 GHz at ss_hot) is fitted by a series RB-CB
+  (17.9 ohm, 1.05 pF at ss_hot). Cp(vs) is Csh(vs) less what RB-CB shows at the carrier.
+- vg0(t), i_inj(t): one transient of the guard, the driver and the extracted core with the
   carrier on RFIN and SWD held at 0 V: the gate over one period, and the current the gate
   and the two neutralising nodes push into SWD as they switch (their feedthrough, net of
   neutralisation). Time zero is where RFIN's fundamental has zero phase.
+- dvg(t; VD), i_sw(t; VD): the drive's answer to the drain swing. With SWD swinging, the
+  gate's edges come later (the swing reaches the gate through its gate-drain capacitance:
+  0.14 to 0.37 V of change at 1.0 V drain over the corners), and the gate and the driven
+  nodes push a current into SWD that the other terms do not give. Both come from the same
+  transient with SWD driven by the model's own V(SWD) at two drain levels, VA = 0.45 V and
+  VB = 1.0 V: dvg is that run's gate less vg0, i_sw the current that run's core pushes into
+  SWD less what I, Cp, RB-CB and i_inj give on the same waveform. Model and drive runs go in
+  turn four times (the model's waveform with the last tables drives the next run). In VD
+  both are linear through their values at VA and VB, also beyond them.
 - LF, RF, L0, R0, LM, RM: read from net.sp as the netlist gives it; C0 and the match's shunt
   MIM by AC of the kit's MIM at the corner; CO adds the core's capacitance at RFOUT (AC) and
   the top level's RFOUT wiring; RL = 50 ohm.
@@ -39,7 +57,11 @@ branch's current i_s and V(RFOUT) v_o; the drain supply VD; the gate waveform vg
 They are integrated with fourth-order Runge-Kutta, 800 steps a period, for 24 periods from
 the DC state; Pout and phase come from the fundamental of v_o over the last 4, the drain
 current from the mean of i_f. Doubling the steps and taking 40 periods moved nothing in
-the fourth digit (ss_hot parameters, 1.3 V).
+the fourth digit (first cut's equations, ss_hot parameters, 1.3 V).
+
+The calibration levels are none of the levels the rows compare (0.26, 0.65 and 1.3 V): the
+rows judge the model between and beyond its calibration, with the modulator's transfer and
+the whole IP's envelope steps, which the calibration does not see.
 
 The modulator's static transfer M(vin) is a DC sweep of the modulator with a resistive load
 that draws the stage's own DC current at 1.3 V (from the model), its pole the closed-loop
@@ -55,48 +77,63 @@ at ENV 0.26, 0.65 and 1.3 V, and runs the whole IP (mission mode, ENV stepped 0.
 1.3 V, 160 ns) for the transistors' Pout at 1.3 V (20 periods) and phases (10 periods a
 level, against RFIN's, relative to 1.3 V). It prints pout_err_db (locked row model_pout, at
 most 0.5 dB), phase_err_deg (project row model_phase, at most 5 deg) and pout_model_dbm
-(project row model_pout_floor, at least 11 dBm). One run takes about 4 minutes.
+(project row model_pout_floor, at least 11 dBm), and cal_last_step_db, how far the last of
+the four calibration passes still moved the model's Pout at the calibration levels. One run
+takes about 9 minutes with four corners side by side (the whole IP's run is most of it).
 
-Figures from `signoff sim signoff/azodrainpa.toml model --corner C` at each corner
-(2026-12-23, extracted core; run folders build/signoff/m_C):
+Figures from `make model-records`, which runs `signoff sim signoff/azodrainpa.toml model
+--corner C` at each corner (2026-12-23, extracted core; run folders build/signoff/model_C):
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors' Pout at 1.3 V, dBm | 12.83 | 11.05 | 12.54 | 13.92 |
-| model's Pout at 1.3 V, dBm | 13.18 | 11.75 | 13.12 | 14.02 |
-| pout_err_db (at most 0.5) | 0.34 | **0.70** | **0.58** | 0.10 |
-| model's drain efficiency, % | 55.0 | 46.7 | 58.3 | 58.8 |
-| transistors' phase at 0.26 / 0.65 V, deg | -14.2 / -4.7 | -18.7 / -4.5 | 3.7 / 6.4 | -9.9 / -3.0 |
-| model's phase at 0.26 / 0.65 V, deg | -18.7 / -6.3 | -31.4 / -10.8 | -18.6 / -7.3 | -13.8 / -4.4 |
-| phase_err_deg (at most 5) | 4.4 | **12.7** | **22.2** | 3.9 |
+| transistors' Pout at 1.3 V, dBm | 12.84 | 11.07 | 12.55 | 13.92 |
+| model's Pout at 1.3 V, dBm | 12.87 | 11.17 | 12.58 | 13.95 |
+| pout_err_db (at most 0.5) | 0.03 | 0.11 | 0.04 | 0.02 |
+| model's drain efficiency at 1.3 V, % | 44.2 | 35.4 | 41.1 | 50.4 |
+| transistors' phase at 0.26 / 0.65 V, deg | -14.2 / -4.6 | -18.6 / -4.4 | 3.7 / 6.4 | -9.9 / -3.0 |
+| model's phase at 0.26 / 0.65 V, deg | -13.7 / -4.6 | -17.7 / -3.9 | 4.0 / 5.9 | -9.6 / -3.0 |
+| phase_err_deg (at most 5) | 0.51 | 0.91 | 0.46 | 0.27 |
+| cal_last_step_db | 0.001 | 0.016 | 0.052 | 0.002 |
+| dvg, largest at 1.0 V, V | 0.14 | 0.23 | 0.37 | 0.16 |
+| i_sw, largest at 1.0 V, mA | 29.0 | 16.7 | 18.8 | 48.2 |
+| RB, ohm / CB, pF | 16.5 / 0.89 | 17.9 / 1.05 | 19.4 / 0.98 | 15.6 / 0.74 |
 
-The clean-clone CI run of 2026-12-23 (commit 6b70b28, after the modulator's crossing change
-and the guard's change) read pout_err_db 0.33 / 0.68 / 0.57 / 0.09 dB and phase_err_deg
-4.5 / 12.9 / 22.3 / 3.9 deg at tt / ss_hot / ss_cold / ff_cold (README).
-
-The model gives more Pout than the transistors, most at the slow corners, and more drain
-efficiency (46.7 against 35.2 % at ss_hot, pa bench): it misses about 7 mW of loss there. The
-transistors' switch holds a higher on-state voltage than the DC table gives at the same gate
-voltage (0.21 against 0.10 V, 100 ps after turn-on at ss_hot), and lets the drain rise
-earlier at turn-off. Not found yet: which charge or delay of the switch does that.
+The transistors' drain efficiency at ss_hot in the pa bench is 35.2 %. The CI figures are in
+the README.
 
 ## Attempts on model_pout and model_phase
 
-1. The equations above (first cut): 0.34 / 0.70 / 0.58 / 0.10 dB, phase 4.4 / 12.7 / 22.2 /
-   3.9 deg (table above).
+1. The first cut (I, Csh, vg0 and i_inj; no RB-CB, dvg or i_sw): pout_err_db 0.34 / 0.70 /
+   0.58 / 0.10 dB and phase_err_deg 4.4 / 12.7 / 22.2 / 3.9 deg at tt / ss_hot / ss_cold /
+   ff_cold; the clean-clone CI run of commit 6b70b28 read 0.33 / 0.68 / 0.57 / 0.09 dB and
+   4.5 / 12.9 / 22.3 / 3.9 deg. The model missed about 7 mW of loss at ss_hot (drain
+   efficiency 46.7 against the transistors' 35.2 %).
 2. The channel's own charge: the DC sweep also saved BSIM4's drain charge qd(vg, vs); the
    shunt gained dqd/dvs beyond its gate-low value and the gate's feedthrough its change
    from 0 V drain (what i_inj, taken at 0 V, leaves out at the turn-on voltage). ss_hot went
    to 0.84 dB and ss_cold to 0.69 dB, phase 11.7 and 21.4 deg: further off, and dropped.
-   The numbers (ss_hot, 1.3 V): Pout 11.89 dBm, drain current 25.3 mA against the
-   transistors' 28.6 mA.
-3. Not made yet. Checked and ruled out on the way: the integration (twice the steps, 40
-   periods: no change in the fourth digit); the gate waveform with SWD held at 0 V against
-   the one in the pa bench at ss_hot (20-80 % rise 72 against 76 ps, the same levels within
-   0.1 V through the edge); the drain supply's carrier ripple (+-12 mV); a DC part of the
-   injected current (under 1 uA).
-
-Both rows stay on signoff/pending with these figures.
+3. The present equations, in three steps, each from block runs:
+   - The shunt's loss (RB-CB). The shunt's AC admittance had a real part that the first cut
+     dropped: 3.35 mS at 1.3 V with DRVO held by an ideal source, 4.35 mS with DRVO held by
+     its own driver (ss_hot), about 7 mW at the drain swing of 1.3 V. With it alone:
+     pout_err_db 0.02 / 0.12 / 0.16 / 0.09 dB, phase_err_deg 5.8 / 13.5 / 23.0 / 4.8 deg.
+   - The gate's answer to the drain swing, taken as linear in VD from one run at 1.3 V, with
+     its feedthrough through the switch's gate-drain capacitance (0.61 pF): phase_err_deg
+     3.9 / 2.7 / 1.8 / 4.0 deg, pout_err_db 0.09 / 0.19 / 0.56 / 0.10 dB. Runs with an ideal
+     drain supply (a diagnostic deck of guard, driver, core and network, not one of the
+     project's benches) had shown the phase error in the reference itself: at 1.3 V the
+     first cut led the transistors by 20.6 deg at ss_cold, where the transistors' gate fell
+     and rose 20 to 30 ps later than with SWD held at 0 V (by up to 0.45 V). That step did
+     not settle with more passes (at ss_cold the fourth left the gate above 0.33 V), and
+     the same diagnostic deck, with a meter on SWD, showed the core taking 4.5 mW more
+     than those terms give on the transistors' own waveforms at ss_cold, most of it before
+     and during turn-on (7 to 18 mA more at 1.5 to 2.5 V of drain), where DRVO falls and
+     the gate rises against the falling drain.
+   - The drive's answer as a whole (dvg and i_sw at two calibration levels, above): every
+     row met at every corner (table above), and the passes settle (cal_last_step_db). The
+     switch device alone, driven by the transistors' own gate and drain waveforms at
+     ss_cold, follows its DC table within 4 % while it is fully on (78.5 against 78.1 mA as
+     it begins): the missing current was the drive's, not the channel's.
 
 ## Records and the phase table
 
