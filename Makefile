@@ -53,16 +53,10 @@ flow: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side (each fills the cores' idle tail of the others), each
-# into its own log, printed whole in order once all have ended; any that fails fails the target.
 signoff: deps rtl layout
-	@mkdir -p build/logs; pids=(); \
-	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
-	done; \
-	status=0; k=0; for config in $(CONFIGS); do \
-	  wait $${pids[$$k]} || status=1; k=$$((k + 1)); \
-	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
 	done; exit $$status
 
 pending:

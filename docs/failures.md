@@ -78,3 +78,4 @@ extracted.
 - model, on the way to that fix: the gate's change alone, scaled in proportion to the drain supply from one run at 1.3 V, met the phase but left ss_cold's Pout at 0.56 dB, and its passes drifted (by the fourth the gate no longer fell below 0.33 V at ss_cold). Cause: the current the drive pushes into SWD changes with the swing too, and not in proportion to the drain supply (46 mA a volt at 0.26 V, 17 at 1.3 V, ss_cold). Fix: the current taken with the gate, at two levels, linear between.
 - model bench: the gate and injected-current tables were referred to a time a fixed 0.6 period off RFIN's zero phase (measure.phasor refers its phase to t = 0, and the bench read it as referred to the window's start). Relative phases were unaffected; the model's phase against RFIN was off by about 140 deg. Fix: phase_zero_time, with a test on a carrier of known delay.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
+- CI: the three configurations run side by side in `make signoff` (commit 3495dd0) put about 24 ngspice runs on 8 cores; each amam run (one ngspice thread, about 6 minutes alone on the previous CI machine) passed signoff's 30-minute time-out at all four corners, and am_am and am_pm gave no value (clean-clone CI run of 2026-12-23, 18:03 UTC, 110 min). Cause: a run's time-out is wall time, and three configurations' runs share the cores. Fix: the configurations run one after another again.
