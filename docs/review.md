@@ -22,7 +22,7 @@ drawn); those of C1 to C7 name their runs.
 | R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.14 to 14.96 MHz at ss_hot and tt) |
 | R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); constant-gm bias | met: start-up error 11.0 mV at worst; reference current 6.5 uA (ss_cold) to 10.1 uA |
 | R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.2 mV over the seeds at tt; readings settled within 0.93 mV |
-| R11 | CI time under-costed | README's bench-time table and CI wall time | partial: the model bench, the sequencer's benches and the flow are in CI (README bench-time table, same run); CI wall time in the README |
+| R11 | CI time under-costed | README's bench-time table and CI wall time | open: the CI run of commit 3495dd0 took about 110 minutes and failed on amam time-outs with the configurations side by side (now one after another again); the run of 6b70b28 took 32 min 2 s (README) |
 
 ## Review of the first circuit (C1 to C7)
 
