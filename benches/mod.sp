@@ -77,7 +77,10 @@ let r_avg_ohm = 1e10
 let pa_ok = 1
 if carrier > 0.5
   save v(x1.vdrain) i(l.x1.xnet.lf)
-  tran 10p 60n 0 2p
+* a step of at most 5 ps: against 2 ps, R_avg within 0.05 % and bw_mhz and pm_deg within
+* 0.02 % at ss_hot 0.1625 V, tt 1.3 V and ff_cold 1.3 V (signoff sim of this bench, extracted
+* core, 2026-12-24); the run takes about half the time (73 to 38 s at ss_hot 0.1625 V)
+  tran 10p 60n 0 5p
   let pa_vd = -1
   let pa_if = -1
   meas tran pa_vd avg v(x1.vdrain) from=51.837n to=60n

@@ -45,9 +45,10 @@ Rdet det 0 1meg
 .save v(x1.vdrain) v(det) v(x1.runb) v(x1.c0b) v(x1.c1b) v(x1.c2b)
 .control
 set num_threads=1
-* Step at most 5 ps, 82 points a carrier period: against 2 ps it moves each step's error
-* and DET rise by under 0.05 mV at tt (dev runs) and takes 40 % less time.
-tran 20p 445n 0 5p
+* Step at most 8 ps, 51 points a carrier period: against 5 ps it moves each step's error by
+* under 0.02 mV and each DET rise by under 0.1 mV at tt (signoff sim of top, extracted core,
+* 2026-12-24), as the det bench's step does at every corner, in about a quarter less time.
+tran 20p 445n 0 8p
 let vdrain = v(x1.vdrain)
 let det = v(det)
 let run = v(x1.runb)

@@ -1,6 +1,7 @@
 """Tests of tools/results_table.py: the worst figure at each corner, in both orders, and
 inputs that are missing or garbled."""
 import json
+import os
 import pathlib
 import sys
 
@@ -42,6 +43,8 @@ def project(tmp_path, values, statuses=None):
     (root / "benches/amam.sp").write_text("* amam\nX1 a b c dac\n")
     build = tmp_path / "build"
     (build / "spec/pa/tt").mkdir(parents=True)
+    (build / "spec/pa/tt/run.log.cmd").write_text("ngspice\n")
+    (build / "spec/pa/tt/run.log").write_text("done\n")
     (build / "netlists").mkdir()
     (build / "netlists/core.spice").write_text("* core, extracted by the project\n.subckt core A\n.ends\n")
     rows = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},u,schematic" for row, where, value in values]
@@ -117,3 +120,35 @@ def test_command_benches_have_their_views_and_an_unknown_deck_fails(tmp_path):
     assert results_table.bench_view(root, build, "flow.route_violations") == "logic, routed"
     with pytest.raises(FileNotFoundError):
         results_table.bench_view(root, build, "nodeck.figure")
+
+
+def timed_run(spec, bench, run, seconds, log="run.log"):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    (folder / "run.log.cmd").write_text("ngspice\n")
+    (folder / log).write_text("done\n")
+    os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / log, (1000.0 + seconds, 1000.0 + seconds))
+
+
+def test_cpu_table_adds_runs_and_faults(tmp_path):
+    build = tmp_path / "azodrainpa"
+    timed_run(build / "spec", "det", "tt", 300)
+    timed_run(build / "spec", "det", "ss_hot", 60, log="post.log")
+    timed_run(build / "spec", "pa", "tt", 120)
+    timed_run(build / "faults/net_feed_r/run/spec", "pa", "tt", 30)
+    text = results_table.cpu_table([("azodrainpa", build)])
+    assert "| azodrainpa | det | 2 | 6.0 |" in text
+    assert "| azodrainpa | pa | 1 | 2.0 |" in text
+    assert "| azodrainpa, fault net_feed_r | pa | 1 | 0.5 |" in text
+    assert "| all benches | | | 8.5 |" in text
+
+
+def test_cpu_table_fails_on_a_run_without_log_or_a_missing_build(tmp_path):
+    build = tmp_path / "crossings"
+    (build / "spec/pa/tt").mkdir(parents=True)
+    (build / "spec/pa/tt/run.log.cmd").write_text("ngspice\n")
+    with pytest.raises(FileNotFoundError):
+        results_table.cpu_table([("crossings", build)])
+    with pytest.raises(FileNotFoundError):
+        results_table.cpu_table([("core", tmp_path / "none")])

@@ -9,6 +9,7 @@ whose deck instantiates the IP, and "schematic" for one that does not. The READM
 markers 'results table: generated' is this script's output, with the run it came from.
 
     python3 tools/results_table.py [--run "CI run of 2026-12-23"] [--build DIR] [--write README.md]
+    python3 tools/results_table.py --cpu azodrainpa=build/signoff/azodrainpa core=build/signoff/core ...
 """
 import argparse
 import csv
@@ -56,6 +57,48 @@ def bench_view(root, build, figure):
     return core_view(build) if holds_core else "schematic"
 
 
+def run_seconds(spec):
+    """{bench: {run: seconds}} of a signoff run's spec folder: each run's wall time, from its
+    command file to the last of its logs. A run folder with no command file or no log fails."""
+    found = {}
+    for bench_dir in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run_dir in sorted(path for path in bench_dir.iterdir() if path.is_dir()):
+            start = next((run_dir / name for name in ("run.log.cmd", "command.log.cmd") if (run_dir / name).exists()), None)
+            end = [run_dir / name for name in ("run.log", "command.log", "post.log") if (run_dir / name).exists()]
+            if start is None or not end:
+                raise FileNotFoundError(f"{run_dir}: no command file or no log: its time is unknown")
+            found.setdefault(bench_dir.name, {})[run_dir.name] = max(path.stat().st_mtime for path in end) - start.stat().st_mtime
+    return found
+
+
+def cpu_table(runs):
+    """Markdown table of every bench's runs and minutes over several signoff runs.
+
+    runs: [(configuration, build folder)], each build folder the one `signoff run` wrote
+    (build/signoff/NAME); each planted fault's rerun (faults/FAULT/run) is counted under
+    the configuration as "fault FAULT". A configuration with no spec folder counts none;
+    a missing build folder fails.
+    """
+    lines = ["| configuration | bench | runs | minutes |", "|---|---|---|---|"]
+    total = 0.0
+    for name, build in runs:
+        if not build.is_dir():
+            raise FileNotFoundError(f"{build}: no such signoff run")
+        parts = [(name, build / "spec")]
+        if (build / "faults").is_dir():
+            parts += [(f"{name}, fault {fault.name}", fault / "run/spec")
+                      for fault in sorted(path for path in (build / "faults").iterdir() if path.is_dir())]
+        for label, spec in parts:
+            if not spec.is_dir():
+                continue
+            for bench, times in sorted(run_seconds(spec).items()):
+                minutes = sum(times.values()) / 60
+                total += minutes
+                lines.append(f"| {label} | {bench} | {len(times)} | {minutes:.1f} |")
+    lines.append(f"| all benches | | | {total:.1f} |")
+    return "\n".join(lines)
+
+
 def table(root, run, build):
     report = json.loads((build / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
@@ -99,14 +142,7 @@ def table(root, run, build):
               "CPU-minutes each bench took over all corners, points and samples (one ngspice thread",
               "a run; signoff runs them side by side on the machine's cores).", "",
               "| bench | one run at tt, s | runs | CPU-minutes in all |", "|---|---|---|---|"]
-    spec = build / "spec"
-    for bench in sorted(path.name for path in spec.iterdir() if path.is_dir()):
-        times = {}
-        for run_dir in (spec / bench).iterdir():
-            start = next((run_dir / name for name in ("run.log.cmd", "command.log.cmd") if (run_dir / name).exists()), None)
-            end = [run_dir / name for name in ("run.log", "command.log", "post.log") if (run_dir / name).exists()]
-            if start and end:
-                times[run_dir.name] = max(path.stat().st_mtime for path in end) - start.stat().st_mtime
+    for bench, times in sorted(run_seconds(build / "spec").items()):
         tt = [seconds for name, seconds in times.items() if name == "tt" or name.startswith("tt_") and "sample" not in name]
         lines.append(f"| {bench} | {max(tt):.0f} | {len(times)} | {sum(times.values()) / 60:.1f} |" if tt else
                      f"| {bench} | | {len(times)} | {sum(times.values()) / 60:.1f} |")
@@ -118,7 +154,13 @@ def main():
     parser.add_argument("--run", default="the last signoff run", help="the run the figures came from")
     parser.add_argument("--write", help="a file whose generated section to replace")
     parser.add_argument("--build", help="the run's folder (default build/signoff/azodrainpa of this tree)")
+    parser.add_argument("--cpu", nargs="+", metavar="NAME=DIR",
+                        help="print the table of every bench's minutes over these signoff runs instead")
     args = parser.parse_args()
+    if args.cpu:
+        runs = [(item.split("=", 1)[0], pathlib.Path(item.split("=", 1)[1])) for item in args.cpu]
+        print(cpu_table(runs))
+        return 0
     root = pathlib.Path(__file__).resolve().parents[1]
     build = pathlib.Path(args.build) if args.build else root / "build/signoff/azodrainpa"
     text = table(root, args.run, build)

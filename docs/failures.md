@@ -79,3 +79,4 @@ extracted.
 - model bench: the gate and injected-current tables were referred to a time a fixed 0.6 period off RFIN's zero phase (measure.phasor refers its phase to t = 0, and the bench read it as referred to the window's start). Relative phases were unaffected; the model's phase against RFIN was off by about 140 deg. Fix: phase_zero_time, with a test on a carrier of known delay.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
 - CI: the three configurations run side by side in `make signoff` (commit 3495dd0) put about 24 ngspice runs on 8 cores; each amam run (one ngspice thread, about 6 minutes alone on the previous CI machine) passed signoff's 30-minute time-out at all four corners, and am_am and am_pm gave no value (clean-clone CI run of 2026-12-23, 18:03 UTC, 110 min). Cause: a run's time-out is wall time, and three configurations' runs share the cores. Fix: the configurations run one after another again.
+- amam bench at a 4 ps time step (a dev variant of benches/amam.sp, tried to shorten CI): at ss_hot the run diverged, RFOUT growing to some 2.8 kV by 200 ns while the drain supply swung between -13 and +19 V, and the measure of the last window failed (`signoff sim` of amam at ss_hot, extracted core, 2026-12-24). Cause: numerical, not the circuit: ngspice's trapezoidal integration of the lumped network at 4 ps steps (about 100 a carrier period); at 2 ps the same circuit settles (AM-AM 0.75 dB there in CI). Fix: amam keeps its 2 ps step; a coarser step is taken only where a run at every corner shows the same figures (det at 8 ps, mod's transient at 5 ps).
