@@ -31,7 +31,7 @@ build/layout/core.gds: layout/core.py
 
 # Its extraction (Magic, capacitance only, through signoff's own extract), with the parallel
 # fingers of each device merged for simulation speed: the view every bench simulates.
-build/extracted/core.spice: build/layout/core.gds design/core.sp design/drv_last.sp design/sw.sp design/det.sp
+build/extracted/core.spice: build/layout/core.gds design/core.sp design/gate.sp design/drv.sp design/drv_last.sp design/sw.sp design/det.sp
 	signoff extract signoff/core.toml core
 
 build/extracted/core_merged.spice: build/extracted/core.spice tools/merge_fingers.py

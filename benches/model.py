@@ -10,8 +10,9 @@ or by hand with those set. Every number it compares it makes here, at the corner
             drivers, C(vd) from AC at the carrier; the lossy part of it (a series RB-CB
             fitted to its conductance at the carrier and at twice it); what the core adds
             at RFOUT; the network's MIMs (C0 and the match's shunt) at the corner
-   - drive: guard, driver and core with RFIN's carrier and SWD held at 0 V: the gate
-            waveform and the current the driven nodes push into SWD over one period
+   - drive: guard and core (its carrier gate and driver chain drawn in it) with RFIN's
+            carrier and SWD held at 0 V: the gate waveform and the current the driven
+            nodes push into SWD over one period
    - swing: the same with SWD driven by the model's own V(SWD) at the calibration levels
             (0.45 and 1.0 V of drain supply), in turn with the model, four passes: the
             gate's change and the current into SWD that the model's other terms do not give
@@ -205,14 +206,15 @@ def capacitances(folder, header, cells, parts, vdd):
     steps = "\n".join(f"alter Vswd dc = {v}\nac lin 1 {FREQ:g} {FREQ:g}\nwrdata cv.dat i(Vswd)" for v in biases)
     body = f"""\
 Vdd vdd 0 {{vdd}}
-* the driver's input held low: DRVO high from the driver, SWG low, the switch off, both
-* neutralising nodes held by their inverters
-Vin in 0 0
-Xd vdd 0 in drvo drv
+* RFIN held low: the core's gate and driver hold DRVO high, SWG low, the switch off, both
+* neutralising nodes held by their inverters; OK high through the guard's pull-up
+Vin rfin 0 0
+Vok oks 0 {{vdd}}
+Rok oks ok 2k
 Vswd swd 0 dc 1.3 ac 1
 Vrf rfout 0 dc 0 ac 1
 Ib ibdet 0 10u
-X1 vdd 0 drvo swd rfout ibdet det core
+X1 vdd 0 rfin ok swd rfout ibdet det core
 Cdet det 0 10p
 Rdet det 0 1meg
 Vc0 nc0 0 dc 0 ac 1
@@ -224,7 +226,7 @@ set num_threads=1
 set appendwrite
 set wr_singlescale
 op
-print v(drvo) v(x1.swg)
+print v(x1.drvo) v(x1.swg)
 ac lin 1 {FREQ:g} {FREQ:g}
 wrdata cfix.dat i(Vrf) i(Vc0) i(Vcp)
 * the carrier, twice it and three times it (the last as a margin: a linear sweep's last
@@ -237,11 +239,11 @@ wrdata closs.dat i(Vswd)
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     text = run_deck(folder, "cv", body, header, cells)
-    held = {name: re.findall(rf"^v\({name}\)\s*=\s*(\S+)", text, re.M) for name in ("drvo", "x1.swg")}
+    held = {name: re.findall(rf"^v\({re.escape(name)}\)\s*=\s*(\S+)", text, re.M) for name in ("x1.drvo", "x1.swg")}
     if any(len(found) != 1 for found in held.values()):
         raise BenchError("cv: no operating point of DRVO and SWG printed")
-    if not (float(held["drvo"][0]) > 0.9 * vdd and float(held["x1.swg"][0]) < 0.1 * vdd):
-        raise BenchError(f"cv: DRVO at {held['drvo'][0]} V and SWG at {held['x1.swg'][0]} V: the switch is not held off")
+    if not (float(held["x1.drvo"][0]) > 0.9 * vdd and float(held["x1.swg"][0]) < 0.1 * vdd):
+        raise BenchError(f"cv: DRVO at {held['x1.drvo'][0]} V and SWG at {held['x1.swg'][0]} V: the switch is not held off")
     rows = read_table(os.path.join(folder, "cv.dat"), 3)
     if len(rows) != len(biases):
         raise BenchError(f"cv: {len(rows)} AC points where {len(biases)} biases are run")
@@ -301,11 +303,10 @@ def drive(folder, header, cells, vdd, swd=None, name="drive"):
 Vdd vdd 0 {{vdd}}
 Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
 Rrf rfs rfin 50
-Xg vdd 0 rfin 0 rfg gidle guard
-Xd vdd 0 rfg drvo drv
+Xg vdd 0 rfin 0 ok gidle guard
 {source}
 Ib ibdet 0 10u
-X1 vdd 0 drvo swd rfout ibdet det core
+X1 vdd 0 rfin ok swd rfout ibdet det core
 Rl rfout 0 50
 Cdet det 0 10p
 Rdet det 0 1meg
@@ -456,11 +457,14 @@ def detector(folder, header, cells, vdd):
     stop = len(DET_LEVELS) * DET_WINDOW
     body = "\n".join(lines) + f"""
 Vdd vdd 0 {{vdd}}
-Vdrvo drvo 0 {{vdd}}
+* RFIN held low: the switch off, as in the cv run
+Vin rfin 0 0
+Vok oks 0 {{vdd}}
+Rok oks ok 2k
 Vswd swd 0 1.3
 Xb vdd 0 ibota ibdet bias
 Iota vdd ibota 10u
-X1 vdd 0 drvo swd rfout ibdet det core
+X1 vdd 0 rfin ok swd rfout ibdet det core
 Cdet det 0 10p
 Rdet det 0 1meg
 .save v(det)

@@ -1,15 +1,16 @@
 * azodrainpa: 2.45 GHz drain-modulated class-E power amplifier, top level.
 * Blocks: bias (constant gm), dac (test DAC and DAC/ENV/idle mux), mod (supply modulator),
-* drv (driver chain), core (last driver stage, switch, detector: the drawn unit) and net
-* (finite DC feed, series L0-C0, L-match). The sequencer's outputs CODE0..2 and RUN enter
+* guard (carrier-loss guard), core (the drawn unit: carrier gate, driver chain, last driver
+* stage, switch, neutralisers, detector) and net (finite DC feed, series L0-C0, L-match). The sequencer's outputs CODE0..2 and RUN enter
 * through kit buffers, as they would from the synthesised logic; TEST is a static pin.
 * Ports: VDD VSS supply; RFIN carrier in; ENV mission envelope; VREF 1.3 V DAC reference;
 * TEST mode (1: DAC drives the modulator); CODE0..2 RUN from the sequencer;
 * RFOUT 50 ohm output; DET detector DC output.
 .include core.sp
 .include guard.sp
-.include mod.sp
+.include gate.sp
 .include drv.sp
+.include mod.sp
 .include net.sp
 .include bias.sp
 .include dac.sp
@@ -30,15 +31,26 @@ Xbias VDD VSS ibota ibdet bias
 Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin tidle dac
 * FB: the modulator senses the drain supply at the feed inductor (remote sense).
 Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF mod
-* Carrier-loss guard (C2): RFIN reaches the driver through it. A carrier stopped high, or
-* tidle, idles the modulator at once (idle) and leaves the driver's input low after a
-* delay, so the switch opens once the drain supply has discharged through it.
-Xgrd VDD VSS RFIN tidle rfg idle guard
-Xdrv VDD VSS rfg drvo drv
-Xcore VDD VSS drvo SWD RFOUT ibdet DET core
+* Carrier-loss guard (C2): a carrier stopped high, or tidle, idles the modulator at once
+* (idle) and, after a delay, takes ok low, which holds the driver's input low in the core's
+* carrier gate, so the switch opens once the drain supply has discharged through it.
+Xgrd VDD VSS RFIN tidle ok idle guard
+Xcore VDD VSS RFIN ok SWD RFOUT ibdet DET core
 Xnet SWD VDRAIN RFOUT VSS net
 * Estimated wiring of the undrawn top level: VDRAIN runs from the modulator to the feed
 * inductor (about 300 um of wide metal), RFOUT from the match to the pad.
 Cwvdrain VDRAIN VSS 60f
 Cwrfout RFOUT VSS 40f
+* The nets between the schematic blocks (or the pads) and the drawn core, at about 0.25 fF
+* per um of wire: the core's own OK run (10 um of met2, 8 um of met3 strap) extracts at
+* 4.3 fF (Magic, layout script as committed, 2026-12-24). Lengths are estimates of the
+* undrawn top level: RFIN from its pad past the guard's divider into the core, about
+* 120 um (30 fF); OK from the guard into the core, about 40 um (10 fF); IBDET from the
+* bias block, about 80 um (20 fF); DET to its pad, about 80 um (20 fF). SWD's run to the
+* feed inductor and C0 has no estimate here: the network was tuned on the extracted core
+* without one.
+Cwrfin RFIN VSS 30f
+Cwok ok VSS 10f
+Cwibdet ibdet VSS 20f
+Cwdet DET VSS 20f
 .ends

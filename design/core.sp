@@ -1,5 +1,9 @@
-* core: the drawn unit of azodrainpa: last driver stage, class-E switch, gate-drain
-* neutralisers, detector.
+* core: the drawn unit of azodrainpa: every node that the carrier swings. The carrier gate
+* (gate.sp: NAND of RFIN and the guard's OK, and its inverter), the driver chain (drv.sp,
+* three inverters), the last driver stage (drv_last.sp), the class-E switch (sw.sp), the
+* gate-drain neutralisers and the detector (det.sp). RFIN enters from the pad, OK from the
+* carrier-loss guard (guard.sp); the gate's output RFG, drv's inner nets and its output
+* DRVO, and the switch gate SWG are internal.
 *
 * Neutralisation. The switch's gate-drain capacitance (about 0.6 pF off) couples the gate
 * swing into SWD while the switch is off. Unneutralised, the output at 0 V drain is 0.28 V
@@ -13,7 +17,9 @@
 *  - turn-on: DRVO itself, which falls about 30 ps before SWG rises; its rise comes while
 *    the switch is still on, where the switch shorts it.
 * The neutralising MIMs add to the class-E shunt (see sw.sp, net.sp, docs/class_e.md).
-.subckt core VDD VSS DRVO SWD RFOUT IBDET DET
+.subckt core VDD VSS RFIN OK SWD RFOUT IBDET DET
+XG VDD VSS RFIN OK RFG gate
+XDRV VDD VSS RFG DRVO drv
 XDL VDD VSS DRVO SWG drv_last
 XSW SWD SWG VSS sw
 XDET VDD VSS RFOUT IBDET DET det

@@ -3,6 +3,8 @@
 * Sized at ss_cold (slowest thin-oxide corner): every stage settles within a half period of
 * the carrier, and DRVO swings rail to rail in every cycle with its load (drv_last's gate,
 * the turn-off neutraliser's input and the 0.39 pF turn-on neutralising cap in core).
+* Drawn in the core (core.sp, layout/core.py) between the carrier gate (gate.sp) and
+* drv_last.
 .subckt drv VDD VSS RFIN DRVO
 * stage 1, P 10 / N 5: at P 8 / N 4 the chain was too slow at ss_cold, 0 to 0.26 V drain
 * (SWG stopped 0.4-0.55 V above VSS, the switch never fully off)

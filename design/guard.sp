@@ -1,15 +1,15 @@
-* guard: carrier-loss guard of azodrainpa, between RFIN and the driver (review C2), and the
-* modulator's idle. OUT follows RFIN while the carrier runs. Once RFIN has rested high for
+* guard: carrier-loss guard of azodrainpa (review C2), and the modulator's idle. OK is high
+* while the carrier runs; it enables the carrier gate in the drawn core (design/gate.sp,
+* the NAND of RFIN and OK and its inverter into the driver). Once RFIN has rested high for
 * about 6 to 17 ns the guard trips: IDLE rises at once, the modulator's pass device turns
 * off and the held feed current drains the drain supply through the switch, still on, to
-* 0 V within about 3 to 7 ns; 10 to 22 ns after IDLE, OUT is held low, so the driver leaves
-* SWG low and the switch opens on next to no current (opened on the held feed current, 0.2 A
-* at ff_cold, it rang the drain-gate voltage up to 5.5 V). TIDLE, test mode with RUN low
-* (the DAC's idle logic), does the same, so the detector reads its zero-signal level in
-* the idle window. IDLE falls and OUT follows RFIN again at once when RUN rises, and about
-* 12 to 32 ns after the carrier returns (stopped bench, extracted core). RFIN resting low
-* gives OUT low through the gate itself. Two inversions from RFIN to OUT: the driver's
-* polarity (RFIN static low leaves SWG low) is kept.
+* 0 V within about 3 to 7 ns; 10 to 22 ns after IDLE, OK falls, so the gate holds the
+* driver's input low, the driver leaves SWG low and the switch opens on next to no current
+* (opened on the held feed current, 0.2 A at ff_cold, it rang the drain-gate voltage up to
+* 5.5 V). TIDLE, test mode with RUN low (the DAC's idle logic), does the same, so the
+* detector reads its zero-signal level in the idle window. IDLE falls and OK rises again at
+* once when RUN rises, and about 12 to 32 ns after the carrier returns (stopped bench,
+* extracted core).
 *
 * Detector: the mean of RFIN. R1 from RFIN and R2 to VSS divide it by a = 0.56 onto X, and
 * C filters it (about 30 kohm and 0.35 pF: 10 ns, so the 2.45 GHz ripple on X is a few mV).
@@ -21,7 +21,7 @@
 * corners and crossings): the 50 % carrier is at least 0.13 below release and RFIN held
 * high at least 0.18 above the trip point. All three resistors are the same res_high_po
 * at one width, so the ratios hold over process and temperature.
-.subckt guard VDD VSS RFIN TIDLE OUT IDLE
+.subckt guard VDD VSS RFIN TIDLE OK IDLE
 *
 * Detector divider and filter (res_high_po, 325 ohm/sq, w 0.35: weff about 0.33 um)
 * R1 53.6 kohm, RFIN to X: a = R2||R3 / (R1 + R2||R3) = 0.56
@@ -71,29 +71,4 @@ XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * while the carrier runs; D's slow rise through it costs a few ns of crossing current
 XON OK D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOP OK D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-*
-* Gate: NAND of RFIN and OK, then an inverter into the driver. Its extra delay (about
-* 60 to 90 ps) is harmless; sized so that it adds almost no skew between the carrier's
-* rising and falling edges, which would move the switch's on-time: rising edge through
-* the NAND's NMOS stack and the output PMOS, falling edge through the NAND's PMOS and the
-* output NMOS, the two paths of equal delay at every corner to within a few ps at SWG.
-* RFIN sees 9 to 17 fF at tt (the driver's first stage, which it replaces there: 14 to 18 fF).
-* NAND: RFIN's devices are the ones next to the output (the switching input); OK's NMOS
-* below is always on while the carrier runs, W 6 so that the stack (about W 2.4 in all)
-* pulls NG down as fast as P 8 pulls it up
-* P 8 on RFIN: sets the carrier's falling edge through the gate
-XNPA NG RFIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* P 1 on OK: only holds NG high once OK is low
-XNPB NG OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* N 4 on RFIN: with the RFIN PMOS, 12 um of gate on RFIN
-XNNA NG RFIN NM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNNB NM OK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-*
-* Output inverter into the driver's first stage (P 10 / N 5, about 18 fF): P 8 / N 3.
-* Of the sizes tried (NAND P 5 to 9, N 3 to 5; inverter P 6 to 12, N 3 to 5), this set
-* moved SWG's on-time least against the unguarded driver: -1.8, -3.0, -4.8 and +4.0 ps at
-* tt, ss_hot, ss_cold and ff_cold (mean over 30 carrier periods, driver on a 3 pF load);
-* the driver stretches a skew at its input 2 to 3 times at the slow corners
-XIP OUT NG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XIN OUT NG VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends guard

@@ -3,12 +3,14 @@
 
     $PYTHON_EXE layout/core.py [OUT.gds]        default build/layout/core.gds
 
-Draws drv_last, the class-E switch sw, the two gate-drain neutralisers (NA, NB and their
-MIMs) and the detector det on SKY130, flat in one cell "core", with the ports VDD VSS
-DRVO SWD RFOUT IBDET DET labelled on metal. Every device is drawn here from the kit's
-layers (the kit's PCell library is not used); the sizes are the constants below, taken
-from design/core.sp, sw.sp, drv_last.sp and det.sp, so a redraw after a change of the
-schematic is one edit here.
+Draws every node that the carrier swings: the carrier gate (gate.sp: the NAND of RFIN and
+OK, and its inverter), the driver chain drv (its three inverters), drv_last, the class-E
+switch sw, the two gate-drain neutralisers (NA, NB and their MIMs) and the detector det on
+SKY130, flat in one cell "core", with the ports VDD VSS RFIN OK SWD RFOUT IBDET DET
+labelled on metal. Every device is drawn here from the kit's layers (the kit's PCell
+library is not used); the sizes are the constants below, taken from design/gate.sp,
+drv.sp, core.sp, sw.sp, drv_last.sp and det.sp, so a redraw after a change of the
+schematic is one edit here (drv's stages are the list DRV).
 
 Floorplan (y up):
   - bottom: the switch, 82 fingers side by side in three groups (28, 26, 28) between
@@ -24,13 +26,23 @@ Floorplan (y up):
   - right against the switch's upper gate strap, centred on it: drv_last, NMOS row then
     PMOS row; their drains drop onto the gate strap through nine met3 straps along it.
   - beside drv_last, in the same two rows: the neutraliser inverters NA and NB.
+  - left of drv_last, in the same two rows, one column a stage (P over N, one finger
+    count, boxes abutting): the gate's NAND as two columns (RFIN: NPA over NNA; OK: NPB
+    over NNB), its inverter, then drv's stages, the last against drv_last. Each column's
+    gate straps are one met2 region between the rows; its output straps (met3, P drains
+    to N drains, every 2 um) stand at its right part and run on as one met3 bar between
+    the rows into the next column's region (drv's last stage: into DRVO, drv_last's and
+    NA's gate region), so each stage's output is a few um long. Every device has a tap
+    of its own (the RFIN column's at its left only, NNA's strapped to VSS on its own).
+    RFIN enters on met2 at the left edge straight into its column; OK on met2 under the
+    rows and a met3 strap up the OK column.
   - top: the detector, its devices about 22 um above every SWD shape: the pfet mirror,
     the nfet sinks, its met4 bus, the native devices (MR and MD side by side, same
     orientation, in one HV region); its MIMs and RB right of them, CC about 48 um from
     the nearest SWD shape.
 Wiring: device source/drain/gate bands on met2 (drv_last's narrowed to 1.2 um in the
 middle of their halves, the switch's sources and drains on strips), vertical straps on
-met3, horizontal tracks on met4; VSS and VDD spines at the left edge.
+met3, horizontal tracks on met4; VSS and VDD spines at the left edge, left of the chain.
 """
 import sys
 from pathlib import Path
@@ -39,6 +51,23 @@ import klayout.db as db
 
 # ----------------------------------------------------------------------------- sizes (um)
 # Each MOSFET: (total W, L, fingers); finger width = W / fingers on the 5 nm grid.
+# gate.sp (the carrier gate): (W, L, drawn fingers), each drawn as one finger
+G_NPA = (8, 0.15, 1)           # gate.sp XNPA, P on RFIN
+G_NPB = (1, 0.15, 1)           # gate.sp XNPB, P on OK
+G_NNA = (4, 0.15, 1)           # gate.sp XNNA, N on RFIN (at NG, the stack's top)
+G_NNB = (6, 0.15, 1)           # gate.sp XNNB, N on OK (at VSS)
+G_IP = (8, 0.15, 1)            # gate.sp XIP, output inverter
+G_IN = (3, 0.15, 1)            # gate.sp XIN
+# drv.sp: its inverters in order from the gate to drv_last, each (P width, N width) in um at
+# L 0.15. Each stage is drawn with P and N of one finger count (so that its two devices line
+# up, one column), the least that keeps P fingers within P_FINGER_MAX and N fingers within
+# N_FINGER_MAX; a re-taper (other widths, 2 to 4 stages) is an edit of this list.
+DRV = [(10, 5),                # XMP1 / XMN1
+       (42, 21),               # XMP2 / XMN2
+       (230, 115)]             # XMP3 / XMN3: DRVO
+DRV_L = 0.15
+P_FINGER_MAX = 10.0            # the P row's height (drv_last's P fingers)
+N_FINGER_MAX = 4.95            # the N row's height over the switch (drv_last's N fingers)
 SW = (1800, 0.5, 82)           # sw.sp XM1, nfet_g5v0d10v5
 DL_P = (540, 0.15, 54)         # drv_last.sp XMP
 DL_N = (198, 0.15, 40)         # drv_last.sp XMN
@@ -170,14 +199,16 @@ class Core:
 
     # ------------------------------------------------------------------ MOSFET
     def mos(self, name, kind, x, y, size, gate="top", split="SD", taps="lr", tap_to="S", hg=DL_GATE_STRAP,
-            fw=None, strips=False, band_h=None):
+            fw=None, strips=False, band_h=None, halves=True):
         """A MOSFET of nf fingers, fingers vertical. (x, y) is the lower-left corner of its
         diffusion. Returns a dict of met2 bands: S (even source/drain columns), D (odd
         ones), G (gate strap, or Gt/Gb for both ends), B (tap columns, when tap_to == 'B'),
         and its outer box. With strips, each S or D column gets a met2 strip of its own over
         its half (listed in Ss, Ds; S and D then give only the halves' extent), so that no
         met2 of one net lies over the other net's columns or the gates; band_h narrows the
-        bands to that height (um) in the middle of their halves."""
+        bands to that height (um) in the middle of their halves. Without halves no bands
+        are drawn (a device too short for a via1 in each half, wired by its caller from
+        the columns and taps it returns: cols, tapx, m1)."""
         w, l, nf = size
         model, ptype, hv, lvt, native = KINDS[kind]
         wf = nm(fw) if fw else nm(w / nf)
@@ -219,8 +250,8 @@ class Core:
         mid = (y0 + y1) // 2 // 5 * 5
         lo = (y0, mid - 150)
         hi = (mid + 150, y1)
-        bands = {}
-        for net, (b0, b1) in zip(split, (lo, hi)):
+        bands = {"cols": cols, "tapx": tapx, "m1": m1span}
+        for net, (b0, b1) in (zip(split, (lo, hi)) if halves else ()):
             if band_h and b1 - b0 > nm(band_h):
                 # a narrow band in the middle of its half: less of it over the other net's columns
                 b0 = ((b0 + b1) // 2 - nm(band_h) // 2) // 5 * 5
@@ -424,10 +455,26 @@ def build():
         c.box("met2", a, Gb[1], b, Gt[3])
     c.box("met2", ls[0], Gt[1], rs[1], Gt[3])
     c.box("met2", ls[0], Gb[1], rs[1], Gb[3])
-    # left edge: DRVO port (met2), VDD spine (met4), VSS spine (met3)
-    XL = -7000
-    VDD_SP = (-6400, -5400)
-    VSS_SP = (-4400, -3400)
+    # The carrier's chain left of drv_last, one column each (P over N): the gate's NAND as
+    # two columns (RFIN, OK), its inverter, then drv's stages; boxes abutting, the last
+    # column against drv_last's P row.
+    TAP_SIDE = 400 + TAPW + MARG
+    box_w = lambda size, taps="lr": size[2] * (nm(size[1]) + SD) + SD + 2 * MARG + len(taps) * (400 + TAPW)
+    stages = []
+    for wp, wn_ in DRV:
+        nf = max(-(-wp // P_FINGER_MAX), -(-wn_ // N_FINGER_MAX))
+        nf = int(nf)
+        stages.append(((wp, DRV_L, nf), (wn_, DRV_L, nf)))
+    wdp = DL_P[2] * (150 + SD) + SD
+    x_dlp = xc - wdp // 2 - TAP_SIDE                  # drv_last's P box, left edge
+    cols = [box_w(G_NPA, "l"), box_w(G_NPB), box_w(G_IP)] + [box_w(p) for p, n in stages]
+    chain_x0 = x_dlp - sum(cols)
+    # left edge: RFIN and OK ports (met2), VDD spine (met4), VSS spine (met3), left of
+    # the chain and of the switch
+    x_edge = min(0, chain_x0)
+    XL = x_edge - 7000
+    VDD_SP = (x_edge - 6400, x_edge - 5400)
+    VSS_SP = (x_edge - 4400, x_edge - 3400)
     YB = -4000
     # source plate (met3, VSS) over the source strips, out to the VSS spine; the rail under
     # the switch clear of the lower gate strap, joined to the plate by bridges over the strap
@@ -490,10 +537,98 @@ def build():
                     gate="top", split="SD")
     nb_p = c.mos_at("XNBP", "p18", x_nb + (nbcol - box_w(NB_P)) // 2, yp0, NB_P, gate="bottom", split="DS")
     gy0, gy1 = dn["G"][1], dpm["G"][3]
-    # DRVO: the gate straps of drv_last and NA as one met2 region, out to the left edge
-    drvo = (XL, gy0, max(na_n["G"][2], na_p["G"][2]), gy1)
+    # DRVO: the gate straps of drv_last and NA as one met2 region, from drv_last's left edge
+    drvo = (x_dlp + 300, gy0, max(na_n["G"][2], na_p["G"][2]), gy1)
     c.box("met2", *drvo)
-    lab("met2", "DRVO", XL, gy0, XL + 1000, gy1)
+
+    # ---------------------------------------------------------------- the carrier's chain
+    # (gate.sp, drv.sp) Each column's gate straps (P and N) are one met2 region across the
+    # column between the rows; its input lands on the region's left part (LAND), its
+    # output straps (met3, P drains to N drains) stand at its right part and run on, as
+    # one met3 bar between the rows, into the next column's landing.
+    LAND = 900
+    x = chain_x0
+    colx = []
+    for w in cols:
+        colx.append(x)
+        x += w
+    assert x == x_dlp
+    region = lambda k: (colx[k] + 300, gy0, colx[k] + cols[k] - 300, gy1)
+    nrow = lambda size: yn1 - nm(size[0] / size[2])
+    # RFIN column: NPA over NNA, a tap at their left (NNA's source is NM, so its tap is
+    # strapped to VSS on its own)
+    npa = c.mos_at("XG.XNPA", "p18", colx[0], yp0, G_NPA, taps="l", gate="bottom", split="DS")
+    nna = c.mos_at("XG.XNNA", "n18", colx[0], nrow(G_NNA), G_NNA, taps="l", gate="top", split="DS", tap_to="B")
+    # OK column: NPB over NNB
+    npb = c.mos_at("XG.XNPB", "p18", colx[1], yp0, G_NPB, gate="bottom", tap_to=None, halves=False)
+    nnb = c.mos_at("XG.XNNB", "n18", colx[1], nrow(G_NNB), G_NNB, gate="top", split="SD")
+    # the inverters: the gate's, then drv's stages
+    invs = []
+    for k, (p, n) in enumerate([(G_IP, G_IN)] + stages):
+        name = "XG.XI" if k == 0 else f"XDRV.X{k}"
+        pd_ = c.mos_at(name + "P", "p18", colx[2 + k], yp0, p, gate="bottom", split="DS")
+        nd_ = c.mos_at(name + "N", "n18", colx[2 + k], nrow(n), n, gate="top", split="SD")
+        invs.append((pd_, nd_))
+    # NPB (1 um) is too short for a via1 in each half: its left column (NG) takes a via1 at
+    # its foot; its right column (VDD) and both taps rise on met1 above the diffusion to a
+    # met1 bar with a met2 pad
+    xng_b, xvdd_b = npb["cols"]["S"][0], npb["cols"]["D"][0]
+    m0, m1 = npb["m1"]
+    c.via1(xng_b - 130, m0, xng_b + 130, m0 + 320, ix=55)
+    c.box("met2", xng_b - 130, m0, xng_b + 130, m0 + 320)
+    ybar = npb["diff"][3] + 300
+    xt = [tx + TAPW // 2 for tx in npb["tapx"]]
+    for xm in xt + [xvdd_b]:
+        c.box("met1", xm - 130, m0, xm + 130, ybar + 500)
+    c.box("met1", xt[0] - 130, ybar, xt[-1] + 130, ybar + 500)
+    npb_vdd = (xt[0] - 130, ybar, xt[-1] + 130, ybar + 500)
+    c.box("met2", *npb_vdd)
+    c.via1(*npb_vdd, ix=85)
+    # one n-well over the chain's P row, joined to drv_last's and the mirror row's above
+    c.box("nwell", chain_x0, yp0 - 290 - nm(DL_GATE_STRAP) - MARG, x_dlp + MARG, dpm["box"][3])
+    for k in range(len(cols)):
+        c.box("met2", *(region(k) if k else (XL, gy0, region(0)[2], gy1)))
+    lab("met2", "RFIN", XL, gy0, XL + 1000, gy1)
+    # NM: NNA's source to NNB's drain, met2 across the upper halves
+    ym0 = max(nna["S"][1], nnb["D"][1])
+    c.box("met2", nna["S"][2] - 100, ym0, nnb["D"][0] + 100, yn1)
+    # NG: NPA's and NPB's drains joined by met2 along the P row's foot; a met3 strap from
+    # NNA's drain to NPA's; a thin met3 bar along the top of the gate band, over the OK
+    # column, onto the inverter's landing
+    c.box("met2", npa["D"][2] - 100, m0, xng_b + 130, m0 + 320)
+    xng = (npa["D"][0] + npa["D"][2]) // 2 // 5 * 5
+    r = c.strap("NG", xng, nna["D"][1], npa["D"][3])
+    for band in (nna["D"], npa["D"]):
+        c.via2(r[0], band[1], r[2], band[3])
+    land = lambda k: colx[k] + 300 + LAND
+    c.met3("NG", r[0], gy1 - 500, land(2), gy1 - 100)
+    c.via2(colx[2] + 300, gy1 - 500, land(2), gy1 - 100)
+    # OK: a via2 at the foot of the OK region, a met3 strap down the OK column (over NNB's
+    # left tap) to a met2 run under the rows, out to the left edge
+    xok = (nnb["box"][0] + 300 + TAPW // 2) // 5 * 5
+    yok = min(d["diff"][1] for d in (nna, nnb)) - 1000
+    c.strap("OK", xok, yok - 300, gy0 + 450)
+    c.via2(xok - 200, gy0, xok + 200, gy0 + 450)
+    c.via2(xok - 200, yok - 300, xok + 200, yok + 300)
+    c.box("met2", XL, yok - 300, xok + 200, yok + 300)
+    lab("met2", "OK", XL, yok - 300, XL + 1000, yok + 300)
+    # each inverter's output: straps from the P drains to the N drains at the column's
+    # right part, every 2 um, and a met3 bar between the rows into the next landing (the
+    # DRVO region's left part after the last stage)
+    jy0, jy1 = gy0 + 250, gy1 - 250
+    for k, (pd_, nd_) in enumerate(invs):
+        lo = max(nd_["D"][0], pd_["D"][0], land(2 + k) + 300 + STRAP // 2)
+        hi = min(nd_["D"][2], pd_["D"][2]) - STRAP // 2
+        assert hi >= lo, ("no room for the output strap", k)
+        xs = list(range(hi, lo - 1, -2000))
+        net = "RFG" if k == 0 else ("DRVO" if k == len(invs) - 1 else f"N{k}")
+        for xo in xs:
+            r = c.strap(net, xo, nd_["D"][1], pd_["D"][3])
+            for band in (nd_["D"], pd_["D"]):
+                c.via2(r[0], band[1], r[2], band[3])
+        x_next = colx[3 + k] if k + 3 < len(colx) else x_dlp
+        c.met3(net, min(xs) - STRAP // 2, jy0, x_next + 300 + LAND, jy1)
+        c.via2(x_next + 300, jy0, x_next + 300 + LAND, jy1)
     # NA: the gate straps of NB
     nareg = (min(nb_n["G"][0], nb_p["G"][0]), gy0, max(nb_n["G"][2], nb_p["G"][2]), gy1)
     c.box("met2", *nareg)
@@ -549,6 +684,15 @@ def build():
         c.link("VSS", dev["S"], yvss, count=cnt, step=True)
     for dev, cnt in ((dpm, 6), (na_p, 1), (nb_p, 3)):
         c.link("VDD", dev["S"], yvdd, count=cnt, step=True)
+    # the chain's: one strap every 5 um of row
+    c.link("VSS", nna["B0"], yvss)
+    c.link("VDD", npa["S"], yvdd)
+    c.link("VDD", npb_vdd, yvdd)
+    c.link("VSS", nnb["S"], yvss)
+    for pd_, nd_ in invs:
+        cnt = max(1, (pd_["S"][2] - pd_["S"][0]) // 5000)
+        c.link("VDD", pd_["S"], yvdd, count=cnt, step=True)
+        c.link("VSS", nd_["S"], yvss, count=cnt, step=True)
     xright_ps = max(nb_p["box"][2], nb_n["box"][2])
     c.track(yvss, VSS_SP[0], xright_ps - 300)
     c.via3(VSS_SP[0], yvss - 300, VSS_SP[1], yvss + 300)

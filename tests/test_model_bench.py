@@ -22,9 +22,9 @@ RM ns4 RFOUT 1.07
 XCP RFOUT VSS sky130_fd_pr__cap_mim_m3_1
 + w=18.1 l=18.1
 .ends net
-.subckt core VDD VSS DRVO SWD RFOUT IBDET DET
+.subckt core VDD VSS RFIN OK SWD RFOUT IBDET DET
 X5 SWD swg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1799.9 l=0.5 nf=82 ad=260.9 as=280.0 pd=1823.6 ps=1957.1
-X6 DRVO SWD sky130_fd_pr__cap_mim_m3_1 l=15 w=15
+X6 drvo SWD sky130_fd_pr__cap_mim_m3_1 l=15 w=15
 .ends core
 """
 

@@ -13,7 +13,8 @@ reasons for the sizes beside the devices), plain ngspice decks as benches (bench
 sequencer in synthesisable SystemVerilog (rtl/), run inside ngspice through d_cosim with
 Icarus Verilog, with its self-checking bench, its reset test and its OpenROAD flow (flow/);
 a real-number SystemVerilog model (model/) whose parameters come from block runs at each
-corner. The datasheet is docs/datasheet.md. The core (the switch, its last driver stage, the neutralisers and the
+corner. The datasheet is docs/datasheet.md. The core (every node that the carrier swings:
+the carrier gate, the driver chain, its last stage, the switch, the neutralisers and the
 detector) is drawn by a klayout.db script (layout/core.py) and every bench simulates it as
 extracted. The class-E shunt is the switch's own drain capacitance with its drawn wiring
 (about 1.6 pF at 1.3 V drain) and cap_mim_m3_1 making up the rest: the two MIMs of the
@@ -33,8 +34,8 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
           ENV ───────────────────────────────▶└─────┘ │ idle │ PMOS pass + │  └ min load  │ SWD
                   bias (constant gm) ──▶ ota, det      └─────▶│ bypass,clamp│              │
                                                              └─────────────┘              │
-  RFIN ──▶ guard ──▶ drv ──▶ ┌─────────────── core (drawn) ───────────────┐              │
-                             │ drv_last ──SWG──▶ sw (g5v0d10v5)  ◀─────────┼──────────────┘
+  RFIN ─┬──────────────────▶ ┌─────────────── core (drawn) ───────────────┐              │
+        └▶ guard ──OK──────▶ │ gate ▶ drv ─DRVO▶ drv_last ─SWG▶ sw ◀───────┼──────────────┘
                              │ neutralisers (DRVO, NEU) ──MIM──▶ SWD      │
                              │                   det ◀── Cc ◀─────────────┼── RFOUT ◀── net: L0 C0 + match ◀── SWD
                              └──────────────────────┬─────────────────────┘     (50 ohm load)
@@ -43,11 +44,12 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 
 | block | file | what it is |
 |---|---|---|
-| carrier-loss guard | design/guard.sp | RFIN's mean against a threshold (poly divider, MIM, inverter with hysteresis); a carrier stopped high or low leaves SWG low; NAND and inverter in the carrier's path |
-| driver | design/drv.sp | three inverters (P10/N5, P42/N21, P230/N115); RFIN static low leaves SWG low |
+| carrier-loss guard | design/guard.sp | RFIN's mean against a threshold (poly divider, MIM, inverter with hysteresis), the delay and the idle logic; its output OK enables the carrier gate, so a carrier stopped high or low leaves SWG low |
+| carrier gate | design/gate.sp | NAND of RFIN and OK (P 8 and P 1; N 4 over N 6), inverter P 8 / N 3 into the driver; in the core |
+| driver | design/drv.sp | three inverters (P10/N5, P42/N21, P230/N115); RFIN static low leaves SWG low; in the core |
 | last stage | design/drv_last.sp | P540/N198 inverter on the switch gate |
 | switch | design/sw.sp | nfet_g5v0d10v5 W 1800 L 0.5, 82 fingers |
-| core | design/core.sp, layout/core.py | drv_last, sw, two gate-drain neutralisers (19 and 15 um MIMs, one per gate edge), det; drawn by the layout script (about 116 x 99 um) |
+| core | design/core.sp, layout/core.py | gate, drv, drv_last, sw, two gate-drain neutralisers (19 and 15 um MIMs, one per gate edge), det; ports VDD VSS RFIN OK SWD RFOUT IBDET DET; drawn by the layout script (about 125 x 99 um) |
 | network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm); inductors of Q 15 with their series R |
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |
@@ -231,13 +233,13 @@ Three configurations, each run whole by `make test`:
 | configuration | kind | what it holds |
 |---|---|---|
 | signoff/azodrainpa.toml | models | every locked row and the project's own, on the whole circuit at the four corners; the core is the one drawn cell, simulated as its extraction |
-| signoff/core.toml | analog | the drawn core: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen against core.sp, drv_last.sp, sw.sp and det.sp), capacitance extraction, the core-alone row `swg_rise` and the planted layout fault |
+| signoff/core.toml | analog | the drawn core: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and netgen against core.sp, gate.sp, drv.sp, drv_last.sp, sw.sp and det.sp), capacitance extraction, the core-alone row `swg_rise` and the two planted layout faults |
 | signoff/crossings.toml | models | the short benches (pa, mod, startup, dac_taps, stopped, core) at the crossings: ff at 1.65 V and 125 C, ss at 1.95 V and -40 C, ff with res and cap high, ss with them low |
 
 How the core is simulated: `make layout` runs layout/core.py (klayout.db) to write
 build/layout/core.gds, `signoff extract signoff/core.toml core` (Magic, capacitance only,
 with its LVS match) writes build/extracted/core.spice, and tools/merge_fingers.py writes it
-again with each device's parallel fingers as one multi-finger device (306 fingers into 18
+again with each device's parallel fingers as one multi-finger device (370 fingers into 30
 devices; every extracted capacitor kept), which the models configuration names as the
 core's extracted view. On the sweep deck at tt that netlist ran in 2.3 s against 34.6 s
 for the unmerged one, with Pout within 0.05 dB.
@@ -252,20 +254,33 @@ estimated before the core was drawn (core.sp's CWG and CWD, removed once it was 
 | SWD (switch drain) | 376 | 232 | 40 |
 | NEU (turn-off neutraliser) | 113 | 15 | none |
 | H (detector hold) | 94 | 61 | none |
-| DRVO (turn-on neutraliser, drv_last input) | 81 | 20 | none |
+| DRVO (drv's output: drv_last and NA input, turn-on neutraliser) | 162 | 41 | none |
 | DET | 53 | 19 | none |
 | NA | 49 | 18 | none |
 | G (detector input) | 48 | 19 | none |
 | VB | 47 | 21 | none |
 | NB | 42 | 20 | none |
+| N2 (drv's second stage out) | 40 | 9 | none |
 | IBDET | 39 | 7 | none |
 | N0 | 22 | 7 | none |
 | RFOUT (inside the core) | 20 | 3 | none |
+| N1 (drv's first stage out) | 10 | 2 | none |
+| NG (the gate's NAND out) | 9 | 2 | none |
+| RFG (the gate's out, drv's input) | 8 | 2 | none |
+| NM (the NAND's N stack) | 5 | 3 | none |
+| OK (inside the core) | 4 | 2 | none |
+| RFIN (inside the core) | 3 | 1 | none |
 
 The estimates missed SWG and SWD by about ten times: the finger columns themselves (about
 2.1 fF a finger of SWD to VSS and 1.0 fF of SWD to SWG) and drv_last's tight column pitch
 (about 90 fF of SWG to VDD). The output network was retuned once on the extracted core
 (design/net.sp, docs/class_e.md).
+
+The carrier gate and drv were schematic with no wiring until they were drawn into the core
+(the rows N2 to RFIN, and DRVO's growth): their switched nets (RFG, NG, NM, N1, N2 and
+DRVO) gained about 153 fF (DRVO 81 fF more than drv_last's input alone had, N2 40 fF,
+the rest 32 fF), most of it to VDD and VSS beside the drain straps (DRVO: 66 fF to VDD,
+41 fF to VSS).
 
 ## Documents
 

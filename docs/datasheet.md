@@ -24,8 +24,8 @@ phase against the envelope, and its phase table feeds the phase path's predistor
           ENV ───────────────────────────────▶└─────┘ │ idle │ PMOS pass + │  └ min load  │ SWD
                   bias (constant gm) ──▶ ota, det      └─────▶│ bypass,clamp│              │
                                                              └─────────────┘              │
-  RFIN ──▶ guard ──▶ drv ──▶ ┌─────────────── core (drawn) ───────────────┐              │
-                             │ drv_last ──SWG──▶ sw (g5v0d10v5)  ◀─────────┼──────────────┘
+  RFIN ─┬──────────────────▶ ┌─────────────── core (drawn) ───────────────┐              │
+        └▶ guard ──OK──────▶ │ gate ▶ drv ─DRVO▶ drv_last ─SWG▶ sw ◀───────┼──────────────┘
                              │ neutralisers (DRVO, NEU) ──MIM──▶ SWD      │
                              │                   det ◀── Cc ◀─────────────┼── RFOUT ◀── net: L0 C0 + match ◀── SWD
                              └──────────────────────┬─────────────────────┘     (50 ohm load)

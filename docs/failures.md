@@ -79,3 +79,6 @@ extracted.
 - model bench: the gate and injected-current tables were referred to a time a fixed 0.6 period off RFIN's zero phase (measure.phasor refers its phase to t = 0, and the bench read it as referred to the window's start). Relative phases were unaffected; the model's phase against RFIN was off by about 140 deg. Fix: phase_zero_time, with a test on a carrier of known delay.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
 - CI: the three configurations run side by side in `make signoff` (commit 3495dd0) put about 24 ngspice runs on 8 cores; each amam run (one ngspice thread, about 6 minutes alone on the previous CI machine) passed signoff's 30-minute time-out at all four corners, and am_am and am_pm gave no value (clean-clone CI run of 2026-12-23, 18:03 UTC, 110 min). Cause: a run's time-out is wall time, and three configurations' runs share the cores. Fix: the configurations run one after another again.
+- core, with the carrier gate and drv drawn in it (their wiring was unsimulated while they were schematic): supply power at tt 120.1 mW against 120 (119.1 mW in the CI run of 2026-12-23); Pout 12.84 dBm, drain efficiency 43.9 % (pa bench, tt, extracted core, 2026-12-24). Cause: about 153 fF of switched wiring on RFG, NG, NM, N1, N2 and DRVO (README, the table of extracted capacitance; DRVO 81 fF more than drv_last's input alone). Open: no size was changed with the drawing; the driver's taper is the place to take it back.
+- core layout, the carrier's chain: the gate's P 1 (XNPB, 1 um high) left too little met1 in each half of its diffusion for a via1, so its drain and source never reached their met2 bands (LVS: NG short of one P drain, VDD of one P source). Fix: its columns and taps wired on their own (the drain's via1 at its foot, the source and both taps up on met1 to a bar above the diffusion). The chain's P row n-well stopped 0.42 um under the detector's mirror row (nwell.2a). Fix: one n-well over the chain's P row up to drv_last's, which meets the mirror row's.
+- core (crossings), with the chain drawn and the core bench driven from RFIN through 50 ohm: SWG's rise is 75.55 ps at ss, 1.8 V, 27 C, res and cap low and 73.58 ps at ff, 1.65 V, 125 C (69.93 and 66.13 ps at the other two crossings; signoff sim of core on the crossings configuration, extracted core, 2026-12-24), against 70: still open, on signoff/pending.
