@@ -80,3 +80,6 @@ extracted.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
 - CI: the three configurations run side by side in `make signoff` (commit 3495dd0) put about 24 ngspice runs on 8 cores; each amam run (one ngspice thread, about 6 minutes alone on the previous CI machine) passed signoff's 30-minute time-out at all four corners, and am_am and am_pm gave no value (clean-clone CI run of 2026-12-23, 18:03 UTC, 110 min). Cause: a run's time-out is wall time, and three configurations' runs share the cores. Fix: the configurations run one after another again.
 - amam bench at a 4 ps time step (a dev variant of benches/amam.sp, tried to shorten CI): at ss_hot the run diverged, RFOUT growing to some 2.8 kV by 200 ns while the drain supply swung between -13 and +19 V, and the measure of the last window failed (`signoff sim` of amam at ss_hot, extracted core, 2026-12-24). Cause: numerical, not the circuit: ngspice's trapezoidal integration of the lumped network at 4 ps steps (about 100 a carrier period); at 2 ps the same circuit settles (AM-AM 0.75 dB there in CI). Fix: amam keeps its 2 ps step; a coarser step is taken only where a run at every corner shows the same figures (det at 8 ps, mod's transient at 5 ps).
+- core, with the carrier gate and drv drawn in it (their wiring was unsimulated while they were schematic): supply power at tt 120.1 mW against 120 (119.1 mW in the CI run of 2026-12-23); Pout 12.84 dBm, drain efficiency 43.9 % (pa bench, tt, extracted core, 2026-12-24). Cause: about 153 fF of switched wiring on RFG, NG, NM, N1, N2 and DRVO (README, the table of extracted capacitance; DRVO 81 fF more than drv_last's input alone). Open: no size was changed with the drawing; the driver's taper is the place to take it back.
+- core layout, the carrier's chain: the gate's P 1 (XNPB, 1 um high) left too little met1 in each half of its diffusion for a via1, so its drain and source never reached their met2 bands (LVS: NG short of one P drain, VDD of one P source). Fix: its columns and taps wired on their own (the drain's via1 at its foot, the source and both taps up on met1 to a bar above the diffusion). The chain's P row n-well stopped 0.42 um under the detector's mirror row (nwell.2a). Fix: one n-well over the chain's P row up to drv_last's, which meets the mirror row's.
+- core (crossings), with the chain drawn and the core bench driven from RFIN through 50 ohm: SWG's rise is 75.55 ps at ss, 1.8 V, 27 C, res and cap low and 73.58 ps at ff, 1.65 V, 125 C (69.93 and 66.13 ps at the other two crossings; signoff sim of core on the crossings configuration, extracted core, 2026-12-24), against 70: still open, on signoff/pending.
