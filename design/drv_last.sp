@@ -1,11 +1,17 @@
 * drv_last: last driver stage of azodrainpa; drives the switch gate SWG rail to rail.
-* Load: the 1800 um switch gate (about 3 pF with its gate-drain charge) and the SWG wire.
+* Load: the 1700 um switch gate (about 2.9 pF with its gate-drain charge) and the SWG wire.
 .subckt drv_last VDD VSS IN SWG
-* P 540 (54 x 10 um): SWG rise 20-80 % about 64 ps at tt, 70 ps at ss_hot (switch turn-on);
-* larger costs driver power that the 120 mW total cannot spare
-XMP SWG IN VDD VDD sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=54
-+ ad=157 as=157 pd=576 ps=576
-* N 198 (40 x 4.95 um): SWG fall (switch turn-off) 49 ps at tt, 58 ps at ss_hot
-XMN SWG IN VSS VSS sky130_fd_pr__nfet_01v8 w=198 l=0.15 nf=40
-+ ad=57.4 as=57.4 pd=220 ps=220
+* P 520 (52 x 10 um): sized against SWG's 20-80 % rise (switch turn-on, limit 70 ps): 66.8 ps
+* at ss_hot, 62.5 at tt, 57.4 at ff_cold on the 1700 um switch (core bench, extracted core,
+* 2026-12-24), against 69.1 ps at ss_hot for P 540 on the 1800 um one; larger costs driver
+* power at tt
+XMP SWG IN VDD VDD sky130_fd_pr__pfet_01v8 w=520 l=0.15 nf=52
++ ad=151 as=151 pd=555 ps=555
+* N 220 (40 x 5.5 um): a faster SWG fall (switch turn-off) ends the on-time sooner and cuts
+* the turn-off loss: N 240 against N 198 saved 2.4 mW at tt and gained 0.05 dB of Pout at
+* ss_hot, but raised AM-AM at ss_hot from 0.88 to 1.20 dB (1.71 dB at N 315), as the faster
+* edge outruns the turn-off neutraliser's (sweep deck, extracted core, 1800 um switch,
+* 2026-12-24); N 220 with NA's N 72 and the 16 um turn-on MIM (core.sp) keeps it under 1 dB
+XMN SWG IN VSS VSS sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=40
++ ad=63.8 as=63.8 pd=247 ps=247
 .ends drv_last

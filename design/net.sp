@@ -4,7 +4,7 @@
 * the switch that keeps the locked rows with margin at every corner: Pout at ss_hot, supply
 * power at tt, AM-AM and AM-PM (docs/class_e.md gives the trade and its figures). The
 * shunt on SWD is the switch's own drain capacitance with its drawn wiring (about 1.6 pF
-* at 1.3 V drain) and the two neutralising MIMs of core.sp (0.72 and 0.45 pF), about
+* at 1.3 V drain) and the two neutralising MIMs of core.sp (0.68 and 0.51 pF), about
 * 2.8 pF; the class-E equations ask for less at any load that gives 11 dBm at ss_hot, so
 * the stage turns on at about 60 to 80 % of its peak drain voltage (docs/class_e.md).
 * Every inductor is an ideal L with its series R = w L / 15 (Q 15, at DC too);
@@ -18,10 +18,12 @@ LF VDRAIN nf1 1.86n
 RF nf1 SWD 1.91
 * series C0: 27.5 x 27.5 um (about 1.51 pF, X = 43 ohm); also the DC block
 XC0 SWD ns1 sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-* series L0: 3.89 nH (X = 59.9 ohm), 3.99 ohm: with C0 the branch is +17 ohm inductive,
-* about 0.3 R_E past resonance once the match's own reactance is counted
-L0 ns1 ns2 3.89n
-R0 ns2 ns3 3.99
+* series L0: 3.79 nH (X = 58.3 ohm), 3.89 ohm: with C0 the branch is +15 ohm inductive,
+* about 0.3 R_E past resonance once the match's own reactance is counted. 3.89 nH with the
+* 1700 um switch gave 0.05 dB less Pout at ss_hot for 0.3 mW less supply power at tt
+* (sweep deck, extracted core, 2026-12-24)
+L0 ns1 ns2 3.79n
+R0 ns2 ns3 3.89
 * L-match to the 50 ohm load: series 1.04 nH (X = 16.0 ohm), 1.07 ohm, and shunt
 * 18.1 x 18.1 um at RFOUT (about 0.66 pF, X = 99 ohm; the detector adds about 30 fF):
 * 50 ohm seen as about 40 - j4 ohm at the series branch (R_E about 40 ohm). Lighter than

@@ -39,15 +39,15 @@ import klayout.db as db
 
 # ----------------------------------------------------------------------------- sizes (um)
 # Each MOSFET: (total W, L, fingers); finger width = W / fingers on the 5 nm grid.
-SW = (1800, 0.5, 82)           # sw.sp XM1, nfet_g5v0d10v5
-DL_P = (540, 0.15, 54)         # drv_last.sp XMP
-DL_N = (198, 0.15, 40)         # drv_last.sp XMN
+SW = (1700, 0.5, 82)           # sw.sp XM1, nfet_g5v0d10v5
+DL_P = (520, 0.15, 52)         # drv_last.sp XMP
+DL_N = (220, 0.15, 40)         # drv_last.sp XMN
 NA_P = (48, 0.15, 5)           # core.sp XNAP (drawn 5 x 9.6 um, to share drv_last's P row)
-NA_N = (64, 0.15, 16)          # core.sp XNAN (drawn 16 x 4 um, to fit drv_last's N row)
+NA_N = (72, 0.15, 18)          # core.sp XNAN (drawn 18 x 4 um, to fit drv_last's N row)
 NB_P = (260, 0.15, 26)         # core.sp XNBP (drawn 26 x 10 um)
 NB_N = (56, 0.15, 14)          # core.sp XNBN (drawn 14 x 4 um)
-CN = (19, 19)                  # core.sp XCN, MIM w x l: NEU (top) to SWD
-CD = (15, 15)                  # core.sp XCD, MIM: DRVO (top) to SWD
+CN = (18.5, 18.5)              # core.sp XCN, MIM w x l: NEU (top) to SWD
+CD = (16, 16)                  # core.sp XCD, MIM: DRVO (top) to SWD
 # det.sp
 MR = (30, 0.5, 6)              # nfet_03v3_nvt, rectifier
 MD = (30, 0.5, 6)              # nfet_03v3_nvt, MR's replica

@@ -17,7 +17,7 @@ corner. The datasheet is docs/datasheet.md. The core (the switch, its last drive
 detector) is drawn by a klayout.db script (layout/core.py) and every bench simulates it as
 extracted. The class-E shunt is the switch's own drain capacitance with its drawn wiring
 (about 1.6 pF at 1.3 V drain) and cap_mim_m3_1 making up the rest: the two MIMs of the
-gate-drain neutralisers (0.72 and 0.45 pF), which cancel the gate swing's feedthrough at
+gate-drain neutralisers (0.68 and 0.51 pF), which cancel the gate swing's feedthrough at
 each edge and so keep AM-AM and AM-PM within their rows, and which take the place of a
 separate trim. That shunt is more than the class-E equations allow at the load that 11 dBm
 at ss_hot needs, so the stage turns on at about 60 to 80 % of its peak drain voltage, not
@@ -44,10 +44,10 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | block | file | what it is |
 |---|---|---|
 | carrier-loss guard | design/guard.sp | RFIN's mean against a threshold (poly divider, MIM, inverter with hysteresis); a carrier stopped high or low leaves SWG low; NAND and inverter in the carrier's path |
-| driver | design/drv.sp | three inverters (P10/N5, P42/N21, P230/N115); RFIN static low leaves SWG low |
-| last stage | design/drv_last.sp | P540/N198 inverter on the switch gate |
-| switch | design/sw.sp | nfet_g5v0d10v5 W 1800 L 0.5, 82 fingers |
-| core | design/core.sp, layout/core.py | drv_last, sw, two gate-drain neutralisers (19 and 15 um MIMs, one per gate edge), det; drawn by the layout script (about 116 x 99 um) |
+| driver | design/drv.sp | three inverters (P16/N8, P60/N30, P240/N120) with estimated wire loads on their nets (157 fF, until the chain is drawn); RFIN static low leaves SWG low |
+| last stage | design/drv_last.sp | P520/N220 inverter on the switch gate |
+| switch | design/sw.sp | nfet_g5v0d10v5 W 1700 L 0.5, 82 fingers |
+| core | design/core.sp, layout/core.py | drv_last, sw, two gate-drain neutralisers (18.5 and 16 um MIMs, one per gate edge), det; drawn by the layout script (about 116 x 99 um) |
 | network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm); inductors of Q 15 with their series R |
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |

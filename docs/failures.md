@@ -79,3 +79,5 @@ extracted.
 - model bench: the gate and injected-current tables were referred to a time a fixed 0.6 period off RFIN's zero phase (measure.phasor refers its phase to t = 0, and the bench read it as referred to the window's start). Relative phases were unaffected; the model's phase against RFIN was off by about 140 deg. Fix: phase_zero_time, with a test on a carrier of known delay.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
 - CI: the three configurations run side by side in `make signoff` (commit 3495dd0) put about 24 ngspice runs on 8 cores; each amam run (one ngspice thread, about 6 minutes alone on the previous CI machine) passed signoff's 30-minute time-out at all four corners, and am_am and am_pm gave no value (clean-clone CI run of 2026-12-23, 18:03 UTC, 110 min). Cause: a run's time-out is wall time, and three configurations' runs share the cores. Fix: the configurations run one after another again.
+- drv with estimated wire loads (157 fF on its nets and the DRVO route, 0.17 fF per um of device width, until the chain is drawn): the chain P10/N5, P42/N21, P230/N115 skipped cycles at ss_cold, 1.3 V drain (SWG's duty 81 %, drain efficiency 13 %, Pout 10.2 dBm; sweep deck, extracted core, 2026-12-24). Cause: stage 2 too weak for stage 3 and n2's wire: n2 rose over about 200 ps and peaked at 1.41 of 1.65 V; a larger stage 2 alone (P56/N28) loaded stage 1 past its speed and SWG stuck high. Fix: P16/N8, P60/N30, P240/N120 (tapers 2.2, 3.8, 4.0 from the guard's output inverter): Pout 12.43 dBm and drain efficiency 41.8 % at ss_cold (pa, extracted core, 2026-12-24).
+- core, the power search for 110 mW at tt (2026-12-24): a faster turn-off (drv_last N 290 to 340) with the switch at 1500 um read 108.3 mW at tt and 11.22 dBm at ss_hot on the sweep deck, but AM-AM 1.2 to 2.2 dB over the corners and AM-PM 26 deg at ss_hot. Cause: SWG's faster fall outruns NEU's rise through NA and NB, so the turn-off feedthrough is no longer cancelled; neither MIM brought it under 1 dB (1.8 to 2.3 dB at ss_hot and ss_cold over the sizes tried), and a faster NA brought it to 1.2 dB. Not fixed: drv_last N 220, NA N 72 and the 16 um turn-on MIM kept, at 119.6 mW (the Class E document, "The driver re-taper and the power search").
