@@ -62,21 +62,21 @@ G_IN = (3, 0.15, 1)            # gate.sp XIN
 # L 0.15. Each stage is drawn with P and N of one finger count (so that its two devices line
 # up, one column), the least that keeps P fingers within P_FINGER_MAX and N fingers within
 # N_FINGER_MAX; a re-taper (other widths, 2 to 4 stages) is an edit of this list.
-DRV = [(10, 5),                # XMP1 / XMN1
-       (42, 21),               # XMP2 / XMN2
-       (230, 115)]             # XMP3 / XMN3: DRVO
+DRV = [(16, 8),                # XMP1 / XMN1
+       (60, 30),               # XMP2 / XMN2
+       (240, 120)]             # XMP3 / XMN3: DRVO
 DRV_L = 0.15
 P_FINGER_MAX = 10.0            # the P row's height (drv_last's P fingers)
 N_FINGER_MAX = 4.95            # the N row's height over the switch (drv_last's N fingers)
-SW = (1800, 0.5, 82)           # sw.sp XM1, nfet_g5v0d10v5
-DL_P = (540, 0.15, 54)         # drv_last.sp XMP
-DL_N = (198, 0.15, 40)         # drv_last.sp XMN
+SW = (1700, 0.5, 82)           # sw.sp XM1, nfet_g5v0d10v5
+DL_P = (520, 0.15, 52)         # drv_last.sp XMP
+DL_N = (220, 0.15, 40)         # drv_last.sp XMN
 NA_P = (48, 0.15, 5)           # core.sp XNAP (drawn 5 x 9.6 um, to share drv_last's P row)
-NA_N = (64, 0.15, 16)          # core.sp XNAN (drawn 16 x 4 um, to fit drv_last's N row)
+NA_N = (72, 0.15, 18)          # core.sp XNAN (drawn 18 x 4 um, to fit drv_last's N row)
 NB_P = (260, 0.15, 26)         # core.sp XNBP (drawn 26 x 10 um)
 NB_N = (56, 0.15, 14)          # core.sp XNBN (drawn 14 x 4 um)
-CN = (19, 19)                  # core.sp XCN, MIM w x l: NEU (top) to SWD
-CD = (15, 15)                  # core.sp XCD, MIM: DRVO (top) to SWD
+CN = (18.5, 18.5)              # core.sp XCN, MIM w x l: NEU (top) to SWD
+CD = (16, 16)                  # core.sp XCD, MIM: DRVO (top) to SWD
 # det.sp
 MR = (30, 0.5, 6)              # nfet_03v3_nvt, rectifier
 MD = (30, 0.5, 6)              # nfet_03v3_nvt, MR's replica

@@ -83,3 +83,5 @@ extracted.
 - core, with the carrier gate and drv drawn in it (their wiring was unsimulated while they were schematic): supply power at tt 120.1 mW against 120 (119.1 mW in the CI run of 2026-12-23); Pout 12.84 dBm, drain efficiency 43.9 % (pa bench, tt, extracted core, 2026-12-24). Cause: about 153 fF of switched wiring on RFG, NG, NM, N1, N2 and DRVO (README, the table of extracted capacitance; DRVO 81 fF more than drv_last's input alone). Open: no size was changed with the drawing; the driver's taper is the place to take it back.
 - core layout, the carrier's chain: the gate's P 1 (XNPB, 1 um high) left too little met1 in each half of its diffusion for a via1, so its drain and source never reached their met2 bands (LVS: NG short of one P drain, VDD of one P source). Fix: its columns and taps wired on their own (the drain's via1 at its foot, the source and both taps up on met1 to a bar above the diffusion). The chain's P row n-well stopped 0.42 um under the detector's mirror row (nwell.2a). Fix: one n-well over the chain's P row up to drv_last's, which meets the mirror row's.
 - core (crossings), with the chain drawn and the core bench driven from RFIN through 50 ohm: SWG's rise is 75.55 ps at ss, 1.8 V, 27 C, res and cap low and 73.58 ps at ff, 1.65 V, 125 C (69.93 and 66.13 ps at the other two crossings; signoff sim of core on the crossings configuration, extracted core, 2026-12-24), against 70: still open, on signoff/pending.
+- drv with estimated wire loads (157 fF on its nets and the DRVO route, 0.17 fF per um of device width, until the chain is drawn): the chain P10/N5, P42/N21, P230/N115 skipped cycles at ss_cold, 1.3 V drain (SWG's duty 81 %, drain efficiency 13 %, Pout 10.2 dBm; sweep deck, extracted core, 2026-12-24). Cause: stage 2 too weak for stage 3 and n2's wire: n2 rose over about 200 ps and peaked at 1.41 of 1.65 V; a larger stage 2 alone (P56/N28) loaded stage 1 past its speed and SWG stuck high. Fix: P16/N8, P60/N30, P240/N120 (tapers 2.2, 3.8, 4.0 from the guard's output inverter): Pout 12.43 dBm and drain efficiency 41.8 % at ss_cold (pa, extracted core, 2026-12-24).
+- core, the power search for 110 mW at tt (2026-12-24): a faster turn-off (drv_last N 290 to 340) with the switch at 1500 um read 108.3 mW at tt and 11.22 dBm at ss_hot on the sweep deck, but AM-AM 1.2 to 2.2 dB over the corners and AM-PM 26 deg at ss_hot. Cause: SWG's faster fall outruns NEU's rise through NA and NB, so the turn-off feedthrough is no longer cancelled; neither MIM brought it under 1 dB (1.8 to 2.3 dB at ss_hot and ss_cold over the sizes tried), and a faster NA brought it to 1.2 dB. Not fixed: drv_last N 220, NA N 72 and the 16 um turn-on MIM kept, at 119.6 mW (the Class E document, "The driver re-taper and the power search").
