@@ -54,7 +54,12 @@ meas tran vgd_peak_v max vgd from=111.8n to=120n
 meas tran vgs_peak_v max v(x1.xcore.swg) from=111.8n to=120n
 let lo = 0.2 * vdd
 let hi = 0.8 * vdd
-meas tran swg_rise trig v(x1.xcore.swg) val=$&lo rise=270 targ v(x1.xcore.swg) val=$&hi rise=270
+* SWG's first rise through 0.2 VDD in the last 20 periods, timed to its next crossing of
+* 0.8 VDD: a fixed rise count paired crossings one period apart at the slow corners, where
+* the first carrier pulse does not reach 0.8 VDD
+meas tran swg_lo_t when v(x1.xcore.swg)=$&lo rise=1 td=111.8n
+meas tran swg_hi_t when v(x1.xcore.swg)=$&hi rise=1 td=$&swg_lo_t
+let swg_rise = swg_hi_t - swg_lo_t
 let swg_rise_ps = swg_rise * 1e12
 print swg_rise_ps
 .endc

@@ -30,16 +30,16 @@ XNAP NA DRVO VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=2
 + ad=13.9 as=13.9 pd=50 ps=50
 XNAN NA DRVO VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=2
 + ad=20.9 as=20.9 pd=74 ps=74
-* turn-off neutraliser, second inverter: P 260 drives NEU up through the 0.68 pF MIM within
+* turn-off neutraliser, second inverter: P 260 drives NEU up through the 0.70 pF MIM within
 * SWG's fall; N 56 only has to return NEU low within the on-time (P 200 / N 44 saved 0.44 mW
 * at tt for 0.05 dB less Pout at ss_hot, sweep deck, extracted core)
 XNBP NEU NA VDD VDD sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=8
 + ad=75.4 as=75.4 pd=266 ps=266
 XNBN NEU NA VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4
 + ad=16.2 as=16.2 pd=59 ps=59
-* turn-off neutralising MIM 18.5 x 18.5 um (0.68 pF), from NEU: the 19 um of the 1800 um
+* turn-off neutralising MIM 18.5 x 18.5 um (0.70 pF), from NEU: the 19 um of the 1800 um
 * switch with its area scaled to the 1700 um switch's gate-drain capacitance. Turn-on
-* neutralising MIM 16 x 16 um (0.51 pF), from DRVO: a larger one lowers AM-AM and costs Pout
+* neutralising MIM 16 x 16 um (0.52 pF), from DRVO: a larger one lowers AM-AM and costs Pout
 * at ss_hot (it sits in the shunt): 15, 15.5 and 17 um read AM-AM 0.85, 0.77 and 0.51 dB
 * at ss_hot for Pout 11.19, 11.15 and 11.02 dBm (1800 um switch, drv stage 3 N 110); with
 * this cut's sizes, 16.5 um read 0.64 dB against 0.72 dB for 16 um, and 0.05 dB less Pout

@@ -4,7 +4,7 @@
 * per um of device width: n1 19 fF, n2 77 fF, the DRVO route 61 fF): every stage
 * settles within a half period of the carrier, and DRVO swings rail to rail in every cycle
 * with its load (drv_last's 740 um of gate, the turn-off neutraliser's first inverter
-* (120 um) and the 0.51 pF turn-on neutralising MIM to SWD; about 1.4 pF in all, from stage
+* (120 um) and the 0.52 pF turn-on neutralising MIM to SWD; about 1.4 pF in all, from stage
 * 3's supply current at tt). Taper 2.2, 3.8, 4.0 from the
 * carrier gate's output inverter (gate.sp, P 8 / N 3): the old chain (P 10 / N 5, P 42 / N 21, P 230 / N 115,
 * taper 4.2 and 5.5) with these wire loads left n2 a 200 ps ramp that peaked at 1.41 V at

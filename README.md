@@ -17,8 +17,8 @@ corner. The datasheet is docs/datasheet.md. The core (every node that the carrie
 the carrier gate, the driver chain, its last stage, the switch, the neutralisers and the
 detector) is drawn by a klayout.db script (layout/core.py) and every bench simulates it as
 extracted. The class-E shunt is the switch's own drain capacitance with its drawn wiring
-(about 1.6 pF at 1.3 V drain) and cap_mim_m3_1 making up the rest: the two MIMs of the
-gate-drain neutralisers (0.68 and 0.51 pF), which cancel the gate swing's feedthrough at
+(0.83 and about 0.4 pF at 1.3 V drain) and cap_mim_m3_1 making up the rest: the two MIMs of
+the gate-drain neutralisers (0.70 and 0.52 pF), which cancel the gate swing's feedthrough at
 each edge and so keep AM-AM and AM-PM within their rows, and which take the place of a
 separate trim. That shunt is more than the class-E equations allow at the load that 11 dBm
 at ss_hot needs, so the stage turns on at about 60 to 80 % of its peak drain voltage, not

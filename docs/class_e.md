@@ -49,11 +49,11 @@ switch's own capacitance:
 2. The two neutralisers of core.sp, which cancel that coupling with charge from the driver
    (NEU for the turn-off edge, DRVO for the turn-on edge). Their MIMs are driven from
    low-impedance nodes that rest during the off time: to the class-E waveform they are
-   shunt capacitance, 0.68 and 0.51 pF now.
+   shunt capacitance, 0.70 and 0.52 pF now.
 3. The drawn wiring: about 0.44 pF of SWD's extracted capacitance is wiring, 0.09 pF of it
    to SWG (more gate-drain coupling); SWG carries 0.42 pF (the README compares each core net with its schematic estimate).
 
-So the shunt is about 2.8 pF at 1.3 V drain, where the class-E equations allow K_C/(w R_E):
+So the shunt is about 2.4 pF at 1.3 V drain (the switch alone 0.83 pF, its drawn wiring about 0.4 pF, the MIMs 0.70 and 0.52 pF: design/sw.sp), where the class-E equations allow K_C/(w R_E):
 at R_E = 40 ohm and K_C between 0.18 (choke) and 0.69 (parallel-circuit feed) that is 0.3 to
 1.1 pF. Lowering R_E to fit the shunt raises the drain current: at the R_E of 22 to 26 ohm
 that a ZVS tuning with the neutralisers asks, supply power at tt is 125 to 145 mW (sweep,
