@@ -109,6 +109,8 @@ def network(net_lines):
     for name in ("LF", "RF", "XC0", "L0", "R0", "LM", "RM", "XCP"):
         if name not in parts:
             raise BenchError(f"the network has no {name}")
+    if ("LT" in parts) != ("RT" in parts):
+        raise BenchError("the network's trap needs both LT and RT")
     return parts
 
 
@@ -203,6 +205,14 @@ def capacitances(folder, header, cells, parts, vdd):
     biases = [round(-1.0 + 0.25 * k, 3) for k in range(25)]   # -1 to 5 V
     w0, l0 = parts["XC0"]
     wp, lp = parts["XCP"]
+    # The match's shunt as the network has it: a MIM to VSS, or a MIM in series with the
+    # second-harmonic trap's LT and RT; its capacitance at the carrier (the trap branch's
+    # C / (1 - w^2 LT C)) is what the model's RFOUT node gets. The trap's short at twice the
+    # carrier is not in the model's equations: the model's harmonics are not compared.
+    if "LT" in parts:
+        trap_node, trap = "ntr", f"LT ntr ntr2 {parts['LT']:g}\nRT ntr2 0 {parts['RT']:g}\n"
+    else:
+        trap_node, trap = "0", ""
     steps = "\n".join(f"alter Vswd dc = {v}\nac lin 1 {FREQ:g} {FREQ:g}\nwrdata cv.dat i(Vswd)" for v in biases)
     body = f"""\
 Vdd vdd 0 {{vdd}}
@@ -220,8 +230,8 @@ Rdet det 0 1meg
 Vc0 nc0 0 dc 0 ac 1
 XC0 nc0 0 sky130_fd_pr__cap_mim_m3_1 w={w0} l={l0}
 Vcp ncp 0 dc 0 ac 1
-XCP ncp 0 sky130_fd_pr__cap_mim_m3_1 w={wp} l={lp}
-.control
+XCP ncp {trap_node} sky130_fd_pr__cap_mim_m3_1 w={wp} l={lp}
+{trap}.control
 set num_threads=1
 set appendwrite
 set wr_singlescale

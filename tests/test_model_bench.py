@@ -266,3 +266,15 @@ def test_swing_terms_give_back_a_planted_extra_current():
     dgate, iswing = model.swing_terms(values, vs, gate, pushed)
     assert dgate == pytest.approx(0.1 * np.sin(omega * t), abs=1e-12)   # forced less held, not the reverse
     assert iswing == pytest.approx(extra, abs=1e-9)
+
+
+def test_network_with_the_second_harmonic_trap():
+    trapped = NET.replace("XCP RFOUT VSS", "XCP RFOUT NT").replace(".ends net", "LT NT NT2 2.10n\nRT NT2 VSS 2.16\n.ends net")
+    assert "LT NT" in trapped
+    _, lines = model.subckt_body(trapped, "net")
+    parts = model.network(lines)
+    assert parts["LT"] == pytest.approx(2.10e-9) and parts["RT"] == pytest.approx(2.16)
+    # a trap with its L and no R fails
+    _, half = model.subckt_body(trapped.replace("RT NT2 VSS 2.16\n", ""), "net")
+    with pytest.raises(model.BenchError):
+        model.network(half)

@@ -49,7 +49,7 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | driver | design/drv.sp | three inverters (P16/N8, P60/N30, P240/N120); RFIN static low leaves SWG low; in the core |
 | last stage | design/drv_last.sp | P520/N220 inverter on the switch gate |
 | switch | design/sw.sp | nfet_g5v0d10v5 W 1700 L 0.5, 82 fingers |
-| core | design/core.sp, layout/core.py | gate, drv, drv_last, sw, two gate-drain neutralisers (18.5 and 16 um MIMs, one per gate edge), det; ports VDD VSS RFIN OK SWD RFOUT IBDET DET; drawn by the layout script (about 125 x 99 um) |
+| core | design/core.sp, layout/core.py | gate, drv, drv_last, sw, two gate-drain neutralisers (18.5 and 16 um MIMs, one per gate edge), det; ports VDD VSS RFIN OK SWD RFOUT IBDET DET; drawn by the layout script (about 126 x 98 um) |
 | network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm); inductors of Q 15 with their series R |
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |
@@ -239,7 +239,7 @@ Three configurations, each run whole by `make test`:
 How the core is simulated: `make layout` runs layout/core.py (klayout.db) to write
 build/layout/core.gds, `signoff extract signoff/core.toml core` (Magic, capacitance only,
 with its LVS match) writes build/extracted/core.spice, and tools/merge_fingers.py writes it
-again with each device's parallel fingers as one multi-finger device (370 fingers into 30
+again with each device's parallel fingers as one multi-finger device (376 fingers into 30
 devices; every extracted capacitor kept), which the models configuration names as the
 core's extracted view. On the sweep deck at tt that netlist ran in 2.3 s against 34.6 s
 for the unmerged one, with Pout within 0.05 dB.
@@ -250,21 +250,21 @@ estimated before the core was drawn (core.sp's CWG and CWD, removed once it was 
 
 | net | extracted, fF | of it to VSS, fF | schematic estimate, fF |
 |---|---|---|---|
-| SWG (switch gate) | 392 | 183 | 40 |
-| SWD (switch drain) | 376 | 232 | 40 |
-| NEU (turn-off neutraliser) | 113 | 15 | none |
+| SWG (switch gate) | 384 | 182 | 40 |
+| SWD (switch drain) | 359 | 219 | 40 |
+| NEU (turn-off neutraliser) | 111 | 15 | none |
 | H (detector hold) | 94 | 61 | none |
-| DRVO (drv's output: drv_last and NA input, turn-on neutraliser) | 162 | 41 | none |
+| DRVO (drv's output: drv_last and NA input, turn-on neutraliser) | 171 | 43 | none |
 | DET | 53 | 19 | none |
-| NA | 49 | 18 | none |
+| NA | 51 | 19 | none |
 | G (detector input) | 48 | 19 | none |
 | VB | 47 | 21 | none |
 | NB | 42 | 20 | none |
-| N2 (drv's second stage out) | 40 | 9 | none |
-| IBDET | 39 | 7 | none |
-| N0 | 22 | 7 | none |
+| N2 (drv's second stage out) | 48 | 12 | none |
+| IBDET | 39 | 6 | none |
+| N0 | 21 | 7 | none |
 | RFOUT (inside the core) | 20 | 3 | none |
-| N1 (drv's first stage out) | 10 | 2 | none |
+| N1 (drv's first stage out) | 14 | 3 | none |
 | NG (the gate's NAND out) | 9 | 2 | none |
 | RFG (the gate's out, drv's input) | 8 | 2 | none |
 | NM (the NAND's N stack) | 5 | 3 | none |
@@ -278,9 +278,9 @@ The estimates missed SWG and SWD by about ten times: the finger columns themselv
 
 The carrier gate and drv were schematic with no wiring until they were drawn into the core
 (the rows N2 to RFIN, and DRVO's growth): their switched nets (RFG, NG, NM, N1, N2 and
-DRVO) gained about 153 fF (DRVO 81 fF more than drv_last's input alone had, N2 40 fF,
-the rest 32 fF), most of it to VDD and VSS beside the drain straps (DRVO: 66 fF to VDD,
-41 fF to VSS).
+DRVO) gained about 174 fF with the re-tapered chain (DRVO 90 fF more than drv_last's input
+alone had, N2 48 fF, the rest 36 fF), most of it to VDD and VSS beside the drain straps.
+The re-taper was first sized with an estimate of 157 fF on the same nets (design/drv.sp).
 
 ## Documents
 

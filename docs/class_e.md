@@ -101,13 +101,14 @@ then set back to 19 um for a smaller output at 0 V drain, the detector's idle le
 
 ## The driver re-taper and the power search (2026-12-24)
 
-The driver chain is not drawn yet. With wire loads estimated from the drawn core (0.17 fF
-per um of device width on each switched net: 157 fF on drv's nets and the DRVO route, in
-drv.sp) the first chain (P10/N5, P42/N21, P230/N115) failed at ss_cold: n2 became a
+This search ran before the driver chain was drawn, with its wire loads estimated from the
+drawn core (0.17 fF per um of device width on each switched net: 157 fF on drv's nets and
+the DRVO route); the chain is now drawn in the core with the sizes found here (its
+extracted figures follow the table below). With those estimates the first chain (P10/N5, P42/N21, P230/N115) failed at ss_cold: n2 became a
 200 ps ramp that peaked at 1.41 of 1.65 V, and the switch skipped cycles (duty 81 %, drain
 efficiency 13 %; sweep deck, extracted core). A larger stage 2 alone made it worse (stage 1
 then too slow, SWG held high). This cut's chain, P16/N8, P60/N30, P240/N120 (tapers 2.2,
-3.8 and 4.0 from the guard's output inverter), swings every cycle at every corner with
+3.8 and 4.0 from the carrier gate's output inverter), swings every cycle at every corner with
 those loads; it costs about 1 mW more than the first chain at tt.
 
 Targets of the search: supply power at most 110 mW at tt and Pout at least 11.5 dBm at

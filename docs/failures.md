@@ -80,8 +80,11 @@ extracted.
 - model bench, first cut: a DC sweep wrote BSIM4's qd at one operating point only (the vector is filled only when saved before the sweep), and `solve` and `table`, SystemVerilog keywords, stopped Icarus as task and function names. Fixed in that attempt: `save` before `dc` (the attempt was then dropped, and the bench saves no charge); the names are `steady` and `lookup`.
 - CI: the three configurations run side by side in `make signoff` (commit 3495dd0) put about 24 ngspice runs on 8 cores; each amam run (one ngspice thread, about 6 minutes alone on the previous CI machine) passed signoff's 30-minute time-out at all four corners, and am_am and am_pm gave no value (clean-clone CI run of 2026-12-23, 18:03 UTC, 110 min). Cause: a run's time-out is wall time, and three configurations' runs share the cores. Fix: the configurations run one after another again.
 - amam bench at a 4 ps time step (a dev variant of benches/amam.sp, tried to shorten CI): at ss_hot the run diverged, RFOUT growing to some 2.8 kV by 200 ns while the drain supply swung between -13 and +19 V, and the measure of the last window failed (`signoff sim` of amam at ss_hot, extracted core, 2026-12-24). Cause: numerical, not the circuit: ngspice's trapezoidal integration of the lumped network at 4 ps steps (about 100 a carrier period); at 2 ps the same circuit settles (AM-AM 0.75 dB there in CI). Fix: amam keeps its 2 ps step; a coarser step is taken only where a run at every corner shows the same figures (det at 8 ps, mod's transient at 5 ps).
-- core, with the carrier gate and drv drawn in it (their wiring was unsimulated while they were schematic): supply power at tt 120.1 mW against 120 (119.1 mW in the CI run of 2026-12-23); Pout 12.84 dBm, drain efficiency 43.9 % (pa bench, tt, extracted core, 2026-12-24). Cause: about 153 fF of switched wiring on RFG, NG, NM, N1, N2 and DRVO (README, the table of extracted capacitance; DRVO 81 fF more than drv_last's input alone). Open: no size was changed with the drawing; the driver's taper is the place to take it back.
+- core, with the carrier gate and drv drawn in it (their wiring was unsimulated while they were schematic): supply power at tt 120.1 mW against 120 (119.1 mW in the CI run of 2026-12-23); Pout 12.84 dBm, drain efficiency 43.9 % (pa bench, tt, extracted core, 2026-12-24). Cause: about 153 fF of switched wiring on RFG, NG, NM, N1, N2 and DRVO (README, the table of extracted capacitance; DRVO 81 fF more than drv_last's input alone). Fix: the driver re-tapered for its wiring with the switch at 1700 um (drv P16/N8, P60/N30, P240/N120; drv_last P520/N220; the Class E document): 119.7 mW at tt with the chain drawn (pa bench, tt, extracted core, 2026-12-24).
 - core layout, the carrier's chain: the gate's P 1 (XNPB, 1 um high) left too little met1 in each half of its diffusion for a via1, so its drain and source never reached their met2 bands (LVS: NG short of one P drain, VDD of one P source). Fix: its columns and taps wired on their own (the drain's via1 at its foot, the source and both taps up on met1 to a bar above the diffusion). The chain's P row n-well stopped 0.42 um under the detector's mirror row (nwell.2a). Fix: one n-well over the chain's P row up to drv_last's, which meets the mirror row's.
 - core (crossings), with the chain drawn and the core bench driven from RFIN through 50 ohm: SWG's rise is 75.55 ps at ss, 1.8 V, 27 C, res and cap low and 73.58 ps at ff, 1.65 V, 125 C (69.93 and 66.13 ps at the other two crossings; signoff sim of core on the crossings configuration, extracted core, 2026-12-24), against 70: still open, on signoff/pending.
 - drv with estimated wire loads (157 fF on its nets and the DRVO route, 0.17 fF per um of device width, until the chain is drawn): the chain P10/N5, P42/N21, P230/N115 skipped cycles at ss_cold, 1.3 V drain (SWG's duty 81 %, drain efficiency 13 %, Pout 10.2 dBm; sweep deck, extracted core, 2026-12-24). Cause: stage 2 too weak for stage 3 and n2's wire: n2 rose over about 200 ps and peaked at 1.41 of 1.65 V; a larger stage 2 alone (P56/N28) loaded stage 1 past its speed and SWG stuck high. Fix: P16/N8, P60/N30, P240/N120 (tapers 2.2, 3.8, 4.0 from the guard's output inverter): Pout 12.43 dBm and drain efficiency 41.8 % at ss_cold (pa, extracted core, 2026-12-24).
 - core, the power search for 110 mW at tt (2026-12-24): a faster turn-off (drv_last N 290 to 340) with the switch at 1500 um read 108.3 mW at tt and 11.22 dBm at ss_hot on the sweep deck, but AM-AM 1.2 to 2.2 dB over the corners and AM-PM 26 deg at ss_hot. Cause: SWG's faster fall outruns NEU's rise through NA and NB, so the turn-off feedthrough is no longer cancelled; neither MIM brought it under 1 dB (1.8 to 2.3 dB at ss_hot and ss_cold over the sizes tried), and a faster NA brought it to 1.2 dB. Not fixed: drv_last N 220, NA N 72 and the 16 um turn-on MIM kept, at 119.6 mW (the Class E document, "The driver re-taper and the power search").
+- drawn chain, a faster candidate (drv P12/N6, P52/N26, P300/N135; drv_last P600/N270 on the 1800 um switch): SWG's rise 64.9 ps at ss_hot and supply power 118.8 mW at tt, but AM-AM 1.58 dB at ss_cold and 0.95 dB at ss_hot, AM-PM 23.3 deg at ss_hot (core, pa and amam benches, extracted core, 2026-12-24). Cause: the faster turn-off (drv_last N 270) outruns the turn-off neutraliser, whose charge then lands late on SWD; AM-AM rose with drv_last's N (0.58 dB at N 198 to 1.24 dB at N 297, ss_cold, dev runs). Fix: not taken; the kept sizes (drv P16/N8, P60/N30, P240/N120; drv_last P520/N220; switch 1700 um) meet the rise at 69.0 ps with AM-AM under 1 dB.
+- pa bench: swg_rise_ps read 475 to 492 ps at ss_hot and ss_cold with the drawn chain (no row reads it). Cause: the measure paired the 270th crossings of 0.2 and 0.8 VDD, and at the slow corners the first carrier pulse does not reach 0.8 VDD, so the two counts fell one period apart. Fix: the rise is timed from the first crossing of 0.2 VDD in the last 20 periods to the next crossing of 0.8 VDD.
+- open: the pa bench, which simulates the core's merged-finger view (tools/merge_fingers.py), read SWG's rise at tt as 70.9 ps where the core bench on the unmerged extraction read 66.1 ps (dev comparison, 2026-12-24). The two benches also drive the core differently (the pa bench through the guard and the modulator, the core bench from a 1.3 V source through 0.5 ohm), and the cause is not found; the swg_rise row is judged on the unmerged extraction.
