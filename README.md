@@ -21,7 +21,7 @@ extracted. The class-E shunt is the switch's own drain capacitance with its draw
 the gate-drain neutralisers (0.70 and 0.52 pF), which cancel the gate swing's feedthrough at
 each edge and so keep AM-AM and AM-PM within their rows, and which take the place of a
 separate trim. That shunt is more than the class-E equations allow at the load that 11 dBm
-at ss_hot needs, so the stage turns on at about 60 to 80 % of its peak drain voltage, not
+at ss_hot needs, so the stage turns on at about 55 to 72 % of its peak drain voltage, not
 near zero: docs/class_e.md gives the trade, its figures and what was tried.
 
 ## Block diagram
@@ -50,7 +50,7 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | last stage | design/drv_last.sp | P520/N220 inverter on the switch gate |
 | switch | design/sw.sp | nfet_g5v0d10v5 W 1700 L 0.5, 82 fingers |
 | core | design/core.sp, layout/core.py | gate, drv, drv_last, sw, two gate-drain neutralisers (18.5 and 16 um MIMs, one per gate edge), det; ports VDD VSS RFIN OK SWD RFOUT IBDET DET; drawn by the layout script (about 126 x 98 um) |
-| network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm); inductors of Q 15 with their series R |
+| network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm) whose shunt is a second-harmonic trap (series L-C to VSS at 4.9 GHz); inductors of Q 15 with their series R |
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |
 | OTA | design/ota.sp | two-stage, lvt PMOS pair, Miller cap with nulling resistor |

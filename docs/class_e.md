@@ -23,7 +23,8 @@ Figures say which run made them:
 | turn-on share, first cut (%) | 84 | 87 | 87 | 83 | schematic, sweep |
 | turn-on share, first cut (%) | 95 | 99 | 70 (skips cycles) | 96 | extracted, sweep |
 | turn-on share, previous cut (%) | 61.6 | 69.4 | 78.7 | 58.6 | extracted: pa, clean-clone CI run of 2026-12-23 |
-| turn-on share, this cut (%) | 57.7 | 66.3 | 72.0 | 55.3 | extracted: pa, `signoff sim` of 2026-12-24 |
+| turn-on share, re-tapered, chain estimated (%) | 57.7 | 66.3 | 72.0 | 55.3 | extracted core, drv schematic with wire estimates: pa, `signoff sim` of 2026-12-24 |
+| turn-on share, this cut, chain drawn (%) | 57.4 | 64.7 | 71.6 | 54.4 | extracted core with the whole carrier path: pa, `signoff run` of 2026-12-24 |
 
 At low drain voltage the stage switches hard: at 0.26 V drain the turn-on share was 87 to 100 %
 over the corners in the sweep runs of the candidate designs, since the gate-drain coupling, not the class-E
@@ -165,6 +166,34 @@ core. Previous cut: the clean-clone CI run of 2026-12-23 (am_am and am_pm from t
 of commit 6b70b28). Supply power at tt is 0.5 mW above the previous cut's with the driver's
 wire loads now counted (157 fF, about 1.2 mW at tt), and Pout at ss_hot 0.03 dB below. The
 stretch row h2 reads 24.7 dB at tt (25.8 before; limit 30, missed in both).
+
+### With the chain drawn (the cut as built)
+
+The same sizes with the carrier gate and drv drawn in the core (their wiring extracted,
+174 fF on their switched nets where 157 fF was estimated) and the second-harmonic trap in
+the L-match's shunt (design/net.sp), from `signoff run signoff/azodrainpa.toml` of
+2026-12-24 (extracted core; the clean-clone CI run's figures are in the README):
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| supply power, mW | <= 120 (target 110) | 119.7 | | | |
+| Pout, dBm | >= 11 (target 11.5 at ss_hot) | 12.85 | 11.07 | 12.43 | 13.89 |
+| drain efficiency, % | >= 25 | 44.0 | 34.6 | 41.4 | 50.8 |
+| AM-AM, dB | <= 1 | 0.17 | 0.62 | 0.85 | 0.14 |
+| AM-PM, deg | <= 25 | 10.5 | 18.0 | 5.0 | 6.8 |
+| turn-on share, % | <= 40 | 57.4 | 64.7 | 71.6 | 54.4 |
+| h2, dB below the carrier (stretch, tt) | >= 30 | 49.8 | | | |
+
+SWG's rise on the core bench, now driven from RFIN through the drawn chain: 62.4, 69.0 and
+55.8 ps at tt, ss_hot and ff_cold (limit 70). Drawn with the old sizes the chain skipped
+cycles at ss_cold and SWG rose in 73.8 ps at ss_hot; with these sizes it switches every
+cycle at every corner. Both targets are missed: 119.7 against 110 mW at tt and 11.07
+against 11.5 dBm at ss_hot; the trade above bounds them. Margins to the locked limits
+stay thin: 0.3 mW of supply power at tt and 0.07 dB of Pout at ss_hot (the trap costs
+0.035 dB of it there, and 0.1 mW at tt). A faster chain tried on the drawn core (drv P12/N6,
+P52/N26, P300/N135; drv_last P600/N270, switch 1800 um) rose in 64.9 ps at ss_hot and read
+118.8 mW at tt and 11.21 dBm at ss_hot, but AM-AM 1.58 dB at ss_cold and 0.95 dB at ss_hot
+(the same benches, 2026-12-24): its faster turn-off outruns the turn-off neutraliser.
 
 ## Loss breakdown at 1.3 V drain, this cut (sweep, extracted core, 2026-12-24)
 

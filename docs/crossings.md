@@ -274,10 +274,13 @@ loop's response at ff_hot_1v65, 1.3 V and tt, 0.26 V.
 
 Since this section was written the carrier gate and drv are drawn into the core, and the core
 bench drives RFIN through 50 ohm with 30 ps edges (OK held high through 2 kohm), so the
-driver is in the row's figure: 75.55 ps at ss_rc_low, 73.58 ps at ff_hot_1v65, 69.93 ps at
-ss_cold_1v95 and 66.13 ps at ff_rc_high (`signoff sim signoff/crossings.toml core` at each
-crossing, extracted core, 2026-12-24). The rest of this section is the earlier bench's, with
-DRVO driven by its own source.
+driver is in the row's figure. With the old chain drawn: 75.55 ps at ss_rc_low, 73.58 ps at
+ff_hot_1v65, 69.93 ps at ss_cold_1v95 and 66.13 ps at ff_rc_high (`signoff sim
+signoff/crossings.toml core` at each crossing, extracted core, 2026-12-24). With the
+re-tapered chain (drv P16/N8, P60/N30, P240/N120, drv_last P520/N220, switch 1700 um; the
+Class E document): 71.54, 70.05, 67.18 and 63.79 ps (`signoff run signoff/crossings.toml`,
+2026-12-24), still over 70 ps at the first two. The rest of this section is the earlier
+bench's, with DRVO driven by its own source.
 
 The row is the core bench's: the drawn core (drv_last, the switch, the neutralisers, the
 detector) as extracted, its DRVO driven by the bench's own source (0/VDD, 60 ps edges through

@@ -178,7 +178,8 @@ whole-circuit bench (top) runs its first three steps on the transistors.
 
 - **Supply and temperature**: 1.65 to 1.95 V, -40 to 125 C (the corners above); the crossings
   (1.65 V hot and fast, 1.95 V cold and slow, res and cap off their process) are in
-  signoff/crossings.toml, two of their rows missed (signoff/pending).
+  signoff/crossings.toml; the switch gate's rise (row swg_rise, 70 ps) is missed at two of them
+  (signoff/pending).
 - **Stopped carrier**: with RFIN held high the guard turns the switch off; supply power at
   the end of 1 us is under 10 mW (row stopped_carrier_power) and the drain-gate peak of that
   turn-off under 5.5 V (row stopped_vgd). As the carrier returns the modulator leaves idle
@@ -191,10 +192,11 @@ whole-circuit bench (top) runs its first three steps on the transistors.
 - **Load mismatch**: every figure is for a 50 ohm load. No load mismatch was simulated: a
   mismatched load moves the class-E waveform, and the drain peak (2.5 to 3.2 V at 50 ohm,
   rows stress_vds and stress_vgd) can rise. Keep the load near 50 ohm; not characterised.
-- **Class-E operation**: the switch turns on at about 60 to 80 % of its peak drain voltage
+- **Class-E operation**: the switch turns on at about 55 to 72 % of its peak drain voltage
   (row turn_on, pending), not at zero: docs/class_e.md.
 - **Model**: its Pout at 1.3 V agrees with the transistors' within 0.5 dB and its phase
   relative to 1.3 V within 5 deg at every corner, at ENV 0.26, 0.65 and 1.3 V (rows
   model_pout and model_phase). It is calibrated on the drive's answer to the drain swing at
   0.45 and 1.0 V of drain supply; below 0.26 V and above 1.3 V it is not compared with the
-  transistors (docs/model.md).
+  transistors (docs/model.md). The output's second-harmonic trap enters the model as its
+  capacitance at the carrier: the model's harmonics are not compared with the transistors'.

@@ -88,3 +88,4 @@ extracted.
 - drawn chain, a faster candidate (drv P12/N6, P52/N26, P300/N135; drv_last P600/N270 on the 1800 um switch): SWG's rise 64.9 ps at ss_hot and supply power 118.8 mW at tt, but AM-AM 1.58 dB at ss_cold and 0.95 dB at ss_hot, AM-PM 23.3 deg at ss_hot (core, pa and amam benches, extracted core, 2026-12-24). Cause: the faster turn-off (drv_last N 270) outruns the turn-off neutraliser, whose charge then lands late on SWD; AM-AM rose with drv_last's N (0.58 dB at N 198 to 1.24 dB at N 297, ss_cold, dev runs). Fix: not taken; the kept sizes (drv P16/N8, P60/N30, P240/N120; drv_last P520/N220; switch 1700 um) meet the rise at 69.0 ps with AM-AM under 1 dB.
 - pa bench: swg_rise_ps read 475 to 492 ps at ss_hot and ss_cold with the drawn chain (no row reads it). Cause: the measure paired the 270th crossings of 0.2 and 0.8 VDD, and at the slow corners the first carrier pulse does not reach 0.8 VDD, so the two counts fell one period apart. Fix: the rise is timed from the first crossing of 0.2 VDD in the last 20 periods to the next crossing of 0.8 VDD.
 - open: the pa bench, which simulates the core's merged-finger view (tools/merge_fingers.py), read SWG's rise at tt as 70.9 ps where the core bench on the unmerged extraction read 66.1 ps (dev comparison, 2026-12-24). The two benches also drive the core differently (the pa bench through the guard and the modulator, the core bench from a 1.3 V source through 0.5 ohm), and the cause is not found; the swg_rise row is judged on the unmerged extraction.
+- model bench with the second-harmonic trap (row model_pout_floor): the model's own Pout at ss_hot read 10.91 dBm against 11 (signoff run of 2026-12-24). Cause: the bench read the L-match's shunt as its MIM alone (0.50 pF), where the trap branch (MIM, LT, RT) is 0.67 pF at the carrier, and the model's output network was detuned. Fix: the AC run takes the shunt branch whole: 11.13 dBm at ss_hot (the Model document).

@@ -52,7 +52,14 @@ VD; the gate waveform vg(t; VD).
   both are linear through their values at VA and VB, also beyond them.
 - LF, RF, L0, R0, LM, RM: read from net.sp as the netlist gives it; C0 and the match's shunt
   MIM by AC of the kit's MIM at the corner; CO adds the core's capacitance at RFOUT (AC) and
-  the top level's RFOUT wiring; RL = 50 ohm.
+  the top level's RFOUT wiring; RL = 50 ohm. The match's shunt is a MIM in series with the
+  second-harmonic trap's LT and RT (design/net.sp): its AC run takes the branch whole, so CO
+  holds its capacitance at the carrier; the trap's short at twice the carrier is not in the
+  equations, and the model's harmonics are not compared. Without the trap in its AC run the
+  model's own Pout at ss_hot read 10.91 dBm (row model_pout_floor, at least 11) where the
+  same bench's transistors read 10.98 dBm (the 0.50 pF MIM alone, where the branch is
+  0.67 pF at the carrier: signoff run of 2026-12-24); with it, 11.13 dBm (`signoff sim` of
+  the model bench at ss_hot, the same day).
 
 They are integrated with fourth-order Runge-Kutta, 800 steps a period, for 24 periods from
 the DC state; Pout and phase come from the fundamental of v_o over the last 4, the drain
@@ -82,23 +89,26 @@ the four calibration passes still moved the model's Pout at the calibration leve
 takes about 9 minutes with four corners side by side (the whole IP's run is most of it).
 
 Figures from `make model-records`, which runs `signoff sim signoff/azodrainpa.toml model
---corner C` at each corner (2026-12-23, extracted core; run folders build/signoff/model_C):
+--corner C` at each corner (2026-12-24, extracted core with the whole carrier path drawn;
+run folders build/signoff/model_C):
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| transistors' Pout at 1.3 V, dBm | 12.84 | 11.07 | 12.55 | 13.92 |
-| model's Pout at 1.3 V, dBm | 12.87 | 11.17 | 12.58 | 13.95 |
-| pout_err_db (at most 0.5) | 0.03 | 0.11 | 0.04 | 0.02 |
-| model's drain efficiency at 1.3 V, % | 44.2 | 35.4 | 41.1 | 50.4 |
-| transistors' phase at 0.26 / 0.65 V, deg | -14.2 / -4.6 | -18.6 / -4.4 | 3.7 / 6.4 | -9.9 / -3.0 |
-| model's phase at 0.26 / 0.65 V, deg | -13.7 / -4.6 | -17.7 / -3.9 | 4.0 / 5.9 | -9.6 / -3.0 |
-| phase_err_deg (at most 5) | 0.51 | 0.91 | 0.46 | 0.27 |
-| cal_last_step_db | 0.001 | 0.016 | 0.052 | 0.002 |
-| dvg, largest at 1.0 V, V | 0.14 | 0.23 | 0.37 | 0.16 |
-| i_sw, largest at 1.0 V, mA | 29.0 | 16.7 | 18.8 | 48.2 |
-| RB, ohm / CB, pF | 16.5 / 0.89 | 17.9 / 1.05 | 19.4 / 0.98 | 15.6 / 0.74 |
+| transistors' Pout at 1.3 V, dBm | 12.85 | 10.98 | 12.40 | 13.92 |
+| model's Pout at 1.3 V, dBm | 12.89 | 11.13 | 12.52 | 13.94 |
+| pout_err_db (at most 0.5) | 0.05 | 0.15 | 0.12 | 0.02 |
+| model's drain efficiency at 1.3 V, % | 44.3 | 35.2 | 41.6 | 50.8 |
+| transistors' phase at 0.26 / 0.65 V, deg | -10.5 / -3.9 | -17.9 / -5.0 | -1.6 / 3.4 | -6.8 / -2.3 |
+| model's phase at 0.26 / 0.65 V, deg | -9.9 / -3.7 | -16.8 / -4.2 | -0.4 / 3.3 | -6.4 / -2.2 |
+| phase_err_deg (at most 5) | 0.66 | 1.09 | 1.17 | 0.41 |
+| cal_last_step_db | 0.001 | 0.010 | 0.063 | 0.002 |
+| dvg, largest at 1.0 V, V | 0.11 | 0.23 | 0.44 | 0.12 |
+| i_sw, largest at 1.0 V, mA | 26.3 | 15.4 | 18.5 | 44.4 |
+| RB, ohm / CB, pF | 18.7 / 0.83 | 19.8 / 0.99 | 21.4 / 0.92 | 18.5 / 0.67 |
 
-The transistors' drain efficiency at ss_hot in the pa bench is 35.2 %. The CI figures are in
+The transistors' Pout here is the model bench's own whole-IP run (ENV stepped to 1.3 V,
+the last 20 periods before 160 ns); the pa bench reads 11.07 dBm at ss_hot (120 ns).
+The transistors' drain efficiency at ss_hot in the pa bench is 34.6 %. The CI figures are in
 the README.
 
 ## Attempts on model_pout and model_phase

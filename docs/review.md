@@ -36,5 +36,21 @@ drawn); those of C1 to C7 name their runs.
 | C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.69 V at ff_cold (`edge_vgd`, CI run), 3.20 V on the full-scale step (`envstep_vgd`); `clamp_edge` closed |
 | C7 | tool trap for the reset test | the Icarus reset test, failing on a planted unknown | met: the Icarus reset test (benches/seq_reset_tb.sv) tests each output bit on its own, x_outputs 0 in the CI run; a test applies a planted unknown (done without reset) to a copy and expects x_outputs above 0 (tests/test_seq.py) |
 
+
+The review of the drawn core, the model and the logic raised D1 to D8. Figures name their
+runs; "signoff run of 2026-12-24" is the whole models configuration run on the commit
+before the clean-clone CI run, whose figures are in the README.
+
+| id | finding | test or run that closes it | status |
+|---|---|---|---|
+| D1 | the driver chain and the guard's carrier gate had no wiring, and supply power had less room than it costs | the carrier's whole path drawn in the core (design/gate.sp, drv.sp in core.sp; layout/core.py), every locked row on that extracted path; each new net's extracted capacitance in the README's table; the layout fault `drv_strap_via` (LVS) | met: the core holds the carrier gate, drv, drv_last, the switch, the neutralisers and the detector; DRC and LVS pass and both layout faults are caught (signoff/core.toml); the new nets carry 174 fF; every locked row met at every corner on that path (signoff run of 2026-12-24); drawn with the old sizes the chain skipped cycles at ss_cold, and the re-taper (D2) mends it |
+| D2 | the driver takes half the supply power, so the binding margins are thin | re-taper on the extracted path; targets 110 mW at tt and 11.5 dBm at ss_hot, written beside the locked rows (the Class E document) | open, targets missed: 119.7 mW at tt and 11.07 dBm at ss_hot with the chain drawn and the second-harmonic trap; about 400 points of a sweep found nothing under about 118 mW that kept Pout at ss_hot over 11.1 dBm and AM-AM under 1 dB (the Class E document); the stretch row h2 is met (49.8 dB at tt) by the trap |
+| D3 | the drain overshoots when the modulator leaves idle | project rows on the drain's peak after the carrier returns, during power-up, and after a carrier stops low, every corner | open: not built yet (the next piece of work) |
+| D4 | the mod bench's operating point came from ngspice's transient fallback | a converging operating point with the release state printed; signoff's note gone | open: not built yet |
+| D5 | VREF is needed in mission mode, and the plan said it is not | the pin tables; what VREF absent does | open: the README's pin table says VREF is the DAC string's reference and the clamp's divider takes 1.4 uA from it; the datasheet's does not yet say it is needed in mission mode |
+| D6 | CI takes 229 CPU-minutes | the model fault aimed at a short bench; the longest benches shortened where their own figures show no loss; every bench's minutes in the README; at most 160 CPU-minutes with the extracted path | partial: `net_feed_r` is caught by the pa bench's pout row; det and top at 8 ps, mod's transient at 5 ps, amam's levels at 30 ns (each checked against its earlier figures); the README records the CI run's CPU time and every bench's minutes, about 175 minutes of runs with the whole path extracted, over the 160 aimed at |
+| D7 | the modulator at code 0 is not run at the crossings | crossings rows at 0.1625 V and with no carrier | open: not built yet |
+| D8 | stale comments | one set of figures from the run that made them | met, by reading: design/sw.sp, drv.sp, drv_last.sp, core.sp and net.sp, and the Class E document, give the switch's capacitance (0.83 pF at 1.3 V), the MIMs (0.70 and 0.52 pF) and the shunt (about 2.4 pF) from the runs they name |
+
 The second review of the plan (cases read from the plan, nothing simulated) is in
 docs/review_cases.md, with what was done for each case.
