@@ -24,7 +24,7 @@ Figures say which run made them:
 | turn-on share, first cut (%) | 95 | 99 | 70 (skips cycles) | 96 | extracted, sweep |
 | turn-on share, previous cut (%) | 61.6 | 69.4 | 78.7 | 58.6 | extracted: pa, clean-clone CI run of 2026-12-23 |
 | turn-on share, re-tapered, chain estimated (%) | 57.7 | 66.3 | 72.0 | 55.3 | extracted core, drv schematic with wire estimates: pa, `signoff sim` of 2026-12-24 |
-| turn-on share, this cut, chain drawn (%) | 57.4 | 64.7 | 71.6 | 54.4 | extracted core with the whole carrier path: pa, `signoff run` of 2026-12-24 |
+| turn-on share, this cut, chain drawn (%) | 57.4 | 64.7 | 71.6 | 54.4 | extracted core with the whole carrier path: pa, clean-clone CI run of 2026-12-24 |
 
 At low drain voltage the stage switches hard: at 0.26 V drain the turn-on share was 87 to 100 %
 over the corners in the sweep runs of the candidate designs, since the gate-drain coupling, not the class-E
@@ -171,8 +171,8 @@ stretch row h2 reads 24.7 dB at tt (25.8 before; limit 30, missed in both).
 
 The same sizes with the carrier gate and drv drawn in the core (their wiring extracted,
 174 fF on their switched nets where 157 fF was estimated) and the second-harmonic trap in
-the L-match's shunt (design/net.sp), from `signoff run signoff/azodrainpa.toml` of
-2026-12-24 (extracted core; the clean-clone CI run's figures are in the README):
+the L-match's shunt (design/net.sp), from the clean-clone CI run of 2026-12-24, commit f79c806 (extracted core; the README has
+every row):
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|

@@ -22,7 +22,7 @@ drawn); those of C1 to C7 name their runs.
 | R8 | settling targets against the loop targets | `function` rows at every corner; `mod_bandwidth`, `mod_phase_margin` rows | met for the rows; the design targets (65 deg, 15 MHz) are missed at 0.8 V ss_cold (60.3 deg) and 0.1625 V (10.14 to 14.96 MHz at ss_hot and tt) |
 | R9 | bias current varies 2.7 times over corners | `startup` row (every corner, both envelope ends); constant-gm bias | met: start-up error 11.0 mV at worst; reference current 6.5 uA (ss_cold) to 10.1 uA |
 | R10 | the detector bench skipped the weakest rise | `det_step` (idle window first, eight rises, 5 seeds at tt), `det_step_corners`, `det_settled` | met: least rise 21.7 mV at ss_hot (thin), 34.2 mV over the seeds at tt; readings settled within 0.93 mV |
-| R11 | CI time under-costed | README's bench-time table and CI wall time | open: the CI run of commit 3495dd0 took about 110 minutes and failed on amam time-outs with the configurations side by side (now one after another again); the run of 6b70b28 took 32 min 2 s (README) |
+| R11 | CI time under-costed | README's bench-time table and CI wall time | met: the clean-clone CI run of 2026-12-24 (commit f79c806) took 26 min 28 s on 8 cores and 175.9 CPU-minutes, every bench's minutes in the README (D6: over its 160 CPU-minute aim) |
 
 ## Review of the first circuit (C1 to C7)
 
@@ -30,7 +30,7 @@ drawn); those of C1 to C7 name their runs.
 |---|---|---|---|
 | C1 | the output stage is hard-switched, not class E | project row `turn_on` (pa, every corner, at most 40 %); loss breakdown at tt and ss_hot (docs/class_e.md) | open: the stage was retuned on the extracted core and turns on at 62 % (tt) to 70 % (ss_hot) of its peak, from 95 to 99 % for the first cut extracted; turn-on loss at tt 12.1 to 6.0 mW; the row stands on signoff/pending after three recorded attempts (docs/class_e.md gives the bound and the trade) |
 | C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | met: `stopped_carrier_power` 2.0 to 3.6 mW and `stopped_vgd` 1.7 to 2.9 V over the corners (clean-clone CI run of 2026-12-23, commit 6b70b28): the guard idles the modulator at once and opens the switch after the drain supply has discharged; the planted fault `guard_wrong_node` caught |
-| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | met: every locked row on the extracted core at every corner in the CI run of 2026-12-23 (Pout 11.16 dBm at ss_hot, supply power 119.1 mW at tt, AM-AM at most 0.76 dB, AM-PM at most 18.8 deg); the network was retuned once on the extracted core; the margins stay thin |
+| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | met: every locked row on the extracted core at every corner in the CI run of 2026-12-23 (Pout 11.16 dBm at ss_hot, supply power 119.1 mW at tt, AM-AM at most 0.76 dB, AM-PM at most 18.8 deg); the network was retuned once on the extracted core; the margins stay thin. With the carrier's whole path drawn (D1): every locked row met at every corner in the clean-clone CI run of 2026-12-24, Pout 11.07 dBm at ss_hot and supply power 119.7 mW at tt |
 | C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | met: the least rise at ss_hot over five seeds is 46.6 mV (same CI run): in test idle the guard holds the switch gate low, so idle reads the detector's zero-signal level |
 | C5 | modulator offset at code 0 | project row with 5 seeds on the start-up bench's drain error at 0.26 V; the drain-accuracy budget (docs/accuracy.md) | met: offset at 0.26 V -1.4 to +1.0 mV over the corners (was -5.4 to +9.2); `startup_mismatch` 4.6 mV worst of five seeds (CI run); the budget in docs/accuracy.md closes at 19.6 mV for code 2 |
 | C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.69 V at ff_cold (`edge_vgd`, CI run), 3.20 V on the full-scale step (`envstep_vgd`); `clamp_edge` closed |
@@ -38,13 +38,13 @@ drawn); those of C1 to C7 name their runs.
 
 
 The review of the drawn core, the model and the logic raised D1 to D8. Figures name their
-runs; "signoff run of 2026-12-24" is the whole models configuration run on the commit
-before the clean-clone CI run, whose figures are in the README.
+runs; "CI run" is the clean-clone CI run of 2026-12-24 (commit f79c806), whose figures are
+in the README.
 
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
-| D1 | the driver chain and the guard's carrier gate had no wiring, and supply power had less room than it costs | the carrier's whole path drawn in the core (design/gate.sp, drv.sp in core.sp; layout/core.py), every locked row on that extracted path; each new net's extracted capacitance in the README's table; the layout fault `drv_strap_via` (LVS) | met: the core holds the carrier gate, drv, drv_last, the switch, the neutralisers and the detector; DRC and LVS pass and both layout faults are caught (signoff/core.toml); the new nets carry 174 fF; every locked row met at every corner on that path (signoff run of 2026-12-24); drawn with the old sizes the chain skipped cycles at ss_cold, and the re-taper (D2) mends it |
-| D2 | the driver takes half the supply power, so the binding margins are thin | re-taper on the extracted path; targets 110 mW at tt and 11.5 dBm at ss_hot, written beside the locked rows (the Class E document) | open, targets missed: 119.7 mW at tt and 11.07 dBm at ss_hot with the chain drawn and the second-harmonic trap; about 400 points of a sweep found nothing under about 118 mW that kept Pout at ss_hot over 11.1 dBm and AM-AM under 1 dB (the Class E document); the stretch row h2 is met (49.8 dB at tt) by the trap |
+| D1 | the driver chain and the guard's carrier gate had no wiring, and supply power had less room than it costs | the carrier's whole path drawn in the core (design/gate.sp, drv.sp in core.sp; layout/core.py), every locked row on that extracted path; each new net's extracted capacitance in the README's table; the layout fault `drv_strap_via` (LVS) | met: the core holds the carrier gate, drv, drv_last, the switch, the neutralisers and the detector; DRC and LVS pass and both layout faults are caught (signoff/core.toml); the new nets carry 174 fF; every locked row met at every corner on that path (CI run); drawn with the old sizes the chain skipped cycles at ss_cold, and the re-taper (D2) mends it |
+| D2 | the driver takes half the supply power, so the binding margins are thin | re-taper on the extracted path; targets 110 mW at tt and 11.5 dBm at ss_hot, written beside the locked rows (the Class E document) | open, targets missed: 119.7 mW at tt and 11.07 dBm at ss_hot (CI run) with the chain drawn and the second-harmonic trap; about 400 points of a sweep found nothing under about 118 mW that kept Pout at ss_hot over 11.1 dBm and AM-AM under 1 dB (the Class E document); the stretch row h2 is met (49.8 dB at tt) by the trap |
 | D3 | the drain overshoots when the modulator leaves idle | project rows on the drain's peak after the carrier returns, during power-up, and after a carrier stops low, every corner | open: not built yet (the next piece of work) |
 | D4 | the mod bench's operating point came from ngspice's transient fallback | a converging operating point with the release state printed; signoff's note gone | open: not built yet |
 | D5 | VREF is needed in mission mode, and the plan said it is not | the pin tables; what VREF absent does | open: the README's pin table says VREF is the DAC string's reference and the clamp's divider takes 1.4 uA from it; the datasheet's does not yet say it is needed in mission mode |
