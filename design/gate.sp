@@ -23,7 +23,8 @@ XNPB NG OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XNNA NG RFIN NM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNNB NM OK VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 *
-* Output inverter into the driver's first stage (P 10 / N 5, about 18 fF): P 8 / N 3.
+* Output inverter into the driver's first stage: P 8 / N 3. The skews below were taken with
+* that stage at P 10 / N 5 (about 18 fF); it is now P 16 / N 8 (about 28 fF, design/drv.sp).
 * Of the sizes tried (NAND P 5 to 9, N 3 to 5; inverter P 6 to 12, N 3 to 5), this set
 * moved SWG's on-time least against the unguarded driver: -1.8, -3.0, -4.8 and +4.0 ps at
 * tt, ss_hot, ss_cold and ff_cold (mean over 30 carrier periods, driver on a 3 pF load);
