@@ -39,12 +39,13 @@ Rdet det 0 1meg
 .save v(det) v(x1.vdrain)
 .control
 set num_threads=1
-* Step at most 8 ps, 51 points a carrier period: against 5 ps it moves min_step_mv by under
-* 0.1 mV and settle_mv by under 0.03 mV at each of the four corners, and each level v0..v8 by
-* under 1.3 mV (signoff sim of det, nominal devices, extracted core, 2026-12-24), and cuts
-* the run by about a quarter (298 to 219 s at ss_hot). The windows stay 80 ns: at ss_hot DET
-* is still 1.8 mV from its final value 60 ns into the code-0 window.
-tran 20p 740n 0 8p
+* Step at most 12 ps, 34 points a carrier period: against 8 ps it moves min_step_mv by
+* under 0.06 mV, settle_mv by under 0.03 mV and each level v0..v8 by under 1 mV at ss_hot
+* and ff_cold (signoff sim of det, nominal devices, extracted core, 2026-12-24; 8 ps moved
+* them by under 0.1, 0.03 and 1.3 mV against 5 ps at each corner), and cuts the run by 7
+* to 20 %. The windows stay 80 ns: at ss_hot DET is still 1.8 mV from its final value 60 ns
+* into the code-0 window.
+tran 20p 740n 0 12p
 let det = v(det)
 let vdrain = v(x1.vdrain)
 set wr_singlescale

@@ -313,7 +313,7 @@ def drive(folder, header, cells, vdd, swd=None, name="drive"):
 Vdd vdd 0 {{vdd}}
 Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
 Rrf rfs rfin 50
-Xg vdd 0 rfin 0 ok gidle guard
+Xg vdd 0 rfin 0 ok gidle gstop guard
 {source}
 Ib ibdet 0 10u
 X1 vdd 0 rfin ok swd rfout ibdet det core
@@ -421,7 +421,7 @@ Xb vdd 0 ibota ibdet bias
 Ib vdd ibdet 10u
 Vin vin 0 dc 0.65 ac 1
 Vidle idle 0 0
-Xm vdd 0 vin idle vdrain vdrain ibota vref mod
+Xm vdd 0 vin idle vdrain vdrain ibota vref 0 mod
 Rl vdrain 0 {r_load:.4g}
 .control
 set num_threads=1

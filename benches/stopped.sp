@@ -1,22 +1,28 @@
-* stopped: the carrier stops and RFIN stays at one level for 1 us (review C2)
+* stopped: the carrier returns after a stop high, runs, stops again and RFIN stays at one
+* level for 1 us (reviews C2 and D3)
 * Mission mode, ENV at 1.3 V through 1 kohm. RFIN (through 50 ohm, 30 ps edges) rests at the
 * stop level from the start: VDD with rfstop = 1 (the default), 0 V with rfstop = 0. The
-* carrier (0/VDD, 50 %) starts at tdel, runs ncyc whole periods (60 ns) and stops; RFIN then
-* stays at the stop level for 1 us. With rfstop = 1 the run starts with RFIN held high, so
-* its first window also shows the guard letting the carrier through once it returns.
+* carrier (0/VDD, 50 %) starts at tdel, runs ncyc whole periods (200 ns: the modulator's
+* soft start has brought the drain within about 2 % of its running level at tt, within 5 %
+* at ss_hot) and stops; RFIN then stays at the
+* stop level for 1 us. With rfstop = 1 the run starts with RFIN held high, so its first
+* window is the carrier's return after a stop high: the guard lets the carrier through and
+* the modulator leaves idle. Every peak is taken over the whole run, that release included.
 * Figures: stopped_mw, the supply power (VDD and VREF) averaged over the last 200 ns (the
 * stopped state is static there; a guard that chatters, tripping and releasing with its own
 * 10 to 70 ns period, idles the modulator for part of each period, and a shorter window can
 * fall in that part);
 * running_mw, the same over the last 10 ns before the carrier stops (the PA running);
+* vdrain_run_v, the drain supply's mean there; vdrain_peak_v, its peak over the whole run;
 * release_ns, the first rise of the switch gate SWG after the carrier starts; trip_ns, the
 * last fall of SWG after the carrier stops; vds_stop_v and vgd_stop_v, the switch's peak
-* drain and drain-gate voltages from the stop to the end (the turn-off of the feed
-* current). A measure that fails leaves a sentinel that fails its row.
+* drain and drain-gate voltages over the whole run (the guard's turn-off of the feed
+* current at the stop is the highest). A measure that fails leaves a sentinel that fails
+* its row.
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3 rfstop=1
 * tdel: the carrier starts 0.1 ns late, off the bench's own breakpoints
-.param tper={1/2.45e9} tedge=30p tdel=0.1n ncyc=147
+.param tper={1/2.45e9} tedge=30p tdel=0.1n ncyc=490
 .param tstop={tdel + ncyc*tper} tend={tdel + ncyc*tper + 1u}
 .csparam vdd={vdd}
 .csparam vref={vref}
@@ -61,6 +67,8 @@ let t_rel = 1
 let t_trip = 1
 let vds_stop = 1000
 let vgd_stop = 1000
+let vdrain_pk = 1000
+let vdrain_run = -1
 let hv = vdd / 2
 let t_run0 = tstop - 10n
 let t_end0 = tend - 200n
@@ -71,8 +79,10 @@ meas tran iref_end avg i(vref) from=$&t_end0 to=$&tend
 meas tran t_rel when v(x1.xcore.swg)=$&hv rise=1
 meas tran t_trip when v(x1.xcore.swg)=$&hv fall=last
 let vgd = v(x1.swd) - v(x1.xcore.swg)
-meas tran vds_stop max v(x1.swd) from=$&tstop to=$&tend
-meas tran vgd_stop max vgd from=$&tstop to=$&tend
+meas tran vds_stop max v(x1.swd)
+meas tran vgd_stop max vgd
+meas tran vdrain_pk max v(x1.vdrain)
+meas tran vdrain_run avg v(x1.vdrain) from=$&t_run0 to=$&tstop
 let stopped_mw = -1e3 * (vdd * idd_end + vref * iref_end)
 let running_mw = -1e3 * (vdd * idd_run + vref * iref_run)
 let release_ns = 1e9 * (t_rel - tdel)
@@ -83,5 +93,7 @@ echo "release_ns = $&release_ns"
 echo "trip_ns = $&trip_ns"
 echo "vds_stop_v = $&vds_stop"
 echo "vgd_stop_v = $&vgd_stop"
+echo "vdrain_peak_v = $&vdrain_pk"
+echo "vdrain_run_v = $&vdrain_run"
 .endc
 .end

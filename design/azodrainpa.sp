@@ -30,11 +30,11 @@ Xbias VDD VSS ibota ibdet bias
 * input through the guard, with the carrier-loss trip (C2)
 Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin tidle dac
 * FB: the modulator senses the drain supply at the feed inductor (remote sense).
-Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF mod
+Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF stop mod
 * Carrier-loss guard (C2): a carrier stopped high, or tidle, idles the modulator at once
 * (idle) and, after a delay, takes ok low, which holds the driver's input low in the core's
 * carrier gate, so the switch opens once the drain supply has discharged through it.
-Xgrd VDD VSS RFIN tidle ok idle guard
+Xgrd VDD VSS RFIN tidle ok idle stop guard
 Xcore VDD VSS RFIN ok SWD RFOUT ibdet DET core
 Xnet SWD VDRAIN RFOUT VSS net
 * Estimated wiring of the undrawn top level: VDRAIN runs from the modulator to the feed
@@ -51,6 +51,7 @@ Cwrfout RFOUT VSS 40f
 * without one.
 Cwrfin RFIN VSS 30f
 Cwok ok VSS 10f
+Cwstop stop VSS 20f
 Cwibdet ibdet VSS 20f
 Cwdet DET VSS 20f
 .ends

@@ -9,7 +9,8 @@
 * 5.5 V). TIDLE, test mode with RUN low (the DAC's idle logic), does the same, so the
 * detector reads its zero-signal level in the idle window. IDLE falls and OK rises again at
 * once when RUN rises, and about 12 to 32 ns after the carrier returns (stopped bench,
-* extracted core).
+* extracted core). STOP rises about 0.7 to 1.3 ns after RFIN stops low (the missing-edge
+* detector at the end), for the modulator's stop load.
 *
 * Detector: the mean of RFIN. R1 from RFIN and R2 to VSS divide it by a = 0.56 onto X, and
 * C filters it (about 30 kohm and 0.35 pF: 10 ns, so the 2.45 GHz ripple on X is a few mV).
@@ -21,7 +22,7 @@
 * corners and crossings): the 50 % carrier is at least 0.13 below release and RFIN held
 * high at least 0.18 above the trip point. All three resistors are the same res_high_po
 * at one width, so the ratios hold over process and temperature.
-.subckt guard VDD VSS RFIN TIDLE OK IDLE
+.subckt guard VDD VSS RFIN TIDLE OK IDLE STOP
 *
 * Detector divider and filter (res_high_po, 325 ohm/sq, w 0.35: weff about 0.33 um)
 * R1 53.6 kohm, RFIN to X: a = R2||R3 / (R1 + R2||R3) = 0.56
@@ -71,4 +72,27 @@ XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * while the carrier runs; D's slow rise through it costs a few ns of crossing current
 XON OK D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOP OK D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*
+* Missing-edge detector (a carrier stopping low): STOP rises about 0.7 to 1.3 ns after RFIN's
+* last fall when the carrier stops low, for the modulator's stop load (mod.sp). XEC, a
+* 45 kohm res_high_po from VDD, charges M; every RFIN high empties it through XER. With the
+* carrier running M rises by 0.33 to 0.59 V in a low half-period (ss_cold to ff_cold),
+* under inverter E1's threshold (about VDD/2); M's time constant (XEC with the 2 x 2 um MIM,
+* about 8 fF, and the gates) follows the resistors and MIMs, and E1's threshold VDD, so the
+* delay spreads less over the corners than with a PMOS charging device (W 0.42 L 0.5: 0.65
+* to 1.84 ns, ss_cold the slowest; at L 2 it switched 2.4 ns after the stop and the drain
+* rose to 1.58 V first, stoplow at tt). A low time of about one whole period (a phase step
+* of the carrier) brings M near the threshold at ff_cold: the datasheet's limits of use.
+* RFIN held high (a stop high) keeps M at VSS: that stop is the slow path above
+XEC VDD M VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XER M RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* E1: N 1.5 / P 3 (threshold near VDD/2), its output MB on E2's 12 um of gate; E2: P 8 /
+* N 4, STOP drives the stop load's coupling MIM in series with DG (about 0.22 pF) and its
+* wire in about 0.2 ns. The E1 N 1 / P 2, E2 P 16 / N 8 of a first cut took 0.7 ns from M's
+* crossing to STOP at ss_cold
+XE1N MB M VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XE1P MB M VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XE2N STOP MB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE2P STOP MB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends guard

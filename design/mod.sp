@@ -1,21 +1,45 @@
 * mod: supply modulator. OTA (ota.sp) driving a PMOS pass device from VDD to VDRAIN,
 * unity gain from VIN. Matched dividers on both OTA inputs set its input common mode
 * (R2). FB: top of the feedback divider (remote sense, tied to VDRAIN at the feed
-* inductor by the top level; 200 kohm into the pin). VREF: 1.3 V reference, used by the
-* clamp (R6) through a high-value divider only (about 1.5 uA, 0.15 mV on VREF's 100 ohm).
+* inductor by the top level; 200 kohm into the pin). VREF: 1.3 V reference of the clamp
+* (R6) through a high-value divider only (about 1.4 uA in run, 8 uA in idle), so it is
+* needed in mission mode too: left open it is pulled to VSS by the DAC string, the clamp's
+* reference falls to the tap of a 0 V drain and the drain stays near 0 V (D5).
 * IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
-* closed at the code-0 operating point, so release is a plain 162.5 mV step.
+* closed at about the code-0 level; the modulator also stays idle until the bias block has
+* started (BOK). Leaving idle goes through the soft start (the clamp's reference rising from
+* the code-0 level), so the drain rises to ENV's level without overshoot (D3).
+* STOP (from the guard) rises about 1 ns after a carrier stops low: the stop load takes the
+* PA's drain current over and fades, so the drain does not overshoot on that load step (D3).
 * IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about
 * 2.9 mA at 1.3 V at tt with no carrier (OTA 0.63 mA, VB dividers 0.09 mA, minimum load
 * 2.2 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
 * minimum load released); below 0.5 V drain the boost load adds up to 6 mA. The clamp
-* amplifier's tail (C6) adds 0.15 mA to both.
-.subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF
+* amplifier's tail (C6) adds 0.15 mA to both, the bias-present copy 10 uA.
+.subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF STOP
 XOTA VDD VSS INP INN OUT IB ota
 *
-* Control: IDLEB = not IDLE, IDLEI = IDLE buffered (minimum inverters)
+* Bias present (BOK): a copy of the OTA's 10 uA reference (W 4 L 0.5, the reference diode's
+* size) into 200 kohm (res_high_po) to VSS; BOK is low until the bias block has started.
+* Without it the modulator left idle during a supply ramp before the OTA and the clamp had
+* their bias: the pass gate sat low and the drain followed VDD to 1.68 V (power-up with
+* the carrier and ENV present, tt, 100 ns ramp). BOK rises above its inverter's threshold
+* (about VDD/2) once the reference carries about 4.5 uA: 10 uA at tt, 6.8 uA at ss_cold
+XMBK BOK IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBK BOK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=197
+* XCBK 11 x 11 um MIM (about 0.24 pF): with XRBK, BOK rises about 50 ns after the bias, so
+* the OTA has settled on the replica before the release; released at once, the pass gate
+* still sat near the OTA's unsettled output and the drain jumped to 0.6 V before the soft
+* start (powerup, tt)
+XCBK BOK VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XMBKN BOKB BOK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMBKP BOKB BOK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Control: IDLEB = not (IDLE or BOKB), a NOR (N 0.42 each, P 1.68 each in series: the
+* pull-up of the minimum inverter it replaces); IDLEI = IDLEB inverted and buffered
 XMI1N IDLEB IDLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMI1P IDLEB IDLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMI1M IDLEB BOKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI1P IDLEB IDLE IBM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMI1Q IBM BOKB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMI2N IDLEI IDLEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2P IDLEI IDLEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
@@ -130,6 +154,35 @@ XMBD BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.6
 * W 400 L 0.5: 100 units of the diode
 XMBS VDRAIN BD VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=90 as=95 pd=440 ps=460
 *
+* Stop load (a carrier stopping low): the PA's 35 mA at 1.3 V vanishes within about 2 ns
+* when the switch stops, and the loop, whose pull-up of the pass gate is the OTA's 0.37 mA
+* second-stage load, turns the pass device off far slower: the drain rose to 1.67 V (tt,
+* carrier stopping low at ENV 1.3 V). STOP rises about 1 ns after RFIN stops low (the
+* guard's missing-edge detector) and couples through XCK onto DG: XMDL takes the PA's
+* place at once and fades with DG (XRDF, about 100 ns), so the loop sees a slow fall of
+* its load instead of a step. XDCL holds DG near VSS when STOP falls as the carrier
+* returns.
+* XMDL W 110 L 0.15: more than the PA's drain current at 1.3 V with DG at 0.85 VDD at every
+* corner; at W 80 it only matched it at ss_hot, and the drain stood at 1.42 V for a few ns
+* (stoplow, ss_hot)
+XMDL VDRAIN DG VSS VSS sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=10 ad=16 as=19.1 pd=115.8 ps=139
+* XCK 30 x 30 um MIM (about 1.8 pF), about nine times XMDL's gate: DG steps to 0.85 to
+* 0.9 VDD
+XCK STOP DG sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* XRDF 55 kohm res_high_po: with XCK and the gate a fade of about 110 ns
+XRDF DG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=54
+* As the carrier returns STOP falls and kicks DG negative. XDCL, an NMOS diode from VSS to DG
+* (gate and drain on VSS), W 10, catches it near -0.5 V at once; XDR, W 0.42 L 1 (about
+* 10 kohm, on while STOP is low), then brings DG back to VSS within about 30 ns and holds it
+* there while the carrier runs, so the next stop gets the whole kick. With a W 2 diode and
+* only XRDF, DG reached -0.95 V and stood at -0.25 V 100 ns later, and a stop then kicked
+* DG to 1.3 instead of 1.45 V (stoplow, ss_hot). XDR's 10 kohm takes under 1 % of the kick
+* in the inverter's delay as STOP rises
+XDCL VSS VSS DG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
+XSTN STOPB STOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSTP STOPB STOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDR DG STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+*
 * Clamp (R6, C6): the input-side tap INN may not exceed VC, the tap that a 1.45 V input
 * would give. VC = 0.457 VREF + 0.164 VDD (res_high_po from VREF, VDD and VSS, about
 * 290 k, 810 k and 350 k; 1.4 uA from VREF) tracks 0.4 x 1.45 + 0.6 VB with VB = 0.274 VDD
@@ -138,10 +191,31 @@ XMBS VDRAIN BD VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=90 as=95 pd=
 * sizing) the drain was held at 1.39 to 1.42 V with ENV at VDD. A PMOS pair compares INN with VC; above
 * VC the clamp sinks INN's excess through MCL. With ENV at 1.3 V MCL is off (the drain
 * within 1 mV of the old clamp's at every corner, DC sweep of the modulator, schematic).
-XRC1 VREF VC VSS sky130_fd_pr__res_high_po w=0.35 l=292
+* Soft start: XRC1 is split at VRS (XRC1A, XRC1B, half each). In idle XSSN with XRSS
+* (about 64 kohm in all) pulls VRS to about 0.41 V, so VC rests about 0.11 V above the tap of
+* code 0 at 1.65 V (0.13 V at 1.8 V): at that common mode the clamp amplifier holds INN
+* about 60 mV under VC (its pair's drain headroom), so with ENV high INN rests at the tap of
+* a drain near 0.25 V and the loop, on the replica, at that level; with VIN on code 0 (test
+* mode) the clamp stays off. On release XSSN opens, VC rises with the divider's time
+* constant (133 kohm and XCVC with the clamp's gate), the clamp lets INN go, and INN rises
+* to its tap with the input divider's time constant: the drain follows up to ENV's level
+* in about 150 ns at tt (250 ns at ss_hot); at code 0 the release is the plain code-0
+* step. A plain release was a 1.3 V step into the loop: the OTA drove the pass gate to VSS
+* and the drain overshot to 1.64 V (ff_cold, carrier returning at ENV 1.3 V). With VC
+* nearer code 0's tap in idle, the clamp held INN under that tap and the code-0 window after
+* idle had not settled within its 80 ns (det: at the tap of a 0 V drain at tt; 45 mV above
+* code 0's tap at ss_hot). In run XSSN is off and XRC1A + XRC1B is the divider's 290 k
+XRC1A VREF VRS VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRC1B VRS VC VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRSS VRS VRSS VSS sky130_fd_pr__res_high_po w=0.35 l=62
+* W 2: about 1.5 kohm, part of the idle divider
+XSSN VRSS IDLEI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC2 VDD VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
 XRC3 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=352
-XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* XCVC 9 x 9 um MIM (about 0.16 pF): the soft start's time constant with the divider, about 25 ns;
+* at 12 x 12 um (40 ns, 55 ns at ss_hot) the drain was still 15 mV short of its level 300 ns
+* after the release at ss_hot (stopped bench)
+XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCLA VDD VSS INN VC IB INN clamp
 .ends mod
 

@@ -44,7 +44,7 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 
 | block | file | what it is |
 |---|---|---|
-| carrier-loss guard | design/guard.sp | RFIN's mean against a threshold (poly divider, MIM, inverter with hysteresis), the delay and the idle logic; its output OK enables the carrier gate, so a carrier stopped high or low leaves SWG low |
+| carrier-loss guard | design/guard.sp | RFIN's mean against a threshold (poly divider, MIM, inverter with hysteresis), the delay and the idle logic; its output OK enables the carrier gate, so a carrier stopped high or low leaves SWG low; a missing-edge detector raises STOP about 1 ns after RFIN stops low |
 | carrier gate | design/gate.sp | NAND of RFIN and OK (P 8 and P 1; N 4 over N 6), inverter P 8 / N 3 into the driver; in the core |
 | driver | design/drv.sp | three inverters (P16/N8, P60/N30, P240/N120); RFIN static low leaves SWG low; in the core |
 | last stage | design/drv_last.sp | P520/N220 inverter on the switch gate |
@@ -54,7 +54,7 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |
 | OTA | design/ota.sp | two-stage, lvt PMOS pair, Miller cap with nulling resistor |
-| modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 1.45 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, remote sense FB |
+| modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 2.2 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, soft start on the clamp's reference when leaving idle, idle held until the bias is present, stop load for a carrier stopping low (kicked on by STOP, fading over about 110 ns), remote sense FB |
 | test DAC | design/dac.sp | eight res_high_po units, one lvt transmission gate a tap, DAC/ENV mux, idle logic |
 | top | design/azodrainpa.sp | all blocks and the network; the sequencer's outputs enter through sky130_fd_sc_hd__buf_2 |
 | sequencer | rtl/seq.sv | reset (asynchronous assert, two-flop release), codes 0..7 one a TCLK rise, run, done |
@@ -66,7 +66,7 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | VDD, VSS | supply | 1.65 to 1.95 V, one rail for every block |
 | RFIN | in | carrier, 0/VDD square wave at 2.45 GHz, 50 %; static low or high = no carrier (SWG rests low; held high, the guard idles the modulator within about 6 to 17 ns and turns the switch off 10 to 22 ns later, once the drain supply has discharged; test mode with RUN low holds the switch off too) |
 | ENV | in | mission envelope 0 to 1.3 V; the drain follows it, clamped at 1.45 V |
-| VREF | in | 1.3 V reference of the DAC string (the clamp's divider takes 1.4 uA from it) |
+| VREF | in | 1.3 V reference of the DAC string and of the drain clamp (its divider takes 1.4 uA in run, 8 uA in idle), so needed in both modes: left open, the drain stays near 0 V (no output; bench novref) |
 | TEST | in | 1: the DAC drives the modulator; 0: ENV does |
 | CODE0..2, RUN | in | the sequencer's outputs (rtl/seq.sv), through kit buffers |
 | RFOUT | out | 50 ohm RF output |

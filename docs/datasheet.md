@@ -39,7 +39,7 @@ phase against the envelope, and its phase table feeds the phase path's predistor
 | VDD, VSS | supply | 1.65 to 1.95 V, one rail for every block and the logic |
 | RFIN | in | carrier, 0/VDD square wave at 2.45 GHz, 50 % duty |
 | ENV | in | mission envelope, 0 to 1.3 V; the drain follows it, clamped at 1.45 V |
-| VREF | in | 1.3 V reference of the DAC string |
+| VREF | in | 1.3 V reference of the DAC string and of the drain clamp, needed in both modes: left open (or at 0 V) the clamp's reference falls to that of a 0 V drain and the drain stays near 0 V (row novref_vdrain): no output |
 | TCLK | in | tester clock, up to 12.5 MHz (80 ns a step) |
 | RSTN | in | active-low reset of the sequencer, asynchronous assert |
 | TEST | in | 1: the test DAC drives the modulator; 0: ENV does |
@@ -55,10 +55,18 @@ phase against the envelope, and its phase table feeds the phase path's predistor
   drain steps through (code + 1) VREF/8, 0.1625 to 1.3 V, and DET rises with each step. Code 7
   is then held with DONE high. With RUN low the modulator idles the drain at 0 V and the guard
   holds the switch gate low, so DET reads the detector's zero-signal level.
-- **No carrier**: RFIN held low leaves the switch gate low; RFIN held high trips the guard
-  within about 6 to 17 ns: it idles the modulator at once and holds the gate low 10 to 22 ns
-  later, once the drain supply has discharged through the switch, until the carrier
-  returns (about 12 to 32 ns after it does).
+- **No carrier**: RFIN held low leaves the switch gate low, and the guard's missing-edge
+  detector switches the modulator's stop load on about 1 ns after the last edge: it takes
+  over the PA's drain current and fades over about 110 ns, so the drain holds its level
+  (row stoplow_vdrain). RFIN held high trips the guard within about 6 to 17 ns: it idles
+  the modulator at once and holds the gate low 10 to 22 ns later, once the drain supply has
+  discharged through the switch, until the carrier returns (about 12 to 32 ns after it
+  does).
+- **Leaving idle** (the carrier's return after a stop high, RUN rising in test mode,
+  power-up): the modulator waits for its bias (about 50 ns after the bias block has
+  started) and leaves idle through a soft start: the drain rises from about code 0's level
+  to ENV's without overshoot (rows return_vdrain and powerup_vdrain), over about 150 to
+  300 ns at ENV 1.3 V; at code 0 the release is the plain code-0 step.
 
 ## Electrical characteristics
 
