@@ -10,7 +10,7 @@
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3
 * tdel: the carrier starts 0.1 ns late, off the bench's own breakpoints
-.param tper={1/2.45e9} tedge=30p tdel=0.1n ncyc=171 tafter=150n
+.param tper={1/2.45e9} tedge=30p tdel=0.1n ncyc=171 tafter=300n
 .param tstop={tdel + ncyc*tper} tend={tdel + ncyc*tper + tafter}
 .csparam tstop={tstop}
 .csparam tend={tend}

@@ -87,12 +87,14 @@ XOP OK D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 XEC VDD M VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XER M RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* E1: N 1.5 / P 3 (threshold near VDD/2), its output MB on E2's 12 um of gate; E2: P 8 /
-* N 4, STOP drives the stop load's coupling MIM in series with DG (about 0.22 pF) and its
-* wire in about 0.2 ns. The E1 N 1 / P 2, E2 P 16 / N 8 of a first cut took 0.7 ns from M's
-* crossing to STOP at ss_cold
+* E1: N 1.5 / P 3 (threshold near VDD/2), its output MB on E2's 8.4 um of gate; E2: P 8
+* raises STOP through the stop load's coupling MIM in series with DG (about 0.22 pF) and
+* its wire in about 0.2 ns. The E1 N 1 / P 2, E2 P 16 / N 8 of a first cut took 0.7 ns from
+* M's crossing to STOP at ss_cold. E2's N 0.42 lets STOP fall over several ns as the
+* carrier returns: falling at once through E2 N 4 it kicked DG to -0.95 V (ss_cold), past
+* what the stop load's diode holds, and put 2.25 V across XMDL's gate and drain
 XE1N MB M VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XE1P MB M VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XE2N STOP MB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XE2N STOP MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XE2P STOP MB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends guard
