@@ -89,3 +89,5 @@ extracted.
 - pa bench: swg_rise_ps read 475 to 492 ps at ss_hot and ss_cold with the drawn chain (no row reads it). Cause: the measure paired the 270th crossings of 0.2 and 0.8 VDD, and at the slow corners the first carrier pulse does not reach 0.8 VDD, so the two counts fell one period apart. Fix: the rise is timed from the first crossing of 0.2 VDD in the last 20 periods to the next crossing of 0.8 VDD.
 - open: the pa bench, which simulates the core's merged-finger view (tools/merge_fingers.py), read SWG's rise at tt as 70.9 ps where the core bench on the unmerged extraction read 66.1 ps (dev comparison, 2026-12-24). The two benches also drive the core differently (the pa bench through the guard and the modulator, the core bench from a 1.3 V source through 0.5 ohm), and the cause is not found; the swg_rise row is judged on the unmerged extraction.
 - model bench with the second-harmonic trap (row model_pout_floor): the model's own Pout at ss_hot read 10.91 dBm against 11 (signoff run of 2026-12-24). Cause: the bench read the L-match's shunt as its MIM alone (0.50 pF), where the trap branch (MIM, LT, RT) is 0.67 pF at the carrier, and the model's output network was detuned. Fix: the AC run takes the shunt branch whole: 11.13 dBm at ss_hot (the Model document).
+- mod bench, operating point of the AC analyses: a run at ff_cold, 1.3 V took its point from ngspice's transient fallback (dynamic and true gmin and source stepping failed; signoff noted it), and no point said which state of the modulator's minimum-load release (MLS, MLSB, LREF, with XMSHS's hysteresis) its AC analyses linearised. Cause: the op solved the whole IP X1 (its own DC point with the carrier stopped, which alone needs gmin stepping) and the modulator XM in one matrix with no start guess for either, and at ff_cold, 1.3 V the outcome hung on R_avg's last digits: 15 of 16 values from 34.0 to 35.5 ohm needed gmin stepping and 34.2 ohm the transient fallback (dev runs of the bench's deck, extracted core, 2026-12-24; signoff sim of this netlist there, at 34.81 ohm, converged by dynamic gmin stepping). Fix (benches/mod.sp): before the AC analyses the deck is read again with X1 unpowered, XM's MLS and MLSB set by .nodeset to the release state X1 holds at the end of its transient (load on with no carrier) and XM's pass gate to X1's mean pass-gate voltage; each point prints release_state, mls_v and pa_release_state, and fails its rows if XM's state is not X1's. In signoff sim of mod at the four corners and the four crossings (every point of both configurations, extracted core, 2026-12-24) no point took the fallback: the carrier points converged at the first Newton solve but ff_cold at 0.1625 and 0.26 V, the no-carrier points by dynamic gmin stepping but ff_hot_1v65 at 0.26 V. States: released at 1.3 V at tt, ss_cold, ff_cold, ss_cold_1v95 and ff_rc_high; load on at 1.3 V at ss_hot, ff_hot_1v65 and ss_rc_low (the PA's 28 to 31 mA there stays below the release), at 0.8 V everywhere (19 to 25 mA), at 0.26 and 0.1625 V and with no carrier; started in the other state, no point held it (dev runs). The earlier points held the same states: bw_mhz and pm_deg moved by at most 0.09 % (ff_cold, 0.8 V: 221.99 to 222.19 MHz, 77.30 to 77.36 deg).
+- mod (crossings, open): mod_bandwidth_mid at ff_hot_1v65 (ff, 1.65 V, 125 C), drain 0.1625 V: 6.85 MHz against 10 (DC loop gain 33.2 dB, crossover 8.0 MHz; 11.0 MHz at 0.26 V there, 10.5 MHz at 0.1625 V at ff_rc_high) (signoff sim of mod on the crossings configuration, extracted core, 2026-12-24). Cause: the OTA's lvt input pair runs out of drain headroom at the bottom of its input range. At that crossing its threshold falls to 0.17 V, so the tail node sits only 0.34 V above the inputs (0.31 V), at 0.65 V, while the lvt mirror's gate is at 0.50 V: 0.15 V of drain-source voltage against 0.19 V of saturation (0.32 against 0.12 V at tt). In triode the pair's output conductance is 7 times tt's, and the loop gain in its integrator region (1 MHz) lies 7.5 dB below tt's; the pass device's lower gm (0.067 S at 9.4 mA against 0.102 S at tt) makes about 3 dB of it, by estimate from the devices' gm and the drain's load. The low-drain boost load is starved there too (its lvt pair's source 17 mV above the NMOS diode: 1.4 mA where tt has 3.7), but a standard-Vt boost pair, giving 4.2 mA, left the bandwidth at 6.5 MHz. Open, for the modulator's own change: the pair's bulk on VDD instead of its common source (body effect raises its threshold and the tail node with it: 0.30 V of drain-source voltage there) gave 11.0 MHz at that point, 13.5 MHz at ff_rc_high, and raised every 0.1625 and 0.26 V bandwidth of both configurations; the phase margins moved by -9.3 to +11.6 deg with the carrier (least 52.7 deg, ss_cold_1v95 at 1.3 V, from 56.3) and -1.3 to +3.9 deg with no carrier (dev runs of the bench's deck with each point's R_avg, extracted core, 2026-12-24; offset, mismatch, the clamp, start-up and the top of the input range not checked).
