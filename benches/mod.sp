@@ -59,7 +59,7 @@ RIDL idl idle 1k
 XB vdd 0 ib ibdet bias
 * detector's bias input stand-in: 10 uA into a 20 kohm from VDD
 RDET vdd ibdet 20k
-XM vdd 0 vin idle vdrain fb ib vref mod
+XM vdd 0 vin idle vdrain fb ib vref 0 mod
 * loop break: injection source in series from VDRAIN to FB
 VINJ fb vdrain dc 0 ac 0
 * estimated wire capacitance of VDRAIN to the PA
