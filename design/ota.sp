@@ -21,14 +21,21 @@ XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 * capacitance limits the margin at 0.8 and 1.3 V drain; 0.17 V of drain-source voltage
 * (0.12 V saturation) at the top of the input range (1.3 V, ss_cold)
 XMPT TS IB VDD VDD sky130_fd_pr__pfet_01v8 w=117 l=0.5 nf=12 ad=25.4 as=29.7 pd=122 ps=143
-* Input pair, lvt, bulk to the common source (no body effect, widest input range).
+* Input pair, lvt, bulk on VDD. With the bulk on the common source the pair went into
+* triode at the bottom of the input range at ff, 1.65 V, 125 C (its threshold there 0.17 V,
+* 0.15 V of drain-source voltage against 0.19 V for saturation): the modulator's bandwidth
+* at 0.1625 V was 6.85 MHz against 10 there. The body effect raises the pair's Vsg, and so
+* its drain headroom, most at the bottom of the range (source far under VDD) and least at
+* the top (source near VDD): 11.2 MHz there, every other point's bandwidth up at 0.1625 and
+* 0.26 V, the least phase margin 52.7 deg at ss, 1.95 V, -40 C, 1.3 V (was 56.3) (mod
+* bench, both configurations, extracted core, 2026-12-24).
 * W 240 L 0.7 at 124 uA each, near weak inversion: gm 1.56 mS; 168 um2 a device for its
 * matching (0.84 mV sigma, about half the offset); L 0.7 keeps its Vgs, and so its drain
 * headroom over the mirror (0.25 V of drain-source voltage at 0.31 V input, ss_hot). Its
 * gate is part of the divider's bottom arm in mod.sp: a larger pair costs no-carrier
 * phase margin through the divider's pole-zero pair
-XMP1 ND INN TS TS sky130_fd_pr__pfet_01v8_lvt w=240 l=0.7 nf=24 ad=52.2 as=56.5 pd=250 ps=271
-XMP2 NX INP TS TS sky130_fd_pr__pfet_01v8_lvt w=240 l=0.7 nf=24 ad=52.2 as=56.5 pd=250 ps=271
+XMP1 ND INN TS VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.7 nf=24 ad=52.2 as=56.5 pd=250 ps=271
+XMP2 NX INP TS VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.7 nf=24 ad=52.2 as=56.5 pd=250 ps=271
 * Mirror load, lvt, W 160 L 0.35, each device with its own source resistor RD. Near weak
 * inversion the mirror's gm (2.7 mS) is twice the pair's, and its threshold mismatch would
 * count twice; RD (271 ohm, 34 mV at 124 uA, tt) brings its effective gm to the pair's
