@@ -3,8 +3,8 @@
 * Mission mode, ENV at 1.3 V through 1 kohm. RFIN (through 50 ohm, 30 ps edges) rests at the
 * stop level from the start: VDD with rfstop = 1 (the default), 0 V with rfstop = 0. The
 * carrier (0/VDD, 50 %) starts at tdel, runs ncyc whole periods (200 ns: the modulator's
-* soft start has brought the drain within about 2 % of its running level at tt, within 5 %
-* at ss_hot) and stops; RFIN then stays at the
+* soft start has brought the drain within about 1 % of its running level at ff_cold and 6 %
+* at ss_hot, vdrain_run_v, signoff sim, extracted core) and stops; RFIN then stays at the
 * stop level for 1 us. With rfstop = 1 the run starts with RFIN held high, so its first
 * window is the carrier's return after a stop high: the guard lets the carrier through and
 * the modulator leaves idle. Every peak is taken over the whole run, that release included.

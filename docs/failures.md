@@ -90,4 +90,8 @@ extracted.
 - open: the pa bench, which simulates the core's merged-finger view (tools/merge_fingers.py), read SWG's rise at tt as 70.9 ps where the core bench on the unmerged extraction read 66.1 ps (dev comparison, 2026-12-24). The two benches also drive the core differently (the pa bench through the guard and the modulator, the core bench from a 1.3 V source through 0.5 ohm), and the cause is not found; the swg_rise row is judged on the unmerged extraction.
 - model bench with the second-harmonic trap (row model_pout_floor): the model's own Pout at ss_hot read 10.91 dBm against 11 (signoff run of 2026-12-24). Cause: the bench read the L-match's shunt as its MIM alone (0.50 pF), where the trap branch (MIM, LT, RT) is 0.67 pF at the carrier, and the model's output network was detuned. Fix: the AC run takes the shunt branch whole: 11.13 dBm at ss_hot (the Model document).
 - mod bench, operating point of the AC analyses: a run at ff_cold, 1.3 V took its point from ngspice's transient fallback (dynamic and true gmin and source stepping failed; signoff noted it), and no point said which state of the modulator's minimum-load release (MLS, MLSB, LREF, with XMSHS's hysteresis) its AC analyses linearised. Cause: the op solved the whole IP X1 (its own DC point with the carrier stopped, which alone needs gmin stepping) and the modulator XM in one matrix with no start guess for either, and at ff_cold, 1.3 V the outcome hung on R_avg's last digits: 15 of 16 values from 34.0 to 35.5 ohm needed gmin stepping and 34.2 ohm the transient fallback (dev runs of the bench's deck, extracted core, 2026-12-24; signoff sim of this netlist there, at 34.81 ohm, converged by dynamic gmin stepping). Fix (benches/mod.sp): before the AC analyses the deck is read again with X1 unpowered, XM's MLS and MLSB set by .nodeset to the release state X1 holds at the end of its transient (load on with no carrier) and XM's pass gate to X1's mean pass-gate voltage; each point prints release_state, mls_v and pa_release_state, and fails its rows if XM's state is not X1's. In signoff sim of mod at the four corners and the four crossings (every point of both configurations, extracted core, 2026-12-24) no point took the fallback: the carrier points converged at the first Newton solve but ff_cold at 0.1625 and 0.26 V, the no-carrier points by dynamic gmin stepping but ff_hot_1v65 at 0.26 V. States: released at 1.3 V at tt, ss_cold, ff_cold, ss_cold_1v95 and ff_rc_high; load on at 1.3 V at ss_hot, ff_hot_1v65 and ss_rc_low (the PA's 28 to 31 mA there stays below the release), at 0.8 V everywhere (19 to 25 mA), at 0.26 and 0.1625 V and with no carrier; started in the other state, no point held it (dev runs). The earlier points held the same states: bw_mhz and pm_deg moved by at most 0.09 % (ff_cold, 0.8 V: 221.99 to 222.19 MHz, 77.30 to 77.36 deg).
-- mod (crossings, open): mod_bandwidth_mid at ff_hot_1v65 (ff, 1.65 V, 125 C), drain 0.1625 V: 6.85 MHz against 10 (DC loop gain 33.2 dB, crossover 8.0 MHz; 11.0 MHz at 0.26 V there, 10.5 MHz at 0.1625 V at ff_rc_high) (signoff sim of mod on the crossings configuration, extracted core, 2026-12-24). Cause: the OTA's lvt input pair runs out of drain headroom at the bottom of its input range. At that crossing its threshold falls to 0.17 V, so the tail node sits only 0.34 V above the inputs (0.31 V), at 0.65 V, while the lvt mirror's gate is at 0.50 V: 0.15 V of drain-source voltage against 0.19 V of saturation (0.32 against 0.12 V at tt). In triode the pair's output conductance is 7 times tt's, and the loop gain in its integrator region (1 MHz) lies 7.5 dB below tt's; the pass device's lower gm (0.067 S at 9.4 mA against 0.102 S at tt) makes about 3 dB of it, by estimate from the devices' gm and the drain's load. The low-drain boost load is starved there too (its lvt pair's source 17 mV above the NMOS diode: 1.4 mA where tt has 3.7), but a standard-Vt boost pair, giving 4.2 mA, left the bandwidth at 6.5 MHz. Open, for the modulator's own change: the pair's bulk on VDD instead of its common source (body effect raises its threshold and the tail node with it: 0.30 V of drain-source voltage there) gave 11.0 MHz at that point, 13.5 MHz at ff_rc_high, and raised every 0.1625 and 0.26 V bandwidth of both configurations; the phase margins moved by -9.3 to +11.6 deg with the carrier (least 52.7 deg, ss_cold_1v95 at 1.3 V, from 56.3) and -1.3 to +3.9 deg with no carrier (dev runs of the bench's deck with each point's R_avg, extracted core, 2026-12-24; offset, mismatch, the clamp, start-up and the top of the input range not checked).
+- mod (crossings): mod_bandwidth_mid at ff_hot_1v65 (ff, 1.65 V, 125 C), drain 0.1625 V: 6.85 MHz against 10 (DC loop gain 33.2 dB, crossover 8.0 MHz; 11.0 MHz at 0.26 V there, 10.5 MHz at 0.1625 V at ff_rc_high) (signoff sim of mod on the crossings configuration, extracted core, 2026-12-24). Cause: the OTA's lvt input pair runs out of drain headroom at the bottom of its input range. At that crossing its threshold falls to 0.17 V, so the tail node sits only 0.34 V above the inputs (0.31 V), at 0.65 V, while the lvt mirror's gate is at 0.50 V: 0.15 V of drain-source voltage against 0.19 V of saturation (0.32 against 0.12 V at tt). In triode the pair's output conductance is 7 times tt's, and the loop gain in its integrator region (1 MHz) lies 7.5 dB below tt's; the pass device's lower gm (0.067 S at 9.4 mA against 0.102 S at tt) makes about 3 dB of it, by estimate from the devices' gm and the drain's load. The low-drain boost load is starved there too (its lvt pair's source 17 mV above the NMOS diode: 1.4 mA where tt has 3.7), but a standard-Vt boost pair, giving 4.2 mA, left the bandwidth at 6.5 MHz. Fix: the pair's bulk on VDD instead of its common source (the body effect raises its threshold and the tail node with it: 0.30 V of drain-source voltage there): 11.16 MHz at that point, 13.5 MHz at ff_rc_high, 15.1 MHz at ss_hot (11.5 before); the least phase margin with the carrier 52.7 deg (ss_cold_1v95, 1.3 V; 56.3 before), with no carrier 53.7 deg (ss_rc_low, 1.3 V); the start-up error 6.0 to 7.1 mV over the corners and the mismatch row's worst seed 4.1 to 5.7 mV (signoff sim of mod at the four corners and the four crossings, and of startup at the four corners, extracted core, 2026-12-24).
+- mod, leaving idle (D3): with the carrier returning at ENV 1.3 V after a stop high, the drain supply rose to 1.64 V at ff_cold (a dev deck of the carrier's return, extracted core, 2026-12-24; 1.81 V in the earlier runs that the datasheet quoted). Cause: the release was a 1.3 V step into the loop: in idle the replica held the loop near code 0 while the drain sat at 0 V, and on release the OTA drove the pass gate to VSS and the drain rose in about 3 ns and overshot. Fix: a soft start through the clamp's reference: in idle VC rests near the tap of a low drain, and on release it rises with its divider's time constant while the clamp lets INN go, so the drain follows up to ENV's level (stopped bench, row return_vdrain).
+- mod, the soft start's first cuts: with VC held at the tap of a 0 V drain in idle, the detector's code-0 window after idle did not settle (det at tt: code 0 read 0.388 V against 0.438 V before, least rise 9.9 mV against 20, settle 10.1 mV against 1; signoff sim, extracted core). Cause: the replica's target below 0 V put the OTA's output at its rail, and at about 0.3 V of common mode the clamp amplifier holds INN about 60 mV under its reference (its pair's drain headroom), so after the release INN stayed under code 0's tap for the whole window. With VC 70 mV above code 0's tap at 1.8 V, tt read 0.440 V and 62.2 mV, but at ss_hot (1.65 V, where the margin is 45 mV) the least rise was 34.3 mV and the settle 2.72 mV. Fix: VC's idle level about 0.11 V above code 0's tap at 1.65 V (XRSS 62 um): 46.1 mV and 0.76 mV at ss_hot, 61.6 mV and 0.27 mV at tt (det).
+- mod, power-up with the carrier and ENV present (D3): the drain supply rose to 1.68 V (powerup deck, tt, VDD ramped in 100 ns). Cause: the guard released the modulator at about 1.5 V of VDD, about 60 ns before the bias block had started, so the OTA and the clamp had no bias, the pass gate sat low and the drain followed VDD. Fix: the modulator stays idle until a copy of the OTA's reference carries current (BOK). Released the moment BOK crossed, the pass gate still sat near the OTA's unsettled output and the drain jumped to 0.6 V before the soft start (tt); BOK now rises about 50 ns after the bias (XCBK) (powerup bench, rows powerup_vdrain and powerup_vgd).
+- mod, a carrier stopping low at ENV 1.3 V (D3): the drain supply rose to 1.67 V (stoplow deck, tt). Cause: the PA's 35 mA vanish within about 2 ns when the switch stops, and the loop turns the pass device off through the OTA's second-stage load (0.37 mA into the pass gate): the pass gate rose 0.3 V in 5 ns and the drain ran up toward VDD. Twice the bypass read 1.59 V and three times the second-stage current 1.63 V (dev variants, tt): neither is enough. Fix: the guard's missing-edge detector raises STOP about 1 ns after RFIN stops low, and a stop load (XMDL) kicked on through a MIM takes the PA's place and fades over about 110 ns, so the loop sees a slow fall of its load (stoplow bench, row stoplow_vdrain). On the way (stoplow, signoff sim, extracted core): the detector's PMOS charging device at L 2 raised STOP 2.4 ns after the stop (drain 1.58 V at tt), at L 0.5 its delay spread 0.65 to 1.84 ns over the corners (drain 1.448 V at ss_cold); a 45 kohm res_high_po in its place, with larger inverters, brings ss_cold to 1.26 ns (a bench of the guard alone). XMDL at W 80 only matched the PA's current at ss_hot (1.42 V); W 110. STOP falling at once as the carrier returned kicked XMDL's gate to -0.95 V, past its diode's hold (2.25 V across its gate and drain), and it stood at -0.25 V 100 ns later, so the next stop's kick was smaller; STOP now falls over several ns (E2's N 0.42) and a 10 kohm reset holds DG at VSS while the carrier runs. After the fade, as the minimum load returns, the drain dips to about 1.1 V at ff_cold and ss_cold with no carrier running, and recovers within about 50 ns.
