@@ -9,7 +9,7 @@
 * 5.5 V). TIDLE, test mode with RUN low (the DAC's idle logic), does the same, so the
 * detector reads its zero-signal level in the idle window. IDLE falls and OK rises again at
 * once when RUN rises, and about 12 to 32 ns after the carrier returns (stopped bench,
-* extracted core). STOP rises about 0.7 to 1.3 ns after RFIN stops low (the missing-edge
+* extracted core). STOP rises about 0.65 to 1.3 ns after RFIN stops low (the missing-edge
 * detector at the end), for the modulator's stop load.
 *
 * Detector: the mean of RFIN. R1 from RFIN and R2 to VSS divide it by a = 0.56 onto X, and
@@ -73,7 +73,7 @@ XCD D VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XON OK D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOP OK D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *
-* Missing-edge detector (a carrier stopping low): STOP rises about 0.7 to 1.3 ns after RFIN's
+* Missing-edge detector (a carrier stopping low): STOP rises about 0.65 to 1.3 ns after RFIN's
 * last fall when the carrier stops low, for the modulator's stop load (mod.sp). XEC, a
 * 45 kohm res_high_po from VDD, charges M; every RFIN high empties it through XER. With the
 * carrier running M rises by 0.33 to 0.59 V in a low half-period (ss_cold to ff_cold),

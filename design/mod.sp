@@ -159,7 +159,7 @@ XMBS VDRAIN BD VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=90 as=95 pd=
 * second-stage load, turns the pass device off far slower: the drain rose to 1.67 V (tt,
 * carrier stopping low at ENV 1.3 V). STOP rises about 1 ns after RFIN stops low (the
 * guard's missing-edge detector) and couples through XCK onto DG: XMDL takes the PA's
-* place at once and fades with DG (XRDF, about 100 ns), so the loop sees a slow fall of
+* place at once and fades with DG (XRDF, about 110 ns), so the loop sees a slow fall of
 * its load instead of a step. XDCL holds DG near VSS when STOP falls as the carrier
 * returns.
 * XMDL W 110 L 0.15: more than the PA's drain current at 1.3 V with DG at 0.85 VDD at every
@@ -172,7 +172,7 @@ XCK STOP DG sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * XRDF 55 kohm res_high_po: with XCK and the gate a fade of about 110 ns
 XRDF DG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=54
 * As the carrier returns STOP falls and kicks DG negative. XDCL, an NMOS diode from VSS to DG
-* (gate and drain on VSS), W 10, catches it near -0.5 V at once; XDR, W 0.42 L 1 (about
+* (gate and drain on VSS), W 10, catches it near -0.6 V; XDR, W 0.42 L 1 (about
 * 10 kohm, on while STOP is low), then brings DG back to VSS within about 30 ns and holds it
 * there while the carrier runs, so the next stop gets the whole kick. With a W 2 diode and
 * only XRDF, DG reached -0.95 V and stood at -0.25 V 100 ns later, and a stop then kicked
@@ -212,9 +212,10 @@ XRSS VRS VRSS VSS sky130_fd_pr__res_high_po w=0.35 l=62
 XSSN VRSS IDLEI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC2 VDD VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
 XRC3 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=352
-* XCVC 9 x 9 um MIM (about 0.16 pF): the soft start's time constant with the divider, about 25 ns;
-* at 12 x 12 um (40 ns, 55 ns at ss_hot) the drain was still 15 mV short of its level 300 ns
-* after the release at ss_hot (stopped bench)
+* XCVC 9 x 9 um MIM (about 0.16 pF): VC's time constant with the divider, about 25 ns. The
+* drain's rise after the release is set by INN's own time constant (the input divider with
+* the pair's gates), not by VC's: 300 ns after the release at ss_hot the drain read 1.2749 V
+* with a 12 x 12 um MIM (40 ns) and 1.2756 V with this one (stopped bench)
 XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XCLA VDD VSS INN VC IB INN clamp
 .ends mod
