@@ -49,8 +49,8 @@ Benches, as in the whole IP's configuration: pa (PA, driver, core, guard and mod
 1.3 V drain), mod (modulator loop at drain 0.26 and 1.3 V), startup (bias and modulator
 start-up, ENV 0.26 and 1.3 V), dac_taps, stopped (the carrier-loss guard) and core (the
 core's own bench, extracted core). Not run at the crossings: amam, det, top and model (not
-the shortest benches), the modulator's project rows at 0.1625 and 0.8 V and with no carrier,
-and mismatch. Left out as rows: supply power (set at tt), the second harmonic (a stretch row
+the shortest benches), and mismatch. The modulator's project rows at 0.1625 and 0.8 V and
+with no carrier were added later (the section at the end). Left out as rows: supply power (set at tt), the second harmonic (a stretch row
 at tt) and the switch's turn-on share (listed as unmet); their figures are printed below.
 
 ## Figures at the crossings
@@ -373,3 +373,54 @@ decks: a second-order ENV response (natural frequency 1e8 rad/s, damping 0.5) wi
 15 mV carrier ripple read 169.5 mV overshoot and undershoot (theory 16.3 % of 1.04 V,
 169.5 mV) and settled in 82.0 ns both ways (the envelope's 82 ns); a first-order response
 of 60 ns, still 37 mV short after 200 ns, read 10000 (not settled) both ways.
+
+## The modulator at code 0 and with no carrier, and the drain's peak (D7, D3)
+
+Run: the clean-clone CI run of 2026-12-24 (commit 3d8f3fd), signoff/crossings.toml, mod at
+every point of its rows and stopped at every crossing; extracted core, every other block
+schematic. The modulator's project rows now run at the crossings too: mod_bandwidth_mid
+and mod_phase_margin_mid at 0.1625 and 0.8 V, mod_phase_margin_no_carrier at 0.26 and
+1.3 V with no carrier; every point met. release_state is the minimum-load release's state
+at the AC analyses' operating point (1 released, 0 load on); the bench fails a point whose
+state is not the whole IP's at the end of its transient (D4).
+
+| crossing | drain, V | bw_mhz | pm_deg | release_state |
+|---|---|---|---|---|
+| ff_hot_1v65 | 0.1625 | 11.16 | 112.6 | 0 |
+| ff_hot_1v65 | 0.26 | 17.79 | 104.0 | 0 |
+| ff_hot_1v65 | 0.8 | 133.47 | 82.5 | 0 |
+| ff_hot_1v65 | 1.3 | 146.71 | 95.0 | 0 |
+| ff_hot_1v65 | 0.26, no carrier | 30.49 | 68.3 | 0 |
+| ff_hot_1v65 | 1.3, no carrier | 27.58 | 60.1 | 0 |
+| ss_cold_1v95 | 0.1625 | 170.24 | 84.1 | 0 |
+| ss_cold_1v95 | 0.26 | 212.73 | 71.5 | 0 |
+| ss_cold_1v95 | 0.8 | 251.26 | 57.4 | 0 |
+| ss_cold_1v95 | 1.3 | 256.70 | 52.7 | 1 |
+| ss_cold_1v95 | 0.26, no carrier | 116.73 | 61.1 | 0 |
+| ss_cold_1v95 | 1.3, no carrier | 41.85 | 58.4 | 0 |
+| ff_rc_high | 0.1625 | 13.53 | 110.6 | 0 |
+| ff_rc_high | 0.26 | 25.67 | 97.4 | 0 |
+| ff_rc_high | 0.8 | 176.24 | 74.4 | 0 |
+| ff_rc_high | 1.3 | 199.00 | 71.4 | 1 |
+| ff_rc_high | 0.26, no carrier | 39.72 | 74.5 | 0 |
+| ff_rc_high | 1.3, no carrier | 22.07 | 62.6 | 0 |
+| ss_rc_low | 0.1625 | 46.58 | 92.3 | 0 |
+| ss_rc_low | 0.26 | 178.44 | 74.5 | 0 |
+| ss_rc_low | 0.8 | 231.46 | 63.9 | 0 |
+| ss_rc_low | 1.3 | 249.90 | 65.2 | 0 |
+| ss_rc_low | 0.26, no carrier | 119.90 | 59.6 | 0 |
+| ss_rc_low | 1.3, no carrier | 51.28 | 53.7 | 0 |
+
+At ff_hot_1v65, 0.1625 V the bandwidth first read 6.85 MHz against 10: the OTA's input
+pair ran out of drain headroom at the bottom of its input range there. Its bulk now sits on
+VDD (design/ota.sp; docs/failures.md): 11.16 MHz, the least of the rows' bandwidths at the
+crossings, and 52.7 deg at ss_cold_1v95, 1.3 V, their least phase margin (56.3 deg before
+the change).
+
+The stopped bench now starts with RFIN held high, so its first window is the carrier's
+return at ENV 1.3 V after a stop high (the modulator leaving idle through its soft start),
+and every peak is taken over the whole run: the drain's peak (row return_vdrain) is 1.25 to
+1.30 V over the crossings (1.304 V at ss_rc_low), the switch's drain-gate peak (stopped_vgd)
+2.56 to 3.03 V, the supply power at the end (stopped_carrier_power) 2.1 to 3.5 mW. The
+startup row reads 13.2 mV at ff_hot_1v65, ENV 1.3 V (12.96 mV in the run of the first
+table).

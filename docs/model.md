@@ -150,4 +150,9 @@ the README.
 `make phase-table` writes model/phase_table_tt.csv (50 ENV points, 0.26 to 1.3 V: phase
 relative to 1.3 V and the correction, its negative). `make model-records` runs the model
 bench at the four corners and the model at 50 ENV points at each: docs/model_records.md and
-docs/model_amam.png. Those are the model's figures, with the agreement above.
+docs/model_amam.png. Those are the model's figures, with the agreement above. The records
+and the table above are from the design before the clean ways out of idle and the OTA's
+bulk change (commit f79c806); model/params_tt.txt and model/phase_table_tt.csv were made
+again after them (`make model-params`, `make phase-table`, 2026-12-24), and the CI run of
+commit 3d8f3fd reads the model within 0.12 dB and 1.2 deg of the transistors at every
+corner (README). The records were not run again.
