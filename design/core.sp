@@ -46,7 +46,7 @@ XNBN NEU NA VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4
 * (two-level sweep deck at 0.26 and 1.3 V drain, extracted core, 2026-12-24). The amam
 * bench at ss_hot read 0.70 dB and 17.2 deg with these sizes and drv's wiring estimated,
 * and 0.62 dB and 18.0 deg with the chain drawn and the output's second-harmonic trap; 0.85 dB
-* at ss_cold (clean-clone CI run of 2026-12-24, extracted core).
+* at ss_cold (clean-clone CI run of 2026-12-24, commit f79c806, extracted core).
 * The earlier sizing, on the 1800 um switch: sized on the extracted core (drawn gate-drain fringe
 * included) with the network of net.sp, against AM-AM and AM-PM at every corner and the
 * output left at 0 V drain (the detector's idle level, which its first step must clear):

@@ -30,7 +30,7 @@ drawn); those of C1 to C7 name their runs.
 |---|---|---|---|
 | C1 | the output stage is hard-switched, not class E | project row `turn_on` (pa, every corner, at most 40 %); loss breakdown at tt and ss_hot (docs/class_e.md) | open: the stage was retuned on the extracted core and turns on at 62 % (tt) to 70 % (ss_hot) of its peak, from 95 to 99 % for the first cut extracted; turn-on loss at tt 12.1 to 6.0 mW; the row stands on signoff/pending after three recorded attempts (docs/class_e.md gives the bound and the trade) |
 | C2 | a carrier stopped high burns the switch | project rows `stopped_carrier_power` (RFIN held high 1 us, at most 10 mW) and `stopped_vgd`, every corner; planted fault `guard_wrong_node` | met: `stopped_carrier_power` 2.0 to 3.6 mW and `stopped_vgd` 1.7 to 2.9 V over the corners (clean-clone CI run of 2026-12-23, commit 6b70b28): the guard idles the modulator at once and opens the switch after the drain supply has discharged; the planted fault `guard_wrong_node` caught |
-| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | met: every locked row on the extracted core at every corner in the CI run of 2026-12-23 (Pout 11.16 dBm at ss_hot, supply power 119.1 mW at tt, AM-AM at most 0.76 dB, AM-PM at most 18.8 deg); the network was retuned once on the extracted core; the margins stay thin. With the carrier's whole path drawn (D1): every locked row met at every corner in the clean-clone CI run of 2026-12-24, Pout 11.07 dBm at ss_hot and supply power 119.7 mW at tt |
+| C3 | no margin left for extraction | the locked rows on the extracted core at every corner; each core net's extracted capacitance against its estimate (README) | met: every locked row on the extracted core at every corner in the CI run of 2026-12-23 (Pout 11.16 dBm at ss_hot, supply power 119.1 mW at tt, AM-AM at most 0.76 dB, AM-PM at most 18.8 deg); the network was retuned once on the extracted core; the margins stay thin. With the carrier's whole path drawn (D1): every locked row met at every corner in the clean-clone CI run of 2026-12-24 (commit f79c806), Pout 11.07 dBm at ss_hot and supply power 119.7 mW at tt (11.06 dBm and 119.8 mW in the CI run of commit 3d8f3fd) |
 | C4 | the detector's weakest corner has no mismatch run | the locked `det_step` (5 seeds) and a project row with 5 seeds at ss_hot | met: the least rise at ss_hot over five seeds is 46.6 mV (same CI run): in test idle the guard holds the switch gate low, so idle reads the detector's zero-signal level |
 | C5 | modulator offset at code 0 | project row with 5 seeds on the start-up bench's drain error at 0.26 V; the drain-accuracy budget (docs/accuracy.md) | met: offset at 0.26 V -1.4 to +1.0 mV over the corners (was -5.4 to +9.2); `startup_mismatch` 4.6 mV worst of five seeds (CI run); the budget in docs/accuracy.md closes at 19.6 mV for code 2 |
 | C6 | the clamp's slow edge becomes a stress case | project row `edge_vgd` (1 ns ENV edge to VDD, carrier running, every corner, at most 5.5 V); `envstep_vgd` (0.26 to 1.3 V and back at ff_cold) | met: peak drain-gate voltage 3.69 V at ff_cold (`edge_vgd`, CI run), 3.20 V on the full-scale step (`envstep_vgd`); `clamp_edge` closed |
