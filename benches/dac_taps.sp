@@ -22,7 +22,7 @@ vc2 c2_src 0 pwl(0 0 400n 0 401n {vdd})
 rc2 c2_src c2 100
 * test current: 10 uA drawn from VIN in the second half of each window
 itest vin 0 pwl(0 0 50n 0 51n 10u 98n 10u 99n 0 150n 0 151n 10u 198n 10u 199n 0 250n 0 251n 10u 298n 10u 299n 0 350n 0 351n 10u 398n 10u 399n 0 450n 0 451n 10u 498n 10u 499n 0 550n 0 551n 10u 598n 10u 599n 0 650n 0 651n 10u 698n 10u 699n 0 750n 0 751n 10u 798n 10u 799n 0)
-xdut vdd 0 vref env c0 c1 c2 test run vin idle dac
+xdut vdd 0 vref env c0 c1 c2 test run vin idle vdd dac
 .control
 set num_threads=1
 save v(vin) i(vvref)

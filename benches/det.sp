@@ -30,7 +30,7 @@ Rc1 c1s code1 50
 Vc2 c2s 0 pulse(0 {vdd} 420n 1n 1n 1u 2u)
 Rc2 c2s code2 50
 
-X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det vdd azodrainpa
 Rload rfout 0 50
 Cdet det 0 10p
 Rdet det 0 1meg

@@ -9,6 +9,8 @@ its run folder; this script reads that file and prints figures as `name = number
   amam   amam_err_db, ampm_deg over the drain-voltage windows of the envelope staircase
   det    v0..v8, min_step_mv, settle_mv over the idle window and the eight code windows
   top    steps_ok and each step's drain error over the sequencer's first three steps
+  wake   wake_ns: from EN's rise to the end of the last window of Pout outside 0.5 dB of its
+         final value (the window that ends as EN falls again, or the run's last)
 
 Columns read (the decks' let vectors): time; rfout, rfin (volts at those pins); vdrain
 (V(VDRAIN)); ifeed (feed-inductor current into the drain); swd, swg (the switch's drain and
@@ -271,11 +273,47 @@ def top_figures(data, vdd, vref, step, steps, tolerance, det_rise, read_window):
     return figures
 
 
+def wake_figures(data, freq, periods, vdd, band_db, margin):
+    """Wake-up time: from EN's rise through vdd/2 until Pout stays within band_db of its final value.
+
+    Pout is taken over windows of `periods` whole carrier periods, one period apart, from EN's
+    rise until EN falls through vdd/2 again (or the run ends); the final value is the last
+    window's. wake_ns runs from EN's rise to the end of the last window outside the band (a
+    window with no output is outside). At least `margin` seconds of windows inside the band
+    must follow it, or the run is too short to call its last window final.
+    """
+    time, vout, en = column(data, "time"), column(data, "rfout"), column(data, "en")
+    t_en = crossing(time, en, vdd / 2)
+    try:
+        t_last = crossing(time, en, vdd / 2, rising=False, after=t_en)
+    except MeasureError:
+        t_last = time[-1]
+    span = periods / freq
+    count = int(math.floor((t_last - t_en - span) * freq + 1e-6)) + 1
+    if count < 2:
+        raise MeasureError("EN is high too short a time for two windows")
+    ends = t_last - (count - 1 - np.arange(count)) / freq
+    powers = np.array([abs(phasor(time, vout, freq, end - span, periods)) ** 2 / (2 * R_LOAD) for end in ends])
+    final = powers[-1]
+    if final <= 0:
+        raise MeasureError("no output in the last window")
+    with np.errstate(divide="ignore"):
+        off = np.abs(10.0 * np.log10(powers / final))
+    outside = np.nonzero(~(off <= band_db))[0]
+    if not len(outside):
+        raise MeasureError("Pout is within the band from EN's rise on: no wake-up to time")
+    last = ends[outside[-1]]
+    if t_last - last < margin:
+        raise MeasureError(f"Pout settles {1e9 * (t_last - last):.1f} ns before EN falls or the run ends, under the "
+                           f"{1e9 * margin:.0f} ns that make its last window final")
+    return {"wake_ns": 1e9 * (last - t_en), "pout_final_dbm": dbm(final), "en_rise_ns": 1e9 * t_en}
+
+
 # ---------------------------------------------------------------- command line
 
 def _parser():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["pa", "amam", "det", "top"])
+    parser.add_argument("bench", choices=["pa", "amam", "det", "top", "wake"])
     parser.add_argument("data", help="wrdata file written by the bench")
     parser.add_argument("--freq", type=float, default=2.45e9, help="carrier, Hz")
     parser.add_argument("--periods", type=int, default=20, help="whole carrier periods a figure is taken over")
@@ -284,6 +322,8 @@ def _parser():
     parser.add_argument("--count", type=int, default=9, help="amam, det: windows (det: idle included)")
     parser.add_argument("--settle", type=float, default=10e-9, help="det: settling window, s")
     parser.add_argument("--steps", type=int, default=3, help="top: sequencer steps")
+    parser.add_argument("--band", type=float, default=0.5, help="wake: Pout's band about its final value, dB")
+    parser.add_argument("--margin", type=float, default=100e-9, help="wake: settled time before the run's end, s")
     return parser
 
 
@@ -306,6 +346,8 @@ def main(argv=None):
         elif args.bench == "top":
             figures = top_figures(data, _corner_value("vdd"), _corner_value("vref"), args.step, args.steps,
                                   0.020, 0.020, 10e-9)
+        elif args.bench == "wake":
+            figures = wake_figures(data, args.freq, args.periods, _corner_value("vdd"), args.band, args.margin)
         elif args.first is None:
             raise MeasureError(f"{args.bench} needs --first")
         elif args.bench == "amam":

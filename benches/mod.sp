@@ -56,10 +56,10 @@ RREF vrefs vref 100
 * IDLE low: active, driven through 1 kohm
 VIDL idl 0 0
 RIDL idl idle 1k
-XB vdd 0 ib ibdet bias
+XB vdd 0 ib ibdet vdd 0 bias
 * detector's bias input stand-in: 10 uA into a 20 kohm from VDD
 RDET vdd ibdet 20k
-XM vdd 0 vin idle vdrain fb ib vref 0 mod
+XM vdd 0 vin idle vdrain fb ib vref 0 vdd 0 mod
 * loop break: injection source in series from VDRAIN to FB
 VINJ fb vdrain dc 0 ac 0
 * estimated wire capacitance of VDRAIN to the PA
@@ -86,7 +86,7 @@ Rc0 logics code0 50
 Rc1 logics code1 50
 Rc2 logics code2 50
 Rrun logics run 50
-X1 vddpa 0 rfin envpa vrefpa testpa code0 code1 code2 run rfout det azodrainpa
+X1 vddpa 0 rfin envpa vrefpa testpa code0 code1 code2 run rfout det vddpa azodrainpa
 Rload rfout 0 50
 Cdetpa det 0 10p
 Rdetpa det 0 1meg

@@ -313,7 +313,7 @@ def drive(folder, header, cells, vdd, swd=None, name="drive"):
 Vdd vdd 0 {{vdd}}
 Vrf rfs 0 pulse(0 {{vdd}} {{tdel}} {{tedge}} {{tedge}} {{tper/2-tedge}} {{tper}})
 Rrf rfs rfin 50
-Xg vdd 0 rfin 0 ok gidle gstop guard
+Xg vdd 0 rfin 0 ok gidle gstop vdd 0 guard
 {source}
 Ib ibdet 0 10u
 X1 vdd 0 rfin ok swd rfout ibdet det core
@@ -417,11 +417,11 @@ def modulator(folder, header, cells, vdd, vref, r_load, mod_text):
 Vdd vdd 0 {{vdd}}
 Vref vrefs 0 {{vref}}
 Rref vrefs vref 100
-Xb vdd 0 ibota ibdet bias
+Xb vdd 0 ibota ibdet vdd 0 bias
 Ib vdd ibdet 10u
 Vin vin 0 dc 0.65 ac 1
 Vidle idle 0 0
-Xm vdd 0 vin idle vdrain vdrain ibota vref 0 mod
+Xm vdd 0 vin idle vdrain vdrain ibota vref 0 vdd 0 mod
 Rl vdrain 0 {r_load:.4g}
 .control
 set num_threads=1
@@ -472,7 +472,7 @@ Vin rfin 0 0
 Vok oks 0 {{vdd}}
 Rok oks ok 2k
 Vswd swd 0 1.3
-Xb vdd 0 ibota ibdet bias
+Xb vdd 0 ibota ibdet vdd 0 bias
 Iota vdd ibota 10u
 X1 vdd 0 rfin ok swd rfout ibdet det core
 Cdet det 0 10p
@@ -522,7 +522,7 @@ Rc0 logics code0 50
 Rc1 logics code1 50
 Rc2 logics code2 50
 Rrun logics run 50
-X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det vdd azodrainpa
 Rload rfout 0 50
 Cdet det 0 10p
 Rdet det 0 1meg

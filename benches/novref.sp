@@ -26,7 +26,7 @@ Rc1 logics code1 50
 Rc2 logics code2 50
 Rrun logics run 50
 
-X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det vdd azodrainpa
 Rload rfout 0 50
 Cdet det 0 10p
 Rdet det 0 1meg

@@ -36,7 +36,7 @@ aseq [drst dclk] [ddone drun dc2 dc1 dc0] seqlogic
 adac [dc0 dc1 dc2 drun] [code0 code1 code2 run] seqout
 .model seqout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det azodrainpa
+X1 vdd 0 rfin env vref test code0 code1 code2 run rfout det vdd azodrainpa
 Rload rfout 0 50
 Cdet det 0 10p
 Rdet det 0 1meg

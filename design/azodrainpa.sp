@@ -5,7 +5,8 @@
 * through kit buffers, as they would from the synthesised logic; TEST is a static pin.
 * Ports: VDD VSS supply; RFIN carrier in; ENV mission envelope; VREF 1.3 V DAC reference;
 * TEST mode (1: DAC drives the modulator); CODE0..2 RUN from the sequencer;
-* RFOUT 50 ohm output; DET detector DC output.
+* RFOUT 50 ohm output; DET detector DC output; EN enable (high: on; low: power-down, every
+* block off, the drain supply and RFOUT at 0 V, the switch gate low).
 .include core.sp
 .include guard.sp
 .include gate.sp
@@ -18,24 +19,32 @@
 .include sw.sp
 .include det.sp
 .include ota.sp
-.subckt azodrainpa VDD VSS RFIN ENV VREF TEST CODE0 CODE1 CODE2 RUN RFOUT DET
+.include detout.sp
+.subckt azodrainpa VDD VSS RFIN ENV VREF TEST CODE0 CODE1 CODE2 RUN RFOUT DET EN
 * Logic into the analog blocks: buf_2, the usual drive of a synthesised output; the
 * buffered nets are c0b, c1b, c2b and runb.
 Xbc0 CODE0 VSS VSS VDD VDD c0b sky130_fd_sc_hd__buf_2
 Xbc1 CODE1 VSS VSS VDD VDD c1b sky130_fd_sc_hd__buf_2
 Xbc2 CODE2 VSS VSS VDD VDD c2b sky130_fd_sc_hd__buf_2
 Xbrun RUN VSS VSS VDD VDD runb sky130_fd_sc_hd__buf_2
-Xbias VDD VSS ibota ibdet bias
+* EN through a kit buffer (eni) and a kit inverter (enb): the power-down nets of the
+* blocks, static levels
+Xben EN VSS VSS VDD VDD eni sky130_fd_sc_hd__buf_2
+Xbenb EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_2
+Xbias VDD VSS ibota ibdet eni enb bias
 * tidle: test mode with RUN low (the DAC's idle logic); it reaches the modulator's idle
 * input through the guard, with the carrier-loss trip (C2)
-Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin tidle dac
+Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin tidle eni dac
 * FB: the modulator senses the drain supply at the feed inductor (remote sense).
-Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF stop mod
+Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF stop eni enb mod
 * Carrier-loss guard (C2): a carrier stopped high, or tidle, idles the modulator at once
 * (idle) and, after a delay, takes ok low, which holds the driver's input low in the core's
 * carrier gate, so the switch opens once the drain supply has discharged through it.
-Xgrd VDD VSS RFIN tidle ok idle stop guard
-Xcore VDD VSS RFIN ok SWD RFOUT ibdet DET core
+Xgrd VDD VSS RFIN tidle ok idle stop eni enb guard
+Xcore VDD VSS RFIN ok SWD RFOUT ibdet detc core
+* the detector's output switch: open in power-down (the core's native follower would feed
+* the tester's load)
+Xdo VDD VSS detc DET eni enb detout
 Xnet SWD VDRAIN RFOUT VSS net
 * Estimated wiring of the undrawn top level: VDRAIN runs from the modulator to the feed
 * inductor (about 300 um of wide metal), RFOUT from the match to the pad.

@@ -20,8 +20,8 @@
 *
 * Ports: VDD VSS supplies; VREF 1.3 V reference (string only); ENV mission envelope;
 * C0 C1 C2 code, TEST, RUN logic inputs (0/VDD); VIN to the modulator's input divider;
-* IDLE logic output.
-.subckt dac VDD VSS VREF ENV C0 C1 C2 TEST RUN VIN IDLE
+* IDLE logic output; EN high enables the string (low: power-down, no current from VREF).
+.subckt dac VDD VSS VREF ENV C0 C1 C2 TEST RUN VIN IDLE EN
 *
 * ---- resistor string: eight separate units (matched; each its own mismatch draw)
 * w 2.85, l 8.05: about 1.06 kohm each at tt (0.89 kohm at res low, cold; 1.17 kohm at
@@ -36,7 +36,11 @@ XR5 T5 T4 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
 XR4 T4 T3 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
 XR3 T3 T2 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
 XR2 T2 T1 VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
-XR1 T1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+XR1 T1 SF VSS sky130_fd_pr__res_high_po w=2.85 l=8.05
+* Power-down switch under the string: W 100 (about 5 ohm at 1.65 V of gate drive, ss_cold;
+* 0.6 mV at code 0's tap, 0.06 % of the string). Open, the taps rest at VREF and the string
+* carries only the switch's leakage. Standard Vt: an lvt switch would leak more from VREF
+XSF SF EN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=114.5 ps=137.4
 * tap k is node Tk (T8 is VREF itself)
 *
 * ---- input inverters: complements of the code bits, buffered TEST and RUN

@@ -22,7 +22,14 @@
 * corners and crossings): the 50 % carrier is at least 0.13 below release and RFIN held
 * high at least 0.18 above the trip point. All three resistors are the same res_high_po
 * at one width, so the ratios hold over process and temperature.
-.subckt guard VDD VSS RFIN TIDLE OK IDLE STOP
+*
+* EN low (ENB high): power-down, taken as a trip: RUNOK falls, IDLE rises at once and OK
+* falls after the delay below, so a carrier running when EN falls is stopped as a stop high
+* is (the drain discharged through the switch before it opens). Inverter A's pull-down and
+* the missing-edge detector's resistor are cut, OKA is held high (TRIP low: nothing flows
+* in R3 from VDD) and M low (STOP low), so with RFIN running or held high the guard draws
+* only leakage. EN rising releases RUNOK; OK and IDLE follow the carrier as on a return.
+.subckt guard VDD VSS RFIN TIDLE OK IDLE STOP EN ENB
 *
 * Detector divider and filter (res_high_po, 325 ohm/sq, w 0.35: weff about 0.33 um)
 * R1 53.6 kohm, RFIN to X: a = R2||R3 / (R1 + R2||R3) = 0.56
@@ -39,19 +46,26 @@ XC X VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * Inverter A, X to OKA (high while the carrier runs): N 1 / P 4 at L 0.5. Its switching
 * point sets the threshold; at L 1 it spread about as much over the corners but crossed
 * so slowly at ss_cold (both devices in weak inversion) that release took 63 ns
-XAN OKA X VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAN OKA X AS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power-down: XAF (W 4 L 0.15, about 1 % of XAN's resistance in its switching range) cuts
+* the inverter's pull-down, whose crossing current with X near its threshold (RFIN held
+* high) would stay; XAU holds OKA high
+XAF AS EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XAU OKA EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XAP OKA X VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Inverter B, OKA to TRIP: minimum size, it drives only R3 and the NOR's two gates
 XBN TRIP OKA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBP TRIP OKA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 *
-* RUNOK = NOR of TRIP and TIDLE: high while the carrier runs and the test sequence is not
-* idle. N 1 each; P 4 each in series (the pull-up of a P 2 inverter); static while the
-* carrier runs
+* RUNOK = NOR of TRIP, TIDLE and ENB: high while the carrier runs, the test sequence is
+* not idle and the IP is enabled. N 1 each; P 6 each in series (three in series: about
+* the pull-up of a P 2 inverter); static while the carrier runs
 XCN1 RUNOK TRIP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCN2 RUNOK TIDLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCP1 CM TRIP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCP2 RUNOK TIDLE CM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCN3 RUNOK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP3 CE ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCP1 CM TRIP CE VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCP2 RUNOK TIDLE CM VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * IDLE = not RUNOK, to the modulator's idle input (a minimum inverter): N 1 / P 2
 XEN IDLE RUNOK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEP IDLE RUNOK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,7 +98,11 @@ XOP OK D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 * rose to 1.58 V first, stoplow at tt). A low time of about one whole period (a phase step
 * of the carrier) brings M near the threshold at ff_cold: the datasheet's limits of use.
 * RFIN held high (a stop high) keeps M at VSS: that stop is the slow path above
-XEC VDD M VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XEC EH M VSS sky130_fd_pr__res_high_po w=0.35 l=45
+* power-down: XEH (W 4, about 0.6 kohm against XEC's 45 kohm) cuts XEC, which would carry
+* about 40 uA with the carrier running; XEM holds M at VSS (STOP low) whatever RFIN does
+XEH EH ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEM M ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XER M RFIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCM M VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * E1: N 1.5 / P 3 (threshold near VDD/2), its output MB on E2's 8.4 um of gate; E2: P 8

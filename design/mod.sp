@@ -16,8 +16,14 @@
 * 2.2 mA, clamp, boost and release references 0.1 mA), 0.67 mA with the PA running (the
 * minimum load released); below 0.5 V drain the boost load adds up to 6 mA. The clamp
 * amplifier's tail (C6) adds 0.15 mA to both, the bias-present copy 10 uA.
-.subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF STOP
-XOTA VDD VSS INP INN OUT IB ota
+* EN low (ENB high): power-down. The bias block holds IB at VDD: the OTA, the clamp, the
+* boost and minimum loads and the bias-present copy carry nothing, so BOK falls and the
+* modulator idles (pass device off). The VB dividers and the clamp's reference divider are
+* cut, the input side's gate opens (ENV and VREF see no load), the drain is held at VSS
+* and every gate left by an off device is held (MLS, the clamp's output, the OTA's NX and
+* OUT). EN rising starts the modulator as at power-up: bias, BOK, release, soft start.
+.subckt mod VDD VSS VIN IDLE VDRAIN FB IB VREF STOP EN ENB
+XOTA VDD VSS INP INN OUT IB EN ENB ota
 *
 * Bias present (BOK): a copy of the OTA's 10 uA reference (W 4 L 0.5, the reference diode's
 * size) into 200 kohm (res_high_po) to VSS; BOK is low until the bias block has started.
@@ -49,8 +55,9 @@ XMI2P IDLEI IDLEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 * frequency. OTA input = 0.4 VIN + 0.6 VB: 0.26 to 0.77 V for VIN 0 to 1.3 V at VDD
 * 1.65 V, inside the lvt PMOS pair's range (R2). Each divider has its own VB, so the
 * input side sees nothing of VDRAIN except through the OTA, and VB is common mode.
-* Input side: VIN through an always-on gate (DTI), the same as the feedback side's
-XSIN VIN DTI VDD VSS VDD VSS tgate
+* Input side: VIN through a gate on while enabled (DTI), the same as the feedback side's;
+* open in power-down, so VIN (ENV through the DAC's mux) carries no current into VB1
+XSIN VIN DTI EN ENB VDD VSS tgate
 XRT1 DTI INN VSS sky130_fd_pr__res_high_po w=1 l=368
 XRB1 INN VB1 VSS sky130_fd_pr__res_high_po w=1 l=245
 XCT1 DTI INN sky130_fd_pr__cap_mim_m3_1 w=10 l=20
@@ -66,11 +73,15 @@ XRB2 INP VB2 VSS sky130_fd_pr__res_high_po w=1 l=245
 XCT2 DT INP sky130_fd_pr__cap_mim_m3_1 w=10 l=20
 XCB2 INP VB2 sky130_fd_pr__cap_mim_m3_1 w=10 l=17.5
 * VB1, VB2: about 0.49 V at VDD 1.8 V (0.45 V at 1.65 V), each 29.8 k + 10.2 k res_high_po from VDD
-* (45 uA, 7.6 kohm Thevenin, equal on both sides), MIM 2 pF to VSS
-XRVA1 VDD VB1 VSS sky130_fd_pr__res_high_po w=2 l=182.4
+* (45 uA, 7.6 kohm Thevenin, equal on both sides), MIM 2 pF to VSS. Each divider has its
+* own power-down switch at its top, W 20 (about 0.2 kohm, 0.7 % of the top arm; the same
+* on both sides, so the shift of about 1 mV is common mode): in power-down VB falls to VSS
+XVH1 VH1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XVH2 VH2 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+XRVA1 VH1 VB1 VSS sky130_fd_pr__res_high_po w=2 l=182.4
 XRVB1 VB1 VSS VSS sky130_fd_pr__res_high_po w=2 l=61.8
 XCVB1 VB1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33
-XRVA2 VDD VB2 VSS sky130_fd_pr__res_high_po w=2 l=182.4
+XRVA2 VH2 VB2 VSS sky130_fd_pr__res_high_po w=2 l=182.4
 XRVB2 VB2 VSS VSS sky130_fd_pr__res_high_po w=2 l=61.8
 XCVB2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 *
@@ -209,15 +220,27 @@ XRC1A VREF VRS VSS sky130_fd_pr__res_high_po w=0.35 l=146
 XRC1B VRS VC VSS sky130_fd_pr__res_high_po w=0.35 l=146
 XRSS VRS VRSS VSS sky130_fd_pr__res_high_po w=0.35 l=62
 * W 2: about 1.5 kohm, part of the idle divider
-XSSN VRSS IDLEI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRC2 VDD VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
-XRC3 VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=352
+XSSN VRSS IDLEI VCF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRC2 VC2 VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
+XRC3 VC VCF VSS sky130_fd_pr__res_high_po w=0.35 l=352
+* Power-down switches of the reference divider: XCF under XRC3 and the soft start's XSSN
+* (W 4, about 0.3 kohm: under 1 mV on VC in run and idle), XCH above XRC2 (W 1, against
+* 810 kohm). Open, nothing flows from VREF or VDD, and VC and VRS rest at VREF
+XCF VCF EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCH VC2 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XCVC 9 x 9 um MIM (about 0.16 pF): VC's time constant with the divider, about 25 ns. The
 * drain's rise after the release is set by INN's own time constant (the input divider with
 * the pair's gates), not by VC's: 300 ns after the release at ss_hot the drain read 1.2749 V
 * with a 12 x 12 um MIM (40 ns) and 1.2756 V with this one (stopped bench)
 XCVC VC VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-XCLA VDD VSS INN VC IB INN clamp
+XCLA VDD VSS INN VC IB INN ENB clamp
+*
+* Power-down holds. MLS to VSS (the release comparator's mirrors are off, and MLS is the
+* gate of its inverter); the drain supply to VSS: W 10, about 4 mA at 1.3 V, so a drain left
+* charged with no carrier (the minimum load off) falls within about 100 ns; with EN high
+* it carries only leakage. The pass device's leakage flows through it in power-down
+XMLP MLS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDP VDRAIN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
 .ends mod
 
 * tgate: divider transmission gate A-B, EN high = on. W 30 / 60: about 1.3 kohm at
@@ -247,7 +270,9 @@ XP A ENB B VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=20 ad=43.5 as=46.4 pd=220
 * is a flat gain gm RZ and O (MCL's gate) moves within a fraction of a nanosecond, while
 * the MIM keeps the DC gain that sets the clamp level; drain peak 1.47 to 1.48 V there,
 * settled without ringing (modulator alone, schematic).
-.subckt clamp VDD VSS IN REF IB X
+* ENB high (power-down): the bias block holds IB at VDD, the tail is off, and O (MCL's gate)
+* is held at VSS.
+.subckt clamp VDD VSS IN REF IB X ENB
 * tail W 60 L 0.5: 15 x the OTA's bias diode (W 4, 10 uA), 150 uA
 XMT CT IB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.4 pd=69 ps=83
 * pair, lvt, W 12 L 0.5: at W 24 the drain peaked 0.04 V lower, but its gate on INN
@@ -264,4 +289,6 @@ XRZ O OZ VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XCO OZ VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * sink W 10 L 0.15: mA at a volt of gate drive, to take the MIM's charge off INN
 XMCL X O VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.5 ps=23
+* power-down hold of O, minimum device (under 1 fF on O)
+XMOP O ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends clamp

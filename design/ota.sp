@@ -13,7 +13,10 @@
 * stage at L 0.15 against a mirror at L 0.5). Mismatch: 3.6 mV sigma at the drain at
 * 0.26 V and 3.9 mV at 0.1625 V, tt (it was 8.7 mV): the pair's and the mirror's shares
 * about equal. The runs behind these figures: the drain-accuracy budget.
-.subckt ota VDD VSS INP INN OUT IB
+* EN low (ENB high): power-down. The bias block holds IB at VDD, so every mirror here is
+* off; NX is held at VSS (the second stage off) and OUT at VDD (the replica and, through
+* the pass-gate switch, the pass device off).
+.subckt ota VDD VSS INP INN OUT IB EN ENB
 * Reference diode for IB, W 4 L 0.5 (10 uA); the modulator's other mirrors share it
 XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail, 29 x the reference: 0.25 mA at tt (0.15 mA at ss_cold). The first-stage current
@@ -72,4 +75,8 @@ XMP6 OUT IB VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=39.1 as=43.5 pd
 * margin it takes with no carrier is won back by the larger minimum load (mod.sp)
 XCC NX NZ sky130_fd_pr__cap_mim_m3_1 w=112 l=31
 XRZ NZ OUT VSS sky130_fd_pr__res_high_po w=1 l=4.4
+* Power-down holds, minimum devices: under 1 fF on NX (56 um2 of gate) and on OUT (the
+* pass gate's 3.5 pF)
+XMXD NX ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMOU OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ota

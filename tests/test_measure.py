@@ -254,6 +254,96 @@ def test_top_stuck_code():
     assert measure.top_figures(top_data(codes_ok=False), 1.8, 1.3, 80e-9, 3, 0.02, 0.02, 10e-9)["steps_ok"] < 3
 
 
+# ---------------------------------------------------------------- wake
+
+def wake_data(levels, t_en=10e-9, t_end=400e-9, vdd=1.8, t_off=None):
+    """RFOUT at the carrier with the amplitude of the last of `levels` (start, amplitude) that
+    has started; EN rises through vdd/2 at t_en and falls at t_off (1 ns ramps centred there)."""
+    time = uneven_time(t_end, step=5e-12)
+    amp = np.zeros_like(time)
+    for start, value in levels:
+        amp[time >= start] = value
+    en = vdd * np.clip((time - t_en) / 1e-9 + 0.5, 0, 1)
+    if t_off is not None:
+        en = np.minimum(en, vdd * np.clip((t_off - time) / 1e-9 + 0.5, 0, 1))
+    return {"time": time, "rfout": amp * np.cos(2 * math.pi * F * time), "en": en}
+
+
+def wake(data, periods=10, band=0.5, margin=50e-9):
+    return measure.wake_figures(data, F, periods, 1.8, band, margin)
+
+
+def test_wake_known_answer():
+    # off until 100 ns, 6 dB low until 250 ns, then final: the last window outside 0.5 dB
+    # ends where a window first holds under about 94 % of final amplitude, within a window
+    # (10 periods, 4.1 ns) after 250 ns; from EN's rise at 10 ns that is 240 to 244.1 ns
+    figures = wake(wake_data([(100e-9, 0.5), (250e-9, 1.0)]))
+    assert 240.0 <= figures["wake_ns"] <= 244.1
+    assert figures["pout_final_dbm"] == pytest.approx(10 * math.log10(1.0 / (2 * 50) / 1e-3), abs=0.01)
+    assert figures["en_rise_ns"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_wake_counts_from_en():
+    # the same output with EN rising 40 ns later reads 40 ns less
+    early = wake(wake_data([(100e-9, 0.5), (250e-9, 1.0)]))["wake_ns"]
+    late = wake(wake_data([(100e-9, 0.5), (250e-9, 1.0)], t_en=50e-9))["wake_ns"]
+    assert early - late == pytest.approx(40.0, abs=0.05)
+
+
+def test_wake_overshoot_counts():
+    # 1.2 times the final amplitude (1.6 dB over) until 200 ns is outside the band too
+    figures = wake(wake_data([(50e-9, 1.2), (200e-9, 1.0)]))
+    assert 190.0 <= figures["wake_ns"] <= 194.1
+
+
+def test_wake_inside_band_is_settled():
+    # 0.3 dB low until 200 ns is inside the 0.5 dB band: settled from the output's start
+    figures = wake(wake_data([(50e-9, 10 ** (-0.3 / 20)), (200e-9, 1.0)]))
+    assert 40.0 <= figures["wake_ns"] <= 44.1
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.1), (1.1, 0.5)])
+def test_wake_last_excursion_either_order(order):
+    # two excursions, large and small in either order: the later one ends the wake-up
+    figures = wake(wake_data([(50e-9, order[0]), (120e-9, 1.0), (200e-9, order[1]), (260e-9, 1.0)]))
+    assert 250.0 <= figures["wake_ns"] <= 254.1
+
+
+def test_wake_final_is_before_en_falls():
+    # EN falls at 350 ns and the output drops 6 dB at 360 ns: the final window ends at 350 ns
+    figures = wake(wake_data([(100e-9, 0.5), (250e-9, 1.0), (360e-9, 0.5)], t_off=350e-9))
+    assert 240.0 <= figures["wake_ns"] <= 244.1
+    assert figures["pout_final_dbm"] == pytest.approx(10 * math.log10(1.0 / (2 * 50) / 1e-3), abs=0.01)
+    # without the fall the drop at 360 ns is the final value, and Pout settles to it 40 ns
+    # before the run's end, under the 50 ns margin: no figure
+    with pytest.raises(measure.MeasureError):
+        wake(wake_data([(100e-9, 0.5), (250e-9, 1.0), (360e-9, 0.5)]))
+
+
+def test_wake_unsettled_run_fails():
+    with pytest.raises(measure.MeasureError):
+        wake(wake_data([(100e-9, 0.5), (380e-9, 1.0)]))
+
+
+def test_wake_no_output_fails():
+    with pytest.raises(measure.MeasureError):
+        wake(wake_data([]))
+
+
+def test_wake_needs_en_rise():
+    data = wake_data([(100e-9, 1.0)])
+    data["en"] = 1.8 - data["en"]
+    with pytest.raises(measure.MeasureError):
+        wake(data)
+
+
+def test_wake_needs_en_column(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    data = wake_data([(100e-9, 1.0)])
+    del data["en"]
+    assert measure.main(["wake", str(write(tmp_path / "wake.dat", data))]) == 1
+
+
 # ---------------------------------------------------------------- inputs that must fail
 
 def test_missing_file_fails(tmp_path, monkeypatch):

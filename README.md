@@ -52,11 +52,12 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | core | design/core.sp, layout/core.py | gate, drv, drv_last, sw, two gate-drain neutralisers (18.5 and 16 um MIMs, one per gate edge), det; ports VDD VSS RFIN OK SWD RFOUT IBDET DET; drawn by the layout script (about 126 x 98 um) |
 | network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm) whose shunt is a second-harmonic trap (series L-C to VSS at 4.9 GHz); inductors of Q 15 with their series R |
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
-| bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors |
+| detector's output switch | design/detout.sp | transmission gate (N 20 / P 40) between the core's DET and the pin, open in power-down, where the detector's native follower would feed the tester's load |
+| bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors; in power-down every branch cut and both outputs held at VDD |
 | OTA | design/ota.sp | two-stage, lvt PMOS pair (bulk on VDD), Miller cap with nulling resistor |
 | modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 2.2 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, soft start on the clamp's reference when leaving idle, idle held until the bias is present, stop load for a carrier stopping low (kicked on by STOP, fading over about 110 ns), remote sense FB |
 | test DAC | design/dac.sp | eight res_high_po units, one lvt transmission gate a tap, DAC/ENV mux, idle logic |
-| top | design/azodrainpa.sp | all blocks and the network; the sequencer's outputs enter through sky130_fd_sc_hd__buf_2 |
+| top | design/azodrainpa.sp | all blocks and the network; the sequencer's outputs enter through sky130_fd_sc_hd__buf_2, EN through a buf_2 and an inv_2 (the blocks' power-down nets) |
 | sequencer | rtl/seq.sv | reset (asynchronous assert, two-flop release), codes 0..7 one a TCLK rise, run, done |
 
 ## Ports and modes
@@ -71,6 +72,7 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
 | CODE0..2, RUN | in | the sequencer's outputs (rtl/seq.sv), through kit buffers |
 | RFOUT | out | 50 ohm RF output |
 | DET | out | detector DC output, for a 10 pF, 1 Mohm tester input |
+| EN | in | 1: on; 0: power-down (every block off, at most 5 uA from VDD and VREF; rows pdown_current, pdown_current_high); every bench but pdown and wake ties it to VDD |
 
 Mission mode (TEST low): V(VDRAIN) follows ENV with unity gain. Test mode (TEST high): after
 reset the sequencer raises RUN with code 0 and steps the code on each TCLK rise; the drain
@@ -85,6 +87,21 @@ code 0 the release is the plain code-0 step. A carrier stopping low is a step of
 load from the PA's current to the minimum load: the guard's missing-edge detector (STOP)
 kicks a stop load on within about 1 ns, and it fades over about 110 ns. Rows
 return_vdrain, powerup_vdrain and stoplow_vdrain hold the drain's peak at 1.45 V (D3).
+
+Power-down (EN low): the bias block cuts its start-up and its branches and holds its
+outputs at VDD, so every mirror fed from them is off (OTA, clamp amplifier, boost and
+minimum loads, the detector); the modulator idles (its bias-present detect falls), its VB
+dividers and clamp-reference divider are cut and its input gate opens, the drain supply is
+held at VSS; the DAC string's switch opens (no current from VREF); the guard takes EN low as
+a trip (the modulator idles at once, OK falls 10 to 22 ns later, so a carrier running as EN
+falls is stopped as a stop high is), and its detector and missing-edge detector are cut;
+the detector's output switch opens. Every gate that an off block leaves is held. What
+remains is leakage: at ss_hot, 3.7 uA in an operating point split by block (a dev run
+of the pdown deck with a 0 V source in each block's VDD, 2026-12-24), the modulator's
+2.6 uA is mostly the pass device's (1600 um of PMOS at 125 C, sunk by the drain's hold) and
+the core's 1.0 uA the driver chain's and neutralisers' off devices; the rows' figures are
+the transients'. EN rising starts the IP as power-up does (bias, bias-present delay, soft
+start): rows wake_time, wake_vdrain and wake_vgd.
 
 ## Results
 

@@ -45,6 +45,7 @@ phase against the envelope, and its phase table feeds the phase path's predistor
 | TEST | in | 1: the test DAC drives the modulator; 0: ENV does |
 | RFOUT | out | 50 ohm RF output |
 | DET | out | detector DC output, for a 10 pF, 1 Mohm tester input |
+| EN | in | enable: 1 on; 0 power-down, every block off and at most 5 uA from VDD and VREF together |
 
 ## Modes
 
@@ -62,8 +63,15 @@ phase against the envelope, and its phase table feeds the phase path's predistor
   the modulator at once and holds the gate low 10 to 22 ns later, once the drain supply has
   discharged through the switch, until the carrier returns (about 12 to 32 ns after it
   does).
+- **Power-down** (EN low): bias, OTA, modulator, clamp, detector, guard and driver are off
+  and the DAC string draws nothing from VREF; the drain supply and RFOUT rest at 0 V and the
+  switch gate low, with RFIN running or held and ENV at any level; every gate an off block
+  leaves is held. EN falling with the carrier running is taken as a stop high: the modulator
+  idles at once, the drain discharges through the switch and the switch gate is held low
+  10 to 22 ns later. EN rising starts the IP as power-up does: the bias block starts, the
+  modulator leaves idle through its soft start.
 - **Leaving idle** (the carrier's return after a stop high, RUN rising in test mode,
-  power-up): the modulator waits for its bias (about 50 ns after the bias block has
+  power-up, EN rising): the modulator waits for its bias (about 50 ns after the bias block has
   started) and leaves idle through a soft start: the drain rises from about code 0's level
   to ENV's without overshoot (rows return_vdrain and powerup_vdrain), over about 150 to
   300 ns at ENV 1.3 V; at code 0 the release is the plain code-0 step.
@@ -179,7 +187,10 @@ Each PNG is made by a script in the project from the run named in its title.
 
 ## Production test with the sequencer and the detector
 
-1. Supply VDD and VREF (1.3 V), hold TEST high and RSTN low, start the carrier on RFIN.
+1. Supply VDD and VREF (1.3 V) with EN low, TEST high and RSTN low, and start the carrier on
+   RFIN: the current from VDD and VREF together is at most 5 uA (rows pdown_current and
+   pdown_current_high; at 27 C it reads well under 1 uA on typical silicon), and DET rests
+   at the tester's level. Raise EN; the IP is ready about 0.4 us later (row wake_time).
 2. Read DET: the idle level (drain idled at 0 V).
 3. Release RSTN away from a TCLK edge; clock TCLK at up to 12.5 MHz. From the second rise
    after the release, each rise steps the code: read DET in the last 10 ns of each 80 ns
@@ -223,6 +234,14 @@ whole-circuit bench (top) runs its first three steps on the transistors.
   then pulls it to about 8 mV) the drain stays at -0.02 to 0.05 V over the corners and
   RFOUT carries only the drive's feedthrough (0.12 to 0.19 V peak-to-peak into 50 ohm; row
   novref_vdrain, bench novref).
+- **Power-down current**: at most 5 uA from VDD and VREF together at every corner (rows
+  pdown_current and pdown_current_high), nearly all of it leakage of the modulator's pass
+  device (1600 um of PMOS, off) and of the driver chain's off devices, so it grows steeply
+  with temperature on fast silicon: at the crossings, 5.0 uA at ff, 1.8 V, 27 C (res and
+  cap high) and 0.20 mA at ff, 1.65 V, 125 C, and 0.11 to 0.12 uA at the two slow ones
+  (the pdown bench at the settings of signoff/crossings.toml, extracted core, dev runs of
+  2026-12-24: no crossings row holds it). A radio that must sleep on under
+  5 uA at high temperature on fast silicon needs VDD switched off ahead of the IP.
 - **Drain voltage**: ENV above 1.3 V is clamped at 1.45 V; a 1 ns ENV edge to VDD keeps the
   switch's drain-gate voltage under 5.5 V (row edge_vgd). 5.5 V is the project's limit until
   a rating of the kit is cited.
