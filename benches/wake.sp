@@ -6,9 +6,10 @@
 * to ENV's level. EN falls again at toff with the carrier still running, and the run ends
 * 100 ns later. benches/measure.py wake gives wake_ns, from EN's rise through VDD/2 to the
 * end of the last 10-period window of Pout outside 0.5 dB of the window that ends as EN
-* falls (Pout's final value), and pout_final_dbm. The drain still rises about 2 % in the
-* 100 ns before toff at ss_cold (the soft start's tail; wake-up there 342 ns): the final
-* window's Pout is within about 0.05 dB of the settled value (dev runs, extracted core,
+* falls (Pout's final value), and pout_final_dbm. The drain is still rising slowly then (the
+* soft start's tail: 1.2893 V mean at 500 ns, 1.2914 V at 600 ns at ss_hot, against 1.2966 V
+* in the pa bench): that window's Pout is 0.08 dB under the pa bench's at ss_hot (10.985
+* against 11.064 dBm), which moves the wake-up time by a few ns (dev runs, extracted core,
 * 2026-12-24). Over the whole run: vdrain_peak_v, the drain supply's peak; vgd_peak_v, the
 * switch's peak drain-gate voltage, the entry into power-down included. At the end:
 * vdrain_off_v and swg_off_v, the drain supply's and the switch gate's largest |V| over the
