@@ -97,6 +97,8 @@ plots: deps rtl layout
 	$(PYTHON) tools/plots.py switch build/signoff/plots_pa/spec/pa/tt docs/switch_waveforms.png
 	$(PYTHON) tools/plots.py det build/signoff/plots_det/spec/det/tt docs/det_staircase.png
 	$(PYTHON) tools/plots.py mod build/signoff/plots_mod/spec/mod/tt_vdrain_1.3 docs/mod_loop.png
+	-signoff sim signoff/azodrainpa.toml wake --corner tt --out build/signoff/plots_wake
+	$(PYTHON) tools/plots.py wake build/signoff/plots_wake/spec/wake/tt docs/wake.png
 
 clean:
 	rm -rf build

@@ -39,7 +39,12 @@ Rdet det 0 1meg
 .save v(x1.swd) v(x1.xcore.swg) v(x1.vdrain) v(x1.stop) v(x1.xmod.dg) v(x1.xmod.pg) i(vdd)
 .control
 set num_threads=1
-tran 20p $&tend 0 20p
+* steps of at most 200 ps: the carrier's edges are the source's breakpoints and ngspice's
+* error control sets the steps between them, and after the stop they grow. Against steps of
+* at most 20 ps at ss_cold: vdrain_peak_v 1.3883 against 1.3883 V, vgd_peak_v 2.8353
+* against 2.8317 V, vdrain_run_v 1.2889 against 1.2885 V, in 43 against 63 s (dev runs,
+* extracted core, 2026-12-24)
+tran 20p $&tend 0 200p
 write stoplow.raw
 * sentinels: a failed measure fails the rows
 let vpk = 1000

@@ -55,9 +55,14 @@ Rdet det 0 1meg
 .save v(x1.swd) v(x1.xcore.swg) v(x1.vdrain) i(vdd) i(vref)
 .control
 set num_threads=1
-* steps of at most 20 ps throughout: the turn-off peak reads within 0.5 % of a 5 ps run
-* (tt, the first output stage: 4.78 against 4.80 V) at a fifth of its time
-tran 20p $&tend 0 20p
+* steps of at most 200 ps: the carrier's edges are the source's breakpoints and ngspice's
+* error control sets the steps between them; in the stopped state, static, the steps grow.
+* Against steps of at most 20 ps (themselves within 0.5 % of a 5 ps run on the turn-off
+* peak), every figure at ss_hot moved by under 0.1 % (vgd_stop_v 2.3774 against 2.3761 V,
+* vdrain_peak_v 1.2424 against 1.2426 V, stopped_mw 2.38557 against 2.38557 mW, trip_ns
+* 42.235 against 42.209) in half the time (66 against 125 s; dev runs, extracted core,
+* 2026-12-24)
+tran 20p $&tend 0 200p
 * sentinels: a failed measure fails the rows
 let idd_run = 1
 let iref_run = 1

@@ -5,6 +5,8 @@
   plots.py det DET_RUN_FOLDER OUT.png      the detector's staircase, idle then codes 0..7 (det.dat)
   plots.py mod MOD_RUN_FOLDER OUT.png      the modulator's loop gain and closed-loop response
                                            (mod_lg.dat, mod_cl.dat)
+  plots.py wake WAKE_RUN_FOLDER OUT.png    wake-up from power-down: drain supply and Pout over
+                                           10-period windows against time (wake.dat)
 
 Each plot's title names the run folder it was read from. A missing or garbled file ends the
 script non-zero (benches/measure.py reads the waveforms).
@@ -85,13 +87,32 @@ def mod(folder, out):
     fig.tight_layout(); fig.savefig(out, dpi=80)
 
 
+def wake(folder, out):
+    data = measure.read_wrdata(os.path.join(folder, "wake.dat"))
+    time, vout = measure.column(data, "time"), measure.column(data, "rfout")
+    span = 10 / FREQ
+    ends = np.arange(time[0] + span, time[-1], 1 / FREQ)
+    pout = [abs(measure.phasor(time, vout, FREQ, end - span, 10)) ** 2 / (2 * measure.R_LOAD) for end in ends]
+    pout_dbm = 10 * np.log10(np.maximum(pout, 1e-12) / 1e-3)
+    plt = _plt()
+    fig, ax = plt.subplots(figsize=(6, 3))
+    ax.plot(time * 1e9, measure.column(data, "en"), label="EN", color="tab:gray")
+    ax.plot(time * 1e9, measure.column(data, "vdrain"), label="V(VDRAIN)")
+    ax.set_xlabel("time, ns"); ax.set_ylabel("V"); ax.grid(True, alpha=0.3); ax.legend(fontsize=7, loc="upper left")
+    ax2 = ax.twinx()
+    ax2.plot(ends * 1e9, pout_dbm, color="tab:red", label="Pout, 10 periods")
+    ax2.set_ylim(-20, 16); ax2.set_ylabel("Pout, dBm (red)")
+    ax.set_title(f"wake-up from power-down and back, carrier and ENV 1.3 V present ({_label(folder)})", fontsize=7)
+    fig.tight_layout(); fig.savefig(out, dpi=80)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] not in ("switch", "det", "mod"):
+    if len(argv) != 3 or argv[0] not in ("switch", "det", "mod", "wake"):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        {"switch": switch, "det": det, "mod": mod}[argv[0]](argv[1], argv[2])
+        {"switch": switch, "det": det, "mod": mod, "wake": wake}[argv[0]](argv[1], argv[2])
     except measure.MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
