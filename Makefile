@@ -4,6 +4,7 @@
 #                each configuration in signoff/, and the list of open items
 #   make bench B=pa C=ss_hot [AT=vdrain=0.26]   one bench at one corner while designing
 #   make flow    the sequencer through the stock OpenROAD flow (build/flow), with its figures
+#   make load-pull  the load-mismatch characterisation: the datasheet's table and docs/load_pout.png
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-params phase-table model-records plots
+.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-params phase-table model-records plots load-pull
 
 all: rtl layout
 
@@ -97,6 +98,17 @@ plots: deps rtl layout
 	$(PYTHON) tools/plots.py switch build/signoff/plots_pa/spec/pa/tt docs/switch_waveforms.png
 	$(PYTHON) tools/plots.py det build/signoff/plots_det/spec/det/tt docs/det_staircase.png
 	$(PYTHON) tools/plots.py mod build/signoff/plots_mod/spec/mod/tt_vdrain_1.3 docs/mod_loop.png
+
+# Load mismatch (benches/load.sp), characterisation and not rows: 2:1 VSWR at eight phases
+# of the reflection at RFOUT at tt and ss_hot (16 runs), and the rows' 3:1 sweep at ff_cold
+# (8 runs), three runs at once. A row missed at 3:1 ends that signoff sim non-zero: the
+# runs are read for their figures, and tools/load_pull.py fails on any that is missing.
+LOAD_PHASES := 0,45,90,135,180,225,270,315
+load-pull: deps rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	signoff sim signoff/azodrainpa.toml load --corner tt,ss_hot -j 3 --at vswr=2 --at phase=$(LOAD_PHASES) --out build/signoff/load_2to1
+	-signoff sim signoff/azodrainpa.toml load --corner ff_cold -j 3 --at vswr=3 --at phase=$(LOAD_PHASES) --out build/signoff/load_3to1
+	$(PYTHON) tools/load_pull.py build/signoff/load_2to1 build/signoff/load_3to1 --write docs/datasheet.md --plot docs/load_pout.png
 
 clean:
 	rm -rf build

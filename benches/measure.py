@@ -6,6 +6,8 @@ its run folder; this script reads that file and prints figures as `name = number
 
   pa     pout_dbm, de_pct, ptot_mw, h2_rej_db over whole carrier cycles at the end of the run,
          and turnon_pct: V(SWD) where SWG rises through VDD/2, over that cycle's V(SWD) peak
+  load   pout_dbm, de_pct, ptot_mw, vdrain_v over whole carrier cycles at the end of the run,
+         into a 50 ohm line ended in a resistor, and the reflection at RFOUT read back
   amam   amam_err_db, ampm_deg over the drain-voltage windows of the envelope staircase
   det    v0..v8, min_step_mv, settle_mv over the idle window and the eight code windows
   top    steps_ok and each step's drain error over the sequencer's first three steps
@@ -13,7 +15,8 @@ its run folder; this script reads that file and prints figures as `name = number
 Columns read (the decks' let vectors): time; rfout, rfin (volts at those pins); vdrain
 (V(VDRAIN)); ifeed (feed-inductor current into the drain); swd, swg (the switch's drain and
 gate); idd, iref (branch currents of
-the VDD and VREF sources, ngspice's sign); det; run, code0..code2 (the sequencer's outputs
+the VDD and VREF sources, ngspice's sign); vload, rload, tdline (the load bench: the voltage
+on the line's end resistor, that resistor and the line's delay, both constant); det; run, code0..code2 (the sequencer's outputs
 after the IP's kit buffers).
 
 Fundamentals and harmonics are Fourier sums over whole carrier periods of the waveform
@@ -144,11 +147,7 @@ def pa_figures(data, freq, periods, vdd, vref):
     first = phasor(time, vout, freq, t0, periods, 1)
     second = phasor(time, vout, freq, t0, periods, 2)
     pout = abs(first) ** 2 / (2 * R_LOAD)
-    pdrain = mean(time, column(data, "vdrain") * column(data, "ifeed"), t0, t1)
-    if pdrain <= 0:
-        raise MeasureError(f"drain power {pdrain:g} W is not positive: is I(feed) measured into the drain?")
-    # Supply sources: ngspice's branch current flows into the + node, so power drawn is -V I.
-    ptot = -vdd * mean(time, column(data, "idd"), t0, t1) - vref * mean(time, column(data, "iref"), t0, t1)
+    pdrain, ptot = supply_powers(data, time, t0, t1, vdd, vref)
     figures = {
         "pout_dbm": dbm(pout),
         "de_pct": 100.0 * pout / pdrain,
@@ -159,6 +158,57 @@ def pa_figures(data, freq, periods, vdd, vref):
         "turnon_pct": turnon_pct(time, column(data, "swd"), column(data, "swg"), vdd, freq, t0, periods),
     }
     return figures
+
+
+def supply_powers(data, time, t0, t1, vdd, vref):
+    """The drain's DC power (V(VDRAIN) times the feed's current) and the supplies' (VDD, VREF), W."""
+    pdrain = mean(time, column(data, "vdrain") * column(data, "ifeed"), t0, t1)
+    if pdrain <= 0:
+        raise MeasureError(f"drain power {pdrain:g} W is not positive: is I(feed) measured into the drain?")
+    # Supply sources: ngspice's branch current flows into the + node, so power drawn is -V I.
+    ptot = -vdd * mean(time, column(data, "idd"), t0, t1) - vref * mean(time, column(data, "iref"), t0, t1)
+    return pdrain, ptot
+
+
+def constant(data, name):
+    """A column that holds one positive value throughout (a bench's parameter written beside its waves)."""
+    values = column(data, name)
+    value = float(values[0])
+    if not value > 0 or np.any(np.abs(values - value) > 1e-9 * value):
+        raise MeasureError(f"column {name!r} is not one positive constant")
+    return value
+
+
+def load_figures(data, freq, periods, vdd, vref, z0=R_LOAD):
+    """Carrier power into a lossless line of impedance z0 ended in a resistor, efficiency,
+    supply power and the reflection at the line's input, over the last whole periods.
+
+    The line is lossless, so the carrier power leaving RFOUT is the end resistor's:
+    |V_load|^2 / (2 R). The forward wave at RFOUT is V+ = V_load e^(j w td) / (1 + G_load)
+    with G_load = (R - z0) / (R + z0); the reflection there is (V_rfout - V+) / V+, with
+    phasors of v(t) = Re(V e^(j w t)).
+    """
+    time = column(data, "time")
+    t1 = time[-1]
+    t0 = t1 - periods / freq
+    rload, tdline = constant(data, "rload"), constant(data, "tdline")
+    v_load = phasor(time, column(data, "vload"), freq, t0, periods)
+    v_in = phasor(time, column(data, "rfout"), freq, t0, periods)
+    if abs(v_load) == 0:
+        raise MeasureError("no carrier on the load")
+    pout = abs(v_load) ** 2 / (2 * rload)
+    forward = v_load * np.exp(2j * math.pi * freq * tdline) / (1 + (rload - z0) / (rload + z0))
+    gamma = (v_in - forward) / forward
+    pdrain, ptot = supply_powers(data, time, t0, t1, vdd, vref)
+    return {
+        "pout_dbm": dbm(pout),
+        "de_pct": 100.0 * pout / pdrain,
+        "ptot_mw": 1e3 * ptot,
+        "vdrain_v": mean(time, column(data, "vdrain"), t0, t1),
+        "pdrain_mw": 1e3 * pdrain,
+        "gamma_mag": float(abs(gamma)),
+        "gamma_deg": float(np.angle(gamma, deg=True)) % 360.0,
+    }
 
 
 def turnon_pct(time, swd, swg, vdd, freq, t0, periods):
@@ -275,7 +325,7 @@ def top_figures(data, vdd, vref, step, steps, tolerance, det_rise, read_window):
 
 def _parser():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("bench", choices=["pa", "amam", "det", "top"])
+    parser.add_argument("bench", choices=["pa", "load", "amam", "det", "top"])
     parser.add_argument("data", help="wrdata file written by the bench")
     parser.add_argument("--freq", type=float, default=2.45e9, help="carrier, Hz")
     parser.add_argument("--periods", type=int, default=20, help="whole carrier periods a figure is taken over")
@@ -303,6 +353,8 @@ def main(argv=None):
         data = read_wrdata(args.data)
         if args.bench == "pa":
             figures = pa_figures(data, args.freq, args.periods, _corner_value("vdd"), _corner_value("vref"))
+        elif args.bench == "load":
+            figures = load_figures(data, args.freq, args.periods, _corner_value("vdd"), _corner_value("vref"))
         elif args.bench == "top":
             figures = top_figures(data, _corner_value("vdd"), _corner_value("vref"), args.step, args.steps,
                                   0.020, 0.020, 10e-9)

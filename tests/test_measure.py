@@ -136,6 +136,101 @@ def test_pa_turn_on_needs_its_columns():
         measure.pa_figures(data, F, 20, 1.8, 1.3)
 
 
+# ---------------------------------------------------------------- load
+
+def load_data(vswr=3.0, phase=90.0, forward=1.0, ifeed=0.03, vd=1.3, idd=0.05, iref=1e-4, t_end=30 * T):
+    """A 50 ohm line ended in 50 vswr ohm, 180 - phase/2 degrees of the carrier long, with a
+    forward wave of the given amplitude at its input: the voltages at both ends in closed form."""
+    time = uneven_time(t_end)
+    rload = 50.0 * vswr
+    gamma_load = (rload - 50) / (rload + 50)
+    theta = math.radians(180 - phase / 2)
+    w = 2 * math.pi * F
+    gamma_in = gamma_load * np.exp(-2j * theta)
+    v_in = forward * (1 + gamma_in)
+    v_load = forward * np.exp(-1j * theta) * (1 + gamma_load)
+    return {
+        "time": time,
+        "rfout": np.real(v_in * np.exp(1j * w * time)),
+        "vload": np.real(v_load * np.exp(1j * w * time)) + 0.02 * np.cos(3 * w * time),
+        "vdrain": np.full_like(time, vd),
+        "ifeed": np.full_like(time, ifeed) * (1 + 0.5 * np.sin(w * time)),
+        "idd": np.full_like(time, -idd),
+        "iref": np.full_like(time, -iref),
+        "rload": np.full_like(time, rload),
+        "tdline": np.full_like(time, theta / w),
+    }
+
+
+@pytest.mark.parametrize("phase", [0.0, 45.0, 90.0, 180.0, 270.0, 315.0])
+def test_load_known_answer(phase):
+    got = measure.load_figures(load_data(phase=phase), F, 20, 1.8, 1.3)
+    # |V+|^2 (1 - |G|^2) / (2 Z0): 1 / 100 * 0.75 W at 3:1, whatever the phase
+    pout = 0.75 / 100
+    assert got["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
+    assert got["de_pct"] == pytest.approx(100 * pout / (1.3 * 0.03), rel=1e-3)
+    assert got["ptot_mw"] == pytest.approx(1e3 * (1.8 * 0.05 + 1.3 * 1e-4), rel=1e-6)
+    assert got["vdrain_v"] == pytest.approx(1.3, rel=1e-9)
+    assert got["gamma_mag"] == pytest.approx(0.5, abs=1e-3)
+    assert (got["gamma_deg"] - phase + 180) % 360 - 180 == pytest.approx(0, abs=0.2)
+
+
+def test_load_inductive_and_capacitive_are_told_apart():
+    assert measure.load_figures(load_data(phase=90), F, 20, 1.8, 1.3)["gamma_deg"] == pytest.approx(90, abs=0.2)
+    assert measure.load_figures(load_data(phase=270), F, 20, 1.8, 1.3)["gamma_deg"] == pytest.approx(270, abs=0.2)
+
+
+def test_load_factor_of_two_amplitude_is_six_db():
+    one = measure.load_figures(load_data(forward=1.0), F, 20, 1.8, 1.3)["pout_dbm"]
+    two = measure.load_figures(load_data(forward=2.0), F, 20, 1.8, 1.3)["pout_dbm"]
+    assert two - one == pytest.approx(6.02, abs=0.02)
+
+
+def test_load_power_is_the_end_resistors():
+    # 2:1 into 100 ohm: |1 + 1/3|^2 / 200 W, against 1/100 (1 - 1/9) W from the waves
+    got = measure.load_figures(load_data(vswr=2.0, phase=0.0), F, 20, 1.8, 1.3)
+    assert got["pout_dbm"] == pytest.approx(10 * math.log10(1e3 * (8 / 9) / 100), abs=0.01)
+    assert got["gamma_mag"] == pytest.approx(1 / 3, abs=1e-3)
+
+
+def test_load_sign_of_drain_current_matters():
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(load_data(ifeed=-0.03), F, 20, 1.8, 1.3)
+
+
+def test_load_needs_its_constant_columns():
+    data = load_data()
+    data["rload"][10] *= 2
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(data, F, 20, 1.8, 1.3)
+    data = load_data()
+    data["tdline"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(data, F, 20, 1.8, 1.3)
+    data = load_data()
+    del data["vload"]
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(data, F, 20, 1.8, 1.3)
+
+
+def test_load_run_too_short():
+    with pytest.raises(measure.MeasureError):
+        measure.load_figures(load_data(t_end=10 * T), F, 20, 1.8, 1.3)
+
+
+def test_load_command_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.3")
+    path = write(tmp_path / "load.dat", load_data())
+    assert measure.main(["load", str(path)]) == 0
+    assert "pout_dbm = 8.75" in capsys.readouterr().out
+    lines = path.read_text().split("\n")
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    assert measure.main(["load", str(path)]) == 1
+    assert measure.main(["load", str(tmp_path / "absent.dat")]) == 1
+
+
 # ---------------------------------------------------------------- amam
 
 def amam_data(levels, window=30 * T):
