@@ -104,11 +104,14 @@ plots: deps rtl layout
 # (8 runs), three runs at once. A row missed at 3:1 ends that signoff sim non-zero: the
 # runs are read for their figures, and tools/load_pull.py fails on any that is missing.
 LOAD_PHASES := 0,45,90,135,180,225,270,315
+# the commit of the runs, taken as the recipe is expanded (before the first run)
+LOAD_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain design benches layout signoff rtl), with uncommitted changes)
 load-pull: deps rtl layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	signoff sim signoff/azodrainpa.toml load --corner tt,ss_hot -j 3 --at vswr=2 --at phase=$(LOAD_PHASES) --out build/signoff/load_2to1
 	-signoff sim signoff/azodrainpa.toml load --corner ff_cold -j 3 --at vswr=3 --at phase=$(LOAD_PHASES) --out build/signoff/load_3to1
-	$(PYTHON) tools/load_pull.py build/signoff/load_2to1 build/signoff/load_3to1 --write docs/datasheet.md --plot docs/load_pout.png
+	$(PYTHON) tools/load_pull.py build/signoff/load_2to1 build/signoff/load_3to1 --commit "$(LOAD_COMMIT)" \
+	  --write docs/datasheet.md --plot docs/load_pout.png
 
 clean:
 	rm -rf build

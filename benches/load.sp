@@ -22,9 +22,11 @@
 * Run length: the run starts from the operating point, as pa does, with no carrier; when the
 * carrier starts the drain supply sags (to about 1.03 V at ss_hot) and the modulator brings it
 * back within about 90 ns at ss_hot, 50 ns at ff_cold. 100 ns of steps of at most 5 ps take
-* about 50 s. Against pa's 120 ns of 2 ps steps, at 2:1, phases 0 and 180, ss_hot, Pout
-* moved by at most 0.013 dB and the peaks by at most 0.05 % (signoff sim of this bench with
-* tend and tmax as parameters, extracted core, 2026-12-24); at 50 ns, 0.16 dB and 1.5 %.
+* 46 to 61 s. Against pa's 120 ns of 2 ps steps, Pout moved by at most 0.014 dB and the
+* peaks by at most 0.11 % (3:1 at 0, 90, 180 and 270 deg at ff_cold; 2:1 at 0 and 180 deg at
+* ss_hot, 180 and 270 deg at tt; signoff sim of this bench, the 100 ns runs at commit
+* d0985d1, the longer ones with tend and tmax as parameters on the same circuit, extracted
+* core, 2026-12-24); 50 ns of 2 ps steps fell 0.16 dB and 1.5 % short at ss_hot.
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3 vswr=2 phase=0
 * tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own

@@ -5,7 +5,8 @@ Reads signoff sim's run folders of the load bench (benches/load.sp): each folder
 OUT/spec/load/ is one run at one corner, VSWR and phase. From each it takes the parameters
 that signoff set in the run's deck (run.sp), the figures that the deck and its post script
 printed as `name = number` (run.log, post.log), and the run's date (its log's time, UTC);
-the view of the core comes from the sim's netlists/core.spice, the commit from git.
+the view of the core comes from the sim's netlists/core.spice, the commit from --commit
+(make load-pull takes it before the runs) or else from git.
 
     python3 tools/load_pull.py OUT [OUT ...] --write docs/datasheet.md --plot docs/load_pout.png
 
@@ -117,7 +118,7 @@ def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "design", "benches", "layout", "signoff", "tools"],
+        dirty = subprocess.run(["git", "status", "--porcelain", "design", "benches", "layout", "signoff", "rtl"],
                                cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise TableError(f"git: {error}") from None
@@ -163,7 +164,7 @@ def plot(sweeps, views, dates, head, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5, 3))
+    fig, ax = plt.subplots(figsize=(5, 3.2))
     for key in sorted(sweeps, key=lambda key: (key[1], key[0])):
         runs = sweeps[key]
         ax.plot(PHASES + [360], [runs[float(p)]["pout_dbm"] for p in PHASES + [0]], marker="o",
@@ -173,9 +174,12 @@ def plot(sweeps, views, dates, head, out):
     ax.set_ylabel("Pout, dBm")
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
-    runs = "; ".join(describe(key, views, dates) for key in sorted(sweeps, key=lambda key: (key[1], key[0])))
-    ax.set_title(f"Pout into a mismatched load, ENV 1.3 V: signoff sim of the load bench,\n"
-                 f"commit {head}; {runs}", fontsize=6)
+    keys = sorted(sweeps, key=lambda key: (key[1], key[0]))
+    seen = sorted(set().union(*(views[key] for key in keys)))
+    days = sorted(set().union(*(dates[key] for key in keys)))
+    ax.set_title("Pout into a mismatched load, ENV 1.3 V\n"
+                 f"signoff sim of the load bench, commit {head}, {', '.join(seen)}, {', '.join(days)}\n"
+                 + ", ".join(f"{key[0]} {key[1]:g}:1" for key in keys), fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
 
@@ -185,10 +189,12 @@ def main(argv=None):
     parser.add_argument("outs", nargs="+", help="signoff sim --out folders of the load bench")
     parser.add_argument("--write", help="the document whose load-table section is replaced")
     parser.add_argument("--plot", help="PNG of Pout against the load's phase")
+    parser.add_argument("--commit", help="the commit the runs were made at (default: git's HEAD now, "
+                        "marked where the design, benches or configuration differ from it)")
     args = parser.parse_args(argv)
     try:
         sweeps, views, dates = collect(args.outs)
-        head = commit()
+        head = args.commit or commit()
         text = table(sweeps, views, dates, head)
         if args.write:
             write_section(args.write, text)

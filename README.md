@@ -273,6 +273,19 @@ about 13 times slower than the schematic core on the sweep deck.
   and setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate (OpenSTA on
   the routed netlist and its SPEF).
 
+## Load mismatch
+
+The bench `load` (benches/load.sp) is the pa bench's set-up into a lossless 50 ohm line
+ended in 50 VSWR ohm, the line's length setting the phase of the reflection at RFOUT
+(parameters vswr and phase; figures Pout, drain efficiency, supply power, the drain supply's
+mean and the switch's peak drain-source and drain-gate voltages). Its rows load_vds_3to1
+and load_vgd_3to1 hold the switch at 3:1, eight phases, ff_cold, to 10.5 and 5.5 V (eight
+runs, shared by both rows); `make load-pull` runs 2:1 at tt and ss_hot with that sweep and
+writes the datasheet's section Load mismatch and docs/load_pout.png. In its runs (signoff
+sim of the load bench, commit d0985d1, extracted core, 2026-12-24) the switch's peaks at
+3:1 at ff_cold are at most 3.76 V (180 deg), and at 2:1 Pout is 9.79 to 11.16 dBm at
+ss_hot and supply power up to 138.7 mW at tt: the locked rows hold at 50 ohm only.
+
 ## Set-up and the two commands
 
 A machine needs: ngspice 45 built with XSPICE d_cosim, Icarus Verilog 13, KLayout's Python

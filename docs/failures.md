@@ -95,3 +95,4 @@ extracted.
 - mod, the soft start's first cuts: with VC held at the tap of a 0 V drain in idle, the detector's code-0 window after idle did not settle (det at tt: code 0 read 0.388 V against 0.438 V before, least rise 9.9 mV against 20, settle 10.1 mV against 1; signoff sim, extracted core). Cause: the replica's target below 0 V put the OTA's output at its rail, and at about 0.3 V of common mode the clamp amplifier holds INN about 60 mV under its reference (its pair's drain headroom), so after the release INN stayed under code 0's tap for the whole window. With VC 70 mV above code 0's tap at 1.8 V, tt read 0.440 V and 62.2 mV, but at ss_hot (1.65 V, where the margin is 45 mV) the least rise was 34.3 mV and the settle 2.72 mV. Fix: VC's idle level about 0.11 V above code 0's tap at 1.65 V (XRSS 62 um): 46.1 mV and 0.76 mV at ss_hot, 61.6 mV and 0.27 mV at tt (det).
 - mod, power-up with the carrier and ENV present (D3): the drain supply rose to 1.68 V (powerup deck, tt, VDD ramped in 100 ns). Cause: the guard released the modulator at about 1.5 V of VDD, about 60 ns before the bias block had started, so the OTA and the clamp had no bias, the pass gate sat low and the drain followed VDD. Fix: the modulator stays idle until a copy of the OTA's reference carries current (BOK). Released the moment BOK crossed, the pass gate still sat near the OTA's unsettled output and the drain jumped to 0.6 V before the soft start (tt); BOK now rises about 50 ns after the bias (XCBK) (powerup bench, rows powerup_vdrain and powerup_vgd). Open, in no row: at the release the drain still steps to about 0.48 V and falls back to 0.38 V before the soft start's rise at ss_hot (the CI run's powerup waveform, commit 3d8f3fd), under ENV's level.
 - mod, a carrier stopping low at ENV 1.3 V (D3): the drain supply rose to 1.67 V (stoplow deck, tt). Cause: the PA's 35 mA vanish within about 2 ns when the switch stops, and the loop turns the pass device off through the OTA's second-stage load (0.37 mA into the pass gate): the pass gate rose 0.3 V in 5 ns and the drain ran up toward VDD. Twice the bypass read 1.59 V and three times the second-stage current 1.63 V (dev variants, tt): neither is enough. Fix: the guard's missing-edge detector raises STOP about 1 ns after RFIN stops low, and a stop load (XMDL) kicked on through a MIM takes the PA's place and fades over about 110 ns, so the loop sees a slow fall of its load (stoplow bench, row stoplow_vdrain). On the way (stoplow, signoff sim, extracted core): the detector's PMOS charging device at L 2 raised STOP 2.4 ns after the stop (drain 1.58 V at tt), at L 0.5 its delay spread 0.65 to 1.84 ns over the corners (drain 1.448 V at ss_cold); a 45 kohm res_high_po in its place, with larger inverters, brings ss_cold to 1.26 ns (a bench of the guard alone). XMDL at W 80 only matched the PA's current at ss_hot (1.42 V); W 110. STOP falling at once as the carrier returned kicked XMDL's gate to -0.95 V, past its diode's hold (2.25 V across its gate and drain), and it stood at -0.25 V 100 ns later, so the next stop's kick was smaller; STOP now falls over several ns (E2's N 0.42) and a 10 kohm reset holds DG at VSS while the carrier runs. After the fade, as the minimum load returns, the drain dips to about 1.1 V at ff_cold and ss_cold with no carrier running, and recovers within about 50 ns.
+- load bench: at 3:1, 270 deg, ff_cold, the run stopped at 8.26 ns with a time step too small (signoff sim of the load bench, extracted core, 2026-12-24), and the deck's peaks then read 0 V from the short run. Cause: the line's delay was a whole fraction (1/8) of the carrier period, so the breakpoints that the line sets one delay after the carrier's edges met the pulse's own; 0.1 ps more line (0.18 deg of the reflection's phase) let the same run through. Fix: the line 0.1 ps longer at every phase, and a run that stops short keeps the deck's sentinels and writes no waveforms, so its rows fail.
