@@ -226,7 +226,8 @@ Figures from `signoff sim` of the load bench (benches/load.sp) at commit d0985d1
 
 ![load](load_pout.png)
 
-What the runs show (the runs of the table):
+What the runs show (the runs of the table; the 50 ohm figures are the pa bench's in the
+clean-clone CI run of commit 3d8f3fd, extracted core, the electrical characteristics above):
 
 - **Switch stress**: at 3:1 at ff_cold the switch's peak drain-source voltage is 2.63 to
   3.76 V and its drain-gate voltage 2.63 to 3.76 V, highest at 135 to 180 deg (loads of
