@@ -98,3 +98,4 @@ extracted.
 - power-down (first cut, every block's bias cut and the drain held at VSS): the supply current with EN low was 1.16 uA at tt with the carrier running (1.0 uA with RFIN held high) against the design target of 1 uA, and 4.78 uA at ss_hot against the 5 uA row (pdown bench, extracted core, 2026-12-24). Cause: with its bias off the detector's native devices still conduct at 0 V of gate drive, so its hold node rose to about 0.74 V and the native output follower fed the tester's 1 Mohm from VDD: 0.78 uA at tt (an operating point split by block). Fix: a transmission gate between the core's DET and the pin (design/detout.sp), open in power-down: 0.38 uA at tt and 3.85 uA at ss_hot, where what remains is the pass device's and the driver chain's leakage.
 - pdown bench, RFIN held high: the supply current's mean read -0.019 uA at ss_cold (into VDD) over the 20 ns from 20 ns after the carrier stopped (dev run). Cause: the charge that the stop moves returns to VDD over tens of ns (19 nA 20 to 40 ns after the stop, 2 nA 40 to 80 ns after, under 0.5 nA later). Fix: the window starts 60 ns after the stop, and the rows pdown_current and pdown_current_high have a floor of -10 nA, so an unsettled window fails.
 - planted faults: the patches net_feed_r and stop_reset_node no longer applied with `git apply` (a comment beside the feed's R, and then the guard's power-down devices beside the reset device, changed their context lines). Fix: both regenerated from the design as it stands; every patch in tests/faults passed `git apply --check` on it.
+- load bench: at 3:1, 270 deg, ff_cold, the run stopped at 8.26 ns with a time step too small (signoff sim of the load bench, extracted core, 2026-12-24), and the deck's peaks then read 0 V from the short run. Cause: the line's delay was a whole fraction (1/8) of the carrier period, so the breakpoints that the line sets one delay after the carrier's edges met the pulse's own; 0.1 ps more line (0.18 deg of the reflection's phase) let the same run through. Fix: the line 0.1 ps longer at every phase, and a run that stops short keeps the deck's sentinels and writes no waveforms, so its rows fail.
