@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-params phase-table model-records plots
+.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-runs model-params phase-table model-tables model-records plots
 
 all: rtl layout
 
@@ -66,21 +66,35 @@ pending:
 test: unit signoff pending
 
 # The real-number model (model/). Its parameters come from the model bench's block runs at
-# a corner; model/params_tt.txt (the typical corner's, read by the sequencer's bench) and the
-# phase table are generated here and committed. The records too long for CI run the model at
-# 50 envelope points at every corner: docs/model_records.md and its plot.
+# each corner; model/params_C.txt (tt's is read by the sequencer's bench) and the phase
+# tables model/phase_table_C.csv (read by the phase bench at corner C) are generated here
+# and committed: `make model-tables` makes all of them again from fresh model bench runs.
+# model-runs runs the model bench at the four corners, at most three side by side (about
+# 10 CPU-minutes a corner); model-params copies each run's parameter file, phase-table
+# writes each corner's table from it. The records too long for CI run the model at 50
+# envelope points at every corner: docs/model_records.md and its plot.
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
-model-params: deps rtl layout
-	signoff sim signoff/azodrainpa.toml model --corner tt --out build/signoff/model_tt
-	cp build/signoff/model_tt/spec/model/tt/params.txt model/params_tt.txt
+MODEL_JOBS ?= 3
+model-runs: deps rtl layout
+	mkdir -p build
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(MODEL_JOBS) -I CORNER sh -c \
+	  'signoff sim signoff/azodrainpa.toml model --corner CORNER --out build/signoff/model_CORNER \
+	     > build/model_CORNER.log 2>&1 || { echo "model bench failed at CORNER: build/model_CORNER.log" >&2; exit 1; }'
+
+model-params: model-runs
+	for c in $(MODEL_CORNERS); do \
+	  cp build/signoff/model_$$c/spec/model/$$c/params.txt model/params_$$c.txt || exit 1; \
+	done
 
 phase-table:
-	$(PYTHON) tools/model_sweep.py table model/params_tt.txt model/phase_table_tt.csv
-
-model-records: deps rtl layout
 	for c in $(MODEL_CORNERS); do \
-	  signoff sim signoff/azodrainpa.toml model --corner $$c --out build/signoff/model_$$c > build/model_$$c.log 2>&1 & \
-	done; wait
+	  $(PYTHON) tools/model_sweep.py table model/params_$$c.txt model/phase_table_$$c.csv || exit 1; \
+	done
+
+model-tables: model-params
+	$(MAKE) phase-table
+
+model-records: model-runs
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
 	$(PYTHON) tools/model_sweep.py records docs/model_records.md \
 	  $(foreach c,$(MODEL_CORNERS),build/signoff/model_$(c)/spec/model/$(c)/params.txt) --plot docs/model_amam.png
