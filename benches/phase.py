@@ -57,8 +57,15 @@ TPER = 1.0 / FREQ
 TEDGE = 30e-12          # RFIN's 0/VDD edges, as in the pa and amam benches
 TDEL = 0.1e-9           # the carrier's first edge: off the 1 ns grid of ENV's breakpoints
 ENV_LEVELS = [0.26, 0.52, 0.78, 1.04, 1.3]
-FIRST_END = 50e-9       # the first level's end: the IP's start-up and the 0.26 V level
-LEVEL = 26e-9           # each later level
+# The drain settles slowly after the IP's start-up. At ss_hot (a run of this bench with a
+# 100 ns first level and 45 ns levels, extracted core, 2026-12-24; drain and phase over the
+# 10 periods ending there) the drain read 247.0 mV 42 ns into the first level, 258.8 mV at
+# 74 ns and 260.1 mV at 93 ns, and the output phase lay 1.1 and 0.1 deg from its value at
+# 93 ns; 18 ns into a later level the phase lay up to 0.3 deg from its value 38 ns in.
+# With a 50 ns first level and 26 ns levels (tried first) the residual read 1.73 deg at
+# ss_hot, where that long run read 0.87.
+FIRST_END = 80e-9       # the first level's end: the IP's start-up and the 0.26 V level
+LEVEL = 32e-9           # each later level
 RAMP = 1e-9             # ENV's steps
 TT_SWITCH = 7e-9        # the tt table's correction starts this long before a level's end
 PERIODS = 10            # whole carrier periods a window
