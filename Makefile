@@ -71,7 +71,8 @@ test: unit signoff pending
 # and committed: `make model-tables` makes all of them again from fresh model bench runs.
 # model-runs runs the model bench at the four corners, at most three side by side (about
 # 10 CPU-minutes a corner); model-params copies each run's parameter file, phase-table
-# writes each corner's table from it. The records too long for CI run the model at 50
+# writes each corner's table from it (the model at 50 points in Icarus, about 2.3 minutes a
+# corner, one after another). The records too long for CI run the model at 50
 # envelope points at every corner: docs/model_records.md and its plot.
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_JOBS ?= 3

@@ -262,8 +262,27 @@ about 13 times slower than the schematic core on the sweep deck.
   numbers. The command bench `model` (benches/model.py) makes every parameter from block
   runs at the corner, runs the whole IP for the transistors' Pout and phases, and prints the
   model's error: rows model_pout (locked), model_phase and model_pout_floor. The phase
-  table is model/phase_table_tt.csv (`make phase-table`); records too long for CI (50 ENV
-  points at every corner) are `make model-records` (docs/model_records.md).
+  tables are model/phase_table_C.csv, one a corner, from that corner's parameters
+  model/params_C.txt (`make model-tables` makes all of them again from fresh model bench
+  runs); records too long for CI (50 ENV points at every corner) are `make model-records`
+  (docs/model_records.md).
+- **Phase bench** (`phase`, benches/phase.py, a command bench, since its carrier depends on
+  the table of the corner it runs at): the whole IP in mission mode over an ENV staircase
+  (0.26, 0.52, 0.78, 1.04, 1.3 V; 80 ns for start-up and the first level, 32 ns each
+  after), RFIN a 0/VDD carrier with 30 ps edges through 50 ohm from a PWL source whose
+  edges carry the table's correction at each level, from the level's step, as the polar
+  transmitter's phase path would add it. The output phase is RFOUT's fundamental less the
+  uncorrected carrier's. `ampm_residual_deg` is the spread of the corrected phases with the
+  corner's own table (project row ampm_residual, at most 3 deg at every corner);
+  `ampm_residual_tt_table_deg`, unbounded, the spread with the tt table applied at that
+  corner, in the same run (the last 7 ns of each level): what one table for every corner
+  leaves; `ampm_uncorrected_deg`, the output phase less the correction, the stage's own
+  AM-PM in the same run. In `signoff sim signoff/azodrainpa.toml phase --corner C`
+  (extracted core, 2026-12-24, commit 736fd4f) the residual read 0.63, 0.96, 1.39 and
+  0.42 deg at tt, ss_hot, ss_cold and ff_cold, with the tt table 0.64, 7.71, 8.27 and
+  3.10 deg, against the stage's own 10.5, 17.6, 4.8 and 6.8 deg; most of what remains is
+  the model's phase error at the lower levels (row model_phase). One run took 3.4 to 3.8
+  CPU-minutes, its transient 198 to 219 s.
 - **Sequencer's bench** (`seq`, benches/seq.py): benches/seq_tb.sv checks the sequencer
   around the model in test mode (one code a TCLK rise, RUN, DONE, code 7 held, DET rising at
   every step) and prints `failures`; benches/seq_reset_tb.sv asserts reset at power-up and

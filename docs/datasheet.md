@@ -167,8 +167,9 @@ Each PNG is made by a script in the project from the run named in its title.
   model at 50 ENV points (`make model-records`, tools/model_sweep.py; docs/model_records.md
   holds AM-AM and AM-PM and docs/model.md the model's agreement with the transistors).
   ![model](model_amam.png)
-- The phase table at tt: model/phase_table_tt.csv (`make phase-table`): phase against ENV,
-  relative to 1.3 V, and the correction, its negative.
+- The phase tables, one a corner: model/phase_table_C.csv (`make model-tables`): phase
+  against ENV, relative to 1.3 V, and the correction, its negative; the phase bench applies
+  each on the transistors (row ampm_residual, README).
 - The switch's drain and gate over two carrier cycles at 1.3 V drain, tt, extracted core
   (`make plots`: the pa bench). ![switch](switch_waveforms.png)
 - The detector's staircase at tt, extracted core: idle, then codes 0 to 7, 80 ns each
