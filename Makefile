@@ -70,7 +70,7 @@ test: unit signoff pending
 # tables model/phase_table_C.csv (read by the phase bench at corner C) are generated here
 # and committed: `make model-tables` makes all of them again from fresh model bench runs.
 # model-runs runs the model bench at the four corners, at most three side by side (about
-# 10 CPU-minutes a corner); model-params copies each run's parameter file, phase-table
+# 4 CPU-minutes a corner, 8 min 13 s of wall time for all four on 2026-12-24); model-params copies each run's parameter file, phase-table
 # writes each corner's table from it (the model at 50 points in Icarus, about 2.3 minutes a
 # corner, one after another). The records too long for CI run the model at 50
 # envelope points at every corner: docs/model_records.md and its plot.
