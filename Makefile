@@ -70,10 +70,11 @@ test: unit signoff pending
 # tables model/phase_table_C.csv (read by the phase bench at corner C) are generated here
 # and committed: `make model-tables` makes all of them again from fresh model bench runs.
 # model-runs runs the model bench at the four corners, at most three side by side (about
-# 4 CPU-minutes a corner, 8 min 13 s of wall time for all four on 2026-12-24); model-params copies each run's parameter file, phase-table
-# writes each corner's table from it (the model at 50 points in Icarus, about 2.3 minutes a
-# corner, one after another). The records too long for CI run the model at 50
-# envelope points at every corner: docs/model_records.md and its plot.
+# 4 CPU-minutes a corner; 8 min 13 s of wall time for all four, 2026-12-24); model-params
+# copies each run's parameter file, phase-table writes each corner's table from it (the
+# model at 50 points in Icarus, about 2.3 minutes a corner, one after another). The records
+# too long for CI run the model at 50 envelope points at every corner: docs/model_records.md
+# and its plot.
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_JOBS ?= 3
 model-runs: deps rtl layout
