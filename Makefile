@@ -12,11 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 B ?= top
 C ?= tt
 
-<<<<<<< HEAD
-.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-params phase-table model-records plots load-pull
-=======
-.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-runs model-params phase-table model-tables model-records plots
->>>>>>> phasetab
+.PHONY: all deps rtl layout main test unit signoff pending bench flow clean model-runs model-params phase-table model-tables model-records plots load-pull
 
 all: rtl layout
 
