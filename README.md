@@ -39,8 +39,11 @@ near zero: docs/class_e.md gives the trade, its figures and what was tried.
                              │ neutralisers (DRVO, NEU) ──MIM──▶ SWD      │
                              │                   det ◀── Cc ◀─────────────┼── RFOUT ◀── net: L0 C0 + match ◀── SWD
                              └──────────────────────┬─────────────────────┘     (50 ohm load)
-                                                    DET (DC pin)
+                                                    DET (DC pin, through the detector's output switch)
 ```
+
+EN (not drawn above) enables every block: low, the bias, the modulator, the DAC string, the
+guard and the detector's output switch are off (power-down).
 
 | block | file | what it is |
 |---|---|---|
