@@ -424,3 +424,22 @@ and every peak is taken over the whole run: the drain's peak (row return_vdrain)
 2.56 to 3.03 V, the supply power at the end (stopped_carrier_power) 2.1 to 3.5 mW. The
 startup row reads 13.2 mV at ff_hot_1v65, ENV 1.3 V (12.96 mV in the run of the first
 table).
+
+## Power-down current at the crossings (not a row)
+
+The rows pdown_current and pdown_current_high hold the power-down current (EN low, VDD and
+VREF together) to 5 uA at the four corners. At the crossings it was run only as a check:
+the pdown bench at the settings of signoff/crossings.toml, extracted core, dev runs of
+2026-12-24 on the design with the detector's output switch. The crossings configuration has
+no pdown bench, and no row holds these figures.
+
+| crossing | carrier running, uA | RFIN held high, uA | drain supply, mV |
+|---|---|---|---|
+| ff_hot_1v65 | 203.5 | 203.5 | 16.3 |
+| ss_cold_1v95 | 0.119 | 0.0007 | 0.00004 |
+| ff_rc_high | 4.98 | 4.83 | 0.23 |
+| ss_rc_low | 0.110 | 0.0085 | 0.0005 |
+
+Nearly all of it at the fast crossings is the modulator's pass device (1600 um of PMOS, L
+0.15, off) leaking into the drain supply's hold: the drain sits at 16 mV on the hold's
+resistance at ff, 1.65 V, 125 C. The datasheet's limits of use give these figures.
