@@ -321,8 +321,8 @@ mean and the switch's peak drain-source and drain-gate voltages). Its rows load_
 and load_vgd_3to1 hold the switch at 3:1, eight phases, ff_cold, to 10.5 and 5.5 V (eight
 runs, shared by both rows); `make load-pull` runs 2:1 at tt and ss_hot with that sweep and
 writes the datasheet's section Load mismatch and docs/load_pout.png. In its runs (signoff
-sim of the load bench, commit 2d6a9bc, extracted core, 2026-12-24; the same figures at
-d0985d1) the switch's peaks at 3:1 at ff_cold are at most 3.76 V (180 deg), and at 2:1
+sim of the load bench, commit 2e7e673, the design with the power-down pin, extracted
+core, 2026-12-24) the switch's peaks at 3:1 at ff_cold are at most 3.76 V (180 deg), and at 2:1
 Pout is 9.79 to 11.16 dBm at ss_hot and supply power up to 138.7 mW at tt: the locked rows
 hold at 50 ohm only.
 
