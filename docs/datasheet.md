@@ -187,6 +187,11 @@ Each PNG is made by a script in the project from the run named in its title.
   (`make plots`: the det bench, nominal devices). ![det](det_staircase.png)
 - The modulator's loop gain and closed-loop response at tt, 1.3 V drain, carrier on
   (`make plots`: the mod bench). ![mod](mod_loop.png)
+- Wake-up from power-down and the return to it, tt, extracted core, carrier and ENV at
+  1.3 V present: EN, the drain supply and Pout over 10-period windows (`make plots`: the wake
+  bench). ![wake](wake.png)
+- Pout against the load's reflection phase at 2:1 (tt, ss_hot) and 3:1 (ff_cold): the
+  section Load mismatch.
 - The drawn core (layout/render.py). ![layout](core_layout.png)
 
 ## Load mismatch
