@@ -30,6 +30,11 @@ azodrainpa mod bench: supply modulator closed-loop bandwidth and loop phase marg
 * point of the azodrainpa and crossings configurations the other state did not hold: an
 * operating point started in it came back to X1's (dev runs, 2026-12-24).
 .include ../design/azodrainpa.sp
+* ngspice's default sparse solver for this bench: with KLU (the configurations' solver) the
+* transient's operating point at ss_cold, 0.26 V failed gmin and source stepping and came
+* from ngspice's transient fallback; with the sparse solver it converges (dev runs,
+* 2026-12-24)
+.option sparse
 .param vdrain=1.3
 .param carrier=1
 * tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own

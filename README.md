@@ -55,7 +55,7 @@ guard and the detector's output switch are off (power-down).
 | core | design/core.sp, layout/core.py | gate, drv, drv_last, sw, two gate-drain neutralisers (18.5 and 16 um MIMs, one per gate edge), det; ports VDD VSS RFIN OK SWD RFOUT IBDET DET; drawn by the layout script (about 126 x 98 um) |
 | network | design/net.sp | finite DC feed inductor (1.86 nH), series L0-C0, L-match to 50 ohm (R_E about 40 ohm) whose shunt is a second-harmonic trap (series L-C to VSS at 4.9 GHz); inductors of Q 15 with their series R |
 | detector | design/det.sp | MIM-coupled (14 um) native follower rectifier at 10 uA with replica bias, hold cap, native follower |
-| detector's output switch | design/detout.sp | transmission gate (N 20 / P 40) between the core's DET and the pin, open in power-down, where the detector's native follower would feed the tester's load |
+| detector's output switch | design/detout.sp | lvt transmission gate (N 32 / P 96) between the core's DET and the pin, open in power-down, where the detector's native follower would feed the tester's load |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors; in power-down every branch cut and both outputs held at VDD |
 | OTA | design/ota.sp | two-stage, lvt PMOS pair (bulk on VDD), Miller cap with nulling resistor |
 | modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 2.2 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, soft start on the clamp's reference when leaving idle, idle held until the bias is present, stop load for a carrier stopping low (kicked on by STOP, fading over about 110 ns), remote sense FB |

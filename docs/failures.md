@@ -99,3 +99,4 @@ extracted.
 - pdown bench, RFIN held high: the supply current's mean read -0.019 uA at ss_cold (into VDD) over the 20 ns from 20 ns after the carrier stopped (dev run). Cause: the charge that the stop moves returns to VDD over tens of ns (19 nA 20 to 40 ns after the stop, 2 nA 40 to 80 ns after, under 0.5 nA later). Fix: the window starts 60 ns after the stop, and the rows pdown_current and pdown_current_high have a floor of -10 nA, so an unsettled window fails.
 - planted faults: the patches net_feed_r and stop_reset_node no longer applied with `git apply` (a comment beside the feed's R, and then the guard's power-down devices beside the reset device, changed their context lines). Fix: both regenerated from the design as it stands; every patch in tests/faults passed `git apply --check` on it.
 - load bench: at 3:1, 270 deg, ff_cold, the run stopped at 8.26 ns with a time step too small (signoff sim of the load bench, extracted core, 2026-12-24), and the deck's peaks then read 0 V from the short run. Cause: the line's delay was a whole fraction (1/8) of the carrier period, so the breakpoints that the line sets one delay after the carrier's edges met the pulse's own; 0.1 ps more line (0.18 deg of the reflection's phase) let the same run through. Fix: the line 0.1 ps longer at every phase, and a run that stops short keeps the deck's sentinels and writes no waveforms, so its rows fail.
+- detector's output switch, first cut (standard-Vt N 20 / P 40, L 0.15): det_settled read 9.81 mV at ss_cold against 1 mV (codes 4 to 7 had not settled within their 80 ns; least rise 29.9 mV) in the clean-clone CI run of 2026-12-24 on commit 75ca916; a dev run at ss_hot had passed. Cause: DET sits mid-rail (0.8 to 1.1 V at those codes) at 1.65 V, where both standard-Vt devices are barely on at slow and cold, so the switch's resistance with the tester's 10 pF set a slow pole; its size had been estimated, not simulated, at ss_cold. Fix: the test DAC's lvt tap gate at twice its width (N 32 L 0.15, P 96 L 0.35).
