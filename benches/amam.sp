@@ -8,7 +8,12 @@
 * ampm_deg 18.60 against 18.61 deg at ss_hot, 0.1719 against 0.1723 dB and 14.185 against
 * 14.187 deg at tt (signoff sim of amam, extracted core, 2026-12-24, against the CI run of
 * commit 6b70b28 and a run at tt the same day); the drain settles within each level, whose
-* own mean drain voltage the figures use. The step stays 2 ps: at 4 ps the run diverged.
+* own mean drain voltage the figures use. Steps of 4 ps (on ngspice's KLU solver) read as
+* 2 ps: amam_err_db within 0.001 dB and ampm_deg within 0.014 deg at tt, ss_hot, ss_cold
+* and ff_cold (0.1715 against 0.1709 dB and 10.548 against 10.556 deg at tt), in 190 to
+* 203 s against 340 to 353 s a run (signoff sim of amam at 2 and 4 ps, eight runs side by
+* side, extracted core, 2026-12-24); on the default solver the design before the power-down
+* pin had diverged at 4 ps at ss_hot (the design failures' note).
 .include ../design/azodrainpa.sp
 .param vdd=1.8 vref=1.3
 * tdel: the carrier starts 0.1 ns late, so that its edges never meet the bench's own
@@ -40,7 +45,7 @@ Rdet det 0 1meg
 .save v(rfout) v(rfin) v(x1.vdrain)
 .control
 set num_threads=1
-tran 2p 300n 0 2p
+tran 4p 300n 0 4p
 let rfout = v(rfout)
 let rfin = v(rfin)
 let vdrain = v(x1.vdrain)

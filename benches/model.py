@@ -530,7 +530,10 @@ Rdet det 0 1meg
 .save v(rfout) v(rfin) v(x1.vdrain)
 .control
 set num_threads=1
-tran 2p 160n 0 2p
+* steps of at most 4 ps: against 2 ps, Pout 0.007 dB lower and the phases within 0.01 deg at
+* tt and ss_hot, in 250 s against 320 s for the whole bench (signoff sim of model, extracted
+* core, 2026-12-24), as in the amam and phase benches
+tran 4p 160n 0 4p
 let rfout = v(rfout)
 let rfin = v(rfin)
 let vdrain = v(x1.vdrain)

@@ -69,7 +69,11 @@ LEVEL = 32e-9           # each later level
 RAMP = 1e-9             # ENV's steps
 TT_SWITCH = 7e-9        # the tt table's correction starts this long before a level's end
 PERIODS = 10            # whole carrier periods a window
-STEP = 2e-12            # the transient's largest step (the amam bench's: 4 ps diverged there)
+# The transient's largest step. Against 2 ps: ampm_residual_deg within 0.016 deg and the tt
+# table's residual within 0.02 deg at tt, ss_hot, ss_cold and ff_cold, in 135 to 146 s of
+# the transient's CPU against 240 to 255 s (signoff sim of phase at 2 and 4 ps, extracted
+# core, 2026-12-24); the amam bench steps 4 ps too.
+STEP = 4e-12
 SHIFT_TOLERANCE = 0.5   # deg: the pin must carry the correction within this
 HEADER = "env_v,vdrain_v,pout_dbm,phase_deg,correction_deg"
 
