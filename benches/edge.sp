@@ -40,9 +40,12 @@ Rdet det 0 1meg
 .save v(x1.swd) v(x1.xcore.swg) v(x1.vdrain)
 .control
 set num_threads=1
-* steps of at most 5 ps (1/80 of a carrier period), as the det and top benches use; a run
-* takes about 2 minutes at ff_cold
-tran 5p $&tend 0 5p
+* steps of at most 10 ps (1/40 of a carrier period; the edges set finer ones): against 5 ps
+* the switch's drain-gate peak reads 6 to 13 mV lower (3.850 against 3.857 V at ff_cold),
+* the drain's peak within 0.5 mV, at tt, ss_hot, ss_cold and ff_cold, in 83 to 105 s against
+* 132 to 137 s a run (signoff sim of edge at 10 ps, extracted core, 2026-12-24, against the
+* clean-clone CI run of commit 845bd9c); the 13 mV is under a hundredth of the row's margin
+tran 10p $&tend 0 10p
 * sentinels: a failed measure fails the rows
 let vgd_pk = 1000
 let vds_pk = 1000

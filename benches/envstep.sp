@@ -52,7 +52,7 @@ Rdet det 0 1meg
 .control
 set num_threads=1
 * output step: 1/80 of a carrier period, so that one period is 80 points of the
-* linearised drain below; steps of at most 5 ps, as in the edge bench
+* linearised drain below; steps of at most 5 ps, no coarser than that output step
 let nper = 80
 let tst = tper / nper
 tran $&tst $&tend 0 5p

@@ -36,7 +36,14 @@ Rdet det 0 1meg
 .save v(rfout) v(rfin) v(x1.vdrain) v(x1.swd) v(x1.xcore.swg) i(vdd) i(vref) i(l.x1.xnet.lf)
 .control
 set num_threads=1
-tran 2p 120n 0 2p
+* steps of at most 4 ps, 100 points a carrier period: against 2 ps, Pout 0.005 to 0.007 dB
+* lower (11.058 against 11.064 dBm at ss_hot), supply power within 0.03 mW, drain
+* efficiency within 0.06 %, turn_on within 0.13 %, h2_rej_db within 0.16 dB, the switch's
+* peak drain-source voltage within 2 mV and swg_rise_ps within 0.1 ps at tt, ss_hot,
+* ss_cold and ff_cold, in 83 to 94 s against 146 to 165 s (signoff sim of pa at 2 and 4 ps,
+* eight runs side by side, extracted core, 2026-12-24). The lower Pout is on the safe side
+* of the pout row; supply power at tt read 0.013 mW lower, a twentieth of its margin.
+tran 4p 120n 0 4p
 let rfout = v(rfout)
 let rfin = v(rfin)
 let vdrain = v(x1.vdrain)

@@ -117,6 +117,7 @@ def test_command_benches_have_their_views_and_an_unknown_deck_fails(tmp_path):
     root, build = project(tmp_path, [("pout", "tt", 12.0)])
     assert results_table.bench_view(root, build, "model.pout_err_db") == "model against core extracted"
     assert results_table.bench_view(root, build, "seq.failures") == "model and logic"
+    assert results_table.bench_view(root, build, "phase.ampm_residual_deg") == "core extracted"
     assert results_table.bench_view(root, build, "flow.route_violations") == "logic, routed"
     with pytest.raises(FileNotFoundError):
         results_table.bench_view(root, build, "nodeck.figure")

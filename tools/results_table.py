@@ -46,10 +46,10 @@ def bench_view(root, build, figure):
     """The view of a row whose figure is BENCH.NAME: the core's if its deck holds the IP."""
     bench = figure.split(".")[0]
     deck = root / "benches" / f"{bench}.sp"
-    # command benches: the model against the transistors, the logic around the model, the
-    # logic through the flow
-    commands = {"model": lambda: "model against " + core_view(build), "seq": lambda: "model and logic",
-                "flow": lambda: "logic, routed"}
+    # command benches: the model against the transistors, the whole IP with the phase table's
+    # correction on its carrier, the logic around the model, the logic through the flow
+    commands = {"model": lambda: "model against " + core_view(build), "phase": lambda: core_view(build),
+                "seq": lambda: "model and logic", "flow": lambda: "logic, routed"}
     if not deck.exists() and bench in commands:
         return commands[bench]()
     text = deck.read_text()

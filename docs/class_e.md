@@ -24,7 +24,7 @@ Figures say which run made them:
 | turn-on share, first cut (%) | 95 | 99 | 70 (skips cycles) | 96 | extracted, sweep |
 | turn-on share, previous cut (%) | 61.6 | 69.4 | 78.7 | 58.6 | extracted: pa, clean-clone CI run of 2026-12-23 |
 | turn-on share, re-tapered, chain estimated (%) | 57.7 | 66.3 | 72.0 | 55.3 | extracted core, drv schematic with wire estimates: pa, `signoff sim` of 2026-12-24 |
-| turn-on share, this cut, chain drawn (%) | 57.4 | 64.7 | 71.6 | 54.4 | extracted core with the whole carrier path: pa, clean-clone CI runs of 2026-12-24 (commits f79c806 and 3d8f3fd) |
+| turn-on share, this cut, chain drawn (%) | 57.4 | 64.7 | 71.6 | 54.4 | extracted core with the whole carrier path: pa, clean-clone CI runs of 2026-12-24 (commits f79c806, 3d8f3fd and 845bd9c) |
 
 At low drain voltage the stage switches hard: at 0.26 V drain the turn-on share was 87 to 100 %
 over the corners in the sweep runs of the candidate designs, since the gate-drain coupling, not the class-E

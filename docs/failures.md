@@ -100,4 +100,4 @@ extracted.
 - planted faults: the patches net_feed_r and stop_reset_node no longer applied with `git apply` (a comment beside the feed's R, and then the guard's power-down devices beside the reset device, changed their context lines). Fix: both regenerated from the design as it stands; every patch in tests/faults passed `git apply --check` on it.
 - load bench: at 3:1, 270 deg, ff_cold, the run stopped at 8.26 ns with a time step too small (signoff sim of the load bench, extracted core, 2026-12-24), and the deck's peaks then read 0 V from the short run. Cause: the line's delay was a whole fraction (1/8) of the carrier period, so the breakpoints that the line sets one delay after the carrier's edges met the pulse's own; 0.1 ps more line (0.18 deg of the reflection's phase) let the same run through. Fix: the line 0.1 ps longer at every phase, and a run that stops short keeps the deck's sentinels and writes no waveforms, so its rows fail.
 - detector's output switch, first cut (standard-Vt N 20 / P 40, L 0.15): det_settled read 9.81 mV at ss_cold against 1 mV (codes 4 to 7 had not settled within their 80 ns; least rise 29.9 mV) in the clean-clone CI run of 2026-12-24 on commit 75ca916; a dev run at ss_hot had passed. Cause: DET sits mid-rail (0.8 to 1.1 V at those codes) at 1.65 V, where both standard-Vt devices are barely on at slow and cold, so the switch's resistance with the tester's 10 pF set a slow pole; its size had been estimated, not simulated, at ss_cold. Fix: the test DAC's lvt tap gate at twice its width (N 32 L 0.15, P 96 L 0.35).
-- CI time, with the power-down, wake, phase and load benches: the clean-clone CI run of commit 8fc8fc2 took about 262 CPU-minutes (bash's times at its end) against the 230.5 of the run before. Cause: about 44 minutes of new runs, less about 15 % from KLU on the pa-like benches. Fix, in part: the amam and phase benches and the model bench's whole-IP run step at most 4 ps, where they stepped 2 ps; at tt, ss_hot, ss_cold and ff_cold the figures read as at 2 ps (within 0.001 dB and 0.016 deg; the model's Pout 0.007 dB lower), and each run takes 40 % less time (signoff sim at 2 and 4 ps side by side, extracted core, 2026-12-24). The divergence at 4 ps in the entry above (default solver, the design before the power-down pin) did not recur at any corner on KLU with the design as it stands; which of the two changes let it through was not isolated. The pa bench stays at 2 ps: at 4 ps Pout read 0.006 to 0.007 dB lower at every corner, a tenth of its margin at ss_hot.
+- CI time, with the power-down, wake, phase and load benches: the clean-clone CI run of commit 8fc8fc2 took about 262 CPU-minutes (bash's times at its end) against the 230.5 of the run before. Cause: about 44 minutes of new runs, less about 15 % from KLU on the pa-like benches. Fix, in part: the amam and phase benches and the model bench's whole-IP run step at most 4 ps, where they stepped 2 ps; at tt, ss_hot, ss_cold and ff_cold the figures read as at 2 ps (within 0.001 dB and 0.016 deg; the model's Pout 0.007 dB lower), and each run takes 40 % less time (signoff sim at 2 and 4 ps side by side, extracted core, 2026-12-24). The divergence at 4 ps in the entry above (default solver, the design before the power-down pin) did not recur at any corner on KLU with the design as it stands; which of the two changes let it through was not isolated. The clean-clone CI run of commit 845bd9c, with those steps, took 247.5 CPU-minutes, about 124 minutes on two cores, over CI's 120. The pa bench then steps 4 ps too: Pout reads 0.005 to 0.007 dB lower than at 2 ps at every corner (the safe side of its row; a tenth of its margin at ss_hot) and supply power at tt 0.013 mW lower, in 40 % less time a run (benches/pa.sp).

@@ -159,31 +159,31 @@ it at every level.
 
 The phase bench (benches/phase.py, README) applies each corner's table on the transistors:
 the carrier's edges carry the correction at five ENV levels and the spread of the output
-phase is the residual. In `signoff sim signoff/azodrainpa.toml phase --corner C` (extracted
-core, 2026-12-24, commit 736fd4f):
+phase is the residual. In the clean-clone CI run of 2026-12-24 (commit 845bd9c, extracted
+core; the bench at 4 ps steps, the tables of commit 75ca916):
 
 | | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| stage's own AM-PM in the run (ampm_uncorrected_deg), deg | 10.52 | 17.62 | 4.78 | 6.78 |
-| residual with the corner's table (ampm_residual_deg, at most 3), deg | 0.63 | 0.96 | 1.39 | 0.42 |
-| residual with the tt table (ampm_residual_tt_table_deg), deg | 0.64 | 7.71 | 8.27 | 3.10 |
-| corrected phase at 0.26 V, relative to 1.3 V, deg | -0.63 | -0.84 | -1.25 | -0.42 |
+| stage's own AM-PM in the run (ampm_uncorrected_deg), deg | 10.51 | 17.61 | 4.77 | 6.77 |
+| residual with the corner's table (ampm_residual_deg, at most 3), deg | 0.63 | 0.95 | 1.37 | 0.41 |
+| residual with the tt table (ampm_residual_tt_table_deg), deg | 0.64 | 7.69 | 8.29 | 3.11 |
+| corrected phase at 0.26 V, relative to 1.3 V, deg | -0.63 | -0.83 | -1.23 | -0.41 |
 
 Most of the residual is the model's phase error at the lower levels (row model_phase, the
-larger error at 0.26 and 0.65 V: 0.69, 1.13, 1.20 and 0.43 deg in the model bench runs
-behind the tables). The bench's levels are long enough for the phase to settle: with a
+larger error at 0.26 and 0.65 V: 0.68, 1.12, 1.18 and 0.42 deg in the same CI run). The bench's levels are long enough for the phase to settle: with a
 50 ns first level and 26 ns levels the residual read 0.80, 1.73, 1.86 and 0.43 deg (at
 ss_hot the drain was 12 mV short of its settled 260 mV 43 ns into the run), and with a
 100 ns first level and 45 ns levels 0.65, 0.87 and 1.33 deg at tt, ss_hot and ss_cold
-(runs of the bench by hand with those levels, the same day). The tables come from the model
-bench runs of 2026-12-24 on the design of commit 711fdad (model/params_tt.txt and
-model/phase_table_tt.csv came out unchanged).
+(runs of the bench by hand with those levels, the same day, at 2 ps steps; at 4 ps every
+residual reads within 0.016 deg of 2 ps at every corner). The tables come from the model
+bench runs of `make model-tables` on the design with the power-down pin (commit 75ca916);
+the model bench's whole-IP run, which gives no parameter, has stepped 4 ps since.
 
 `make model-records` runs the model bench at the four corners and the model at 50 ENV
 points at each: docs/model_records.md and docs/model_amam.png. Those are the model's
 figures, with the agreement above. The records and the agreement table (the model bench's
 section) are from the design before the clean ways out of idle and the OTA's bulk change
-(commit f79c806); model/params_tt.txt and model/phase_table_tt.csv were made again after
-them (`make model-params`, `make phase-table`, 2026-12-24), and the CI run of commit
-3d8f3fd reads the model within 0.12 dB and 1.2 deg of the transistors at every corner
-(README). The records were not run again.
+(commit f79c806); every model/params_C.txt and model/phase_table_C.csv was made again
+after them, on the design with the power-down pin (`make model-tables`, commit 75ca916),
+and the CI run of commit 845bd9c reads the model within 0.13 dB and 1.2 deg of the
+transistors at every corner (README). The records were not run again.

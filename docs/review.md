@@ -52,5 +52,29 @@ in the README; D1 and D2 were closed on the run before it (commit f79c806).
 | D7 | the modulator at code 0 is not run at the crossings | crossings rows at 0.1625 V and with no carrier | met: the crossings run mod at 0.1625, 0.26, 0.8 and 1.3 V and with no carrier at 0.26 and 1.3 V (rows mod_bandwidth_mid, mod_phase_margin_mid, mod_phase_margin_no_carrier); at ff_hot_1v65, 0.1625 V the bandwidth read 6.85 MHz against 10 until the OTA's input pair took its bulk on VDD (docs/failures.md): met at every crossing in the CI run: 11.16 MHz there, 13.53 MHz at ff_rc_high, the least phase margin 52.7 deg (ss_cold_1v95, 1.3 V) and 53.7 deg with no carrier (ss_rc_low, 1.3 V); every point in the Crossings document's last section |
 | D8 | stale comments | one set of figures from the run that made them | met, by reading: design/sw.sp, drv.sp, drv_last.sp, core.sp and net.sp, and the Class E document, give the switch's capacitance (0.83 pF at 1.3 V), the MIMs (0.70 and 0.52 pF) and the shunt (about 2.4 pF) from the runs they name |
 
+## Beyond the specification: power-down, the phase table, load mismatch
+
+Project rows that no finding asked for, added with the power-down pin EN, the phase bench and
+the load bench; each is met at every corner it names in the clean-clone CI run of
+2026-12-24 (commit 845bd9c, extracted core; figures tt, ss_hot, ss_cold, ff_cold unless
+one corner is named), whose figures are in the README.
+
+| row or fault | what it holds | bench | figures in that run | status |
+|---|---|---|---|---|
+| `pdown_current` | VDD's and VREF's current with EN low and the carrier running, at most 5 uA (floor -10 nA: an unsettled window fails) | pdown | 0.38, 3.85, 0.13, 0.18 uA | met |
+| `pdown_current_high` | the same with RFIN held high | pdown | 0.26, 3.69, -0.0006, 0.08 uA | met |
+| `pdown_switch_gate` | the switch gate's largest \|V\| with EN low, at most 0.1 V | pdown | at most 5.2 uV | met |
+| `pdown_vdrain` | the drain supply's largest \|V\| with EN low, at most 0.05 V | pdown | at most 0.28 mV (ss_hot) | met |
+| `pdown_rfout` | RFOUT's largest \|V\| with EN low, at most 0.05 V | pdown | at most 0.15 uV | met |
+| `wake_time` | EN's rise to Pout within 0.5 dB of its final value, carrier and ENV 1.3 V present, at most 2 us | wake | 231.6, 283.5, 341.0, 193.3 ns | met |
+| `wake_vdrain` | the drain supply's peak over the wake bench, at most 1.45 V | wake | 1.308, 1.303, 1.304, 1.312 V | met |
+| `wake_vgd` | the switch's peak drain-gate voltage over the wake bench, at most 5.5 V | wake | 2.92, 2.49, 2.68, 3.23 V | met |
+| `pdown_entry_vdrain` | the drain supply 80 to 100 ns after EN falls with the carrier running, at most 0.05 V | wake | at most 6.4 mV (ss_hot) | met |
+| `pdown_entry_switch_gate` | the switch gate then, at most 0.1 V | wake | at most 4.7 uV | met |
+| `ampm_residual` | the AM-PM left with the corner's own phase table applied on RFIN, at most 3 deg | phase | 0.63, 0.95, 1.37, 0.41 deg (with the tt table: 0.64, 7.69, 8.29, 3.11 deg, no bound) | met |
+| `load_vds_3to1` | the switch's peak drain-source voltage at 3:1 VSWR, eight phases, ff_cold, at most 10.5 V | load | 3.76 V (the worst phase) | met |
+| `load_vgd_3to1` | its peak drain-gate voltage there, at most 5.5 V | load | 3.76 V | met |
+| fault `dac_string_on` | a planted slip (tests/faults): the DAC string's power-down switch takes its gate from VDD, not EN, so the string stays on with EN low | pdown, row pdown_current | caught: 130.8 to 180.8 uA over the corners | met |
+
 The second review of the plan (cases read from the plan, nothing simulated) is in
 docs/review_cases.md, with what was done for each case.
