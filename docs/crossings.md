@@ -425,6 +425,14 @@ and every peak is taken over the whole run: the drain's peak (row return_vdrain)
 startup row reads 13.2 mV at ff_hot_1v65, ENV 1.3 V (12.96 mV in the run of the first
 table).
 
+In the clean-clone CI run of commit 884e9d0 (the design with the power-down pin, EN tied to
+VDD in every bench here) every one of these rows is met again at every crossing: the least
+bandwidth 11.14 MHz (ff_hot_1v65, 0.1625 V), the least phase margins 52.65 deg
+(ss_cold_1v95, 1.3 V), 57.40 deg at 0.1625 and 0.8 V (ss_cold_1v95, 0.8 V) and 53.70 deg
+with no carrier (ss_rc_low, 1.3 V); the drain's peak over the stopped bench 1.304 V
+(ss_rc_low), stopped_vgd at most 3.03 V, stopped_carrier_power at most 3.45 mW, and the
+startup row 13.06 mV (ff_hot_1v65, ENV 1.3 V). Only swg_rise is missed, as before.
+
 ## Power-down current at the crossings (not a row)
 
 The rows pdown_current and pdown_current_high hold the power-down current (EN low, VDD and

@@ -159,7 +159,7 @@ it at every level.
 
 The phase bench (benches/phase.py, README) applies each corner's table on the transistors:
 the carrier's edges carry the correction at five ENV levels and the spread of the output
-phase is the residual. In the clean-clone CI run of 2026-12-24 (commit 845bd9c, extracted
+phase is the residual. In the clean-clone CI run of 2026-12-24 (commit 884e9d0, extracted
 core; the bench at 4 ps steps, the tables of commit 75ca916):
 
 | | tt | ss_hot | ss_cold | ff_cold |
@@ -185,5 +185,5 @@ figures, with the agreement above. The records and the agreement table (the mode
 section) are from the design before the clean ways out of idle and the OTA's bulk change
 (commit f79c806); every model/params_C.txt and model/phase_table_C.csv was made again
 after them, on the design with the power-down pin (`make model-tables`, commit 75ca916),
-and the CI run of commit 845bd9c reads the model within 0.13 dB and 1.2 deg of the
+and the CI run of commit 884e9d0 reads the model within 0.13 dB and 1.2 deg of the
 transistors at every corner (README). The records were not run again.

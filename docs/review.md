@@ -38,25 +38,25 @@ drawn); those of C1 to C7 name their runs.
 
 
 The review of the drawn core, the model and the logic raised D1 to D8. Figures name their
-runs; "CI run" is the clean-clone CI run of 2026-12-24 (commit 3d8f3fd), whose figures are
-in the README; D1 and D2 were closed on the run before it (commit f79c806).
+runs; "CI run" is the clean-clone CI run of 2026-12-24 (commit 884e9d0), whose figures are
+in the README; D1's and D2's first figures are from the run of commit f79c806.
 
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
 | D1 | the driver chain and the guard's carrier gate had no wiring, and supply power had less room than it costs | the carrier's whole path drawn in the core (design/gate.sp, drv.sp in core.sp; layout/core.py), every locked row on that extracted path; each new net's extracted capacitance in the README's table; the layout fault `drv_strap_via` (LVS) | met: the core holds the carrier gate, drv, drv_last, the switch, the neutralisers and the detector; DRC and LVS pass and both layout faults are caught (signoff/core.toml); the new nets carry 174 fF; every locked row met at every corner on that path (CI run); drawn with the old sizes the chain skipped cycles at ss_cold, and the re-taper (D2) mends it |
-| D2 | the driver takes half the supply power, so the binding margins are thin | re-taper on the extracted path; targets 110 mW at tt and 11.5 dBm at ss_hot, written beside the locked rows (the Class E document) | open, targets missed: 119.7 mW at tt and 11.07 dBm at ss_hot (run of commit f79c806) with the chain drawn and the second-harmonic trap, 119.8 mW and 11.06 dBm with the ways out of idle (CI run); about 400 points of a sweep found nothing under about 118 mW that kept Pout at ss_hot over 11.1 dBm and AM-AM under 1 dB (the Class E document); the stretch row h2 is met (49.8 dB at tt) by the trap |
+| D2 | the driver takes half the supply power, so the binding margins are thin | re-taper on the extracted path; targets 110 mW at tt and 11.5 dBm at ss_hot, written beside the locked rows (the Class E document) | open, targets missed: 119.7 mW at tt and 11.07 dBm at ss_hot (run of commit f79c806) with the chain drawn and the second-harmonic trap, 119.8 mW and 11.06 dBm with the ways out of idle (commit 3d8f3fd), 119.75 mW and 11.06 dBm in the CI run, whose pa bench steps 4 ps; about 400 points of a sweep found nothing under about 118 mW that kept Pout at ss_hot over 11.1 dBm and AM-AM under 1 dB (the Class E document); the stretch row h2 is met (49.8 dB at tt) by the trap |
 | D3 | the drain overshoots when the modulator leaves idle | project rows on the drain's peak after the carrier returns, during power-up, and after a carrier stops low, every corner; the stopped bench judges its whole run | met: a soft start on the clamp's reference, idle held until the bias is present, and a stop load kicked on by the guard's missing-edge detector (design/mod.sp, design/guard.sp); the drain's peak 1.24 to 1.31 V after the carrier's return (return_vdrain, the stopped bench's whole run), 1.28 to 1.31 V at power-up with the switch's drain-gate at most 3.23 V (powerup_vdrain, powerup_vgd), 1.37 to 1.39 V after a carrier stops low (stoplow_vdrain), against 1.45 V at every corner (CI run); the planted fault `stop_reset_node` is caught by stoplow_vdrain |
-| D4 | the mod bench's operating point came from ngspice's transient fallback | a converging operating point with the release state printed; signoff's note gone | met: the AC analyses' point is solved with the whole IP unpowered after its transient and the release state and pass gate set from it (benches/mod.sp); every point prints release_state, mls_v and pa_release_state and fails its rows if the states differ; no point of either configuration took the fallback and signoff printed no note (CI run) |
+| D4 | the mod bench's operating point came from ngspice's transient fallback | a converging operating point with the release state printed; signoff's note gone | met: the AC analyses' point is solved with the whole IP unpowered after its transient and the release state and pass gate set from it (benches/mod.sp); every point prints release_state, mls_v and pa_release_state and fails its rows if the states differ; no point of either configuration took the fallback and signoff printed no note (CI run); the mod bench stays on ngspice's default sparse solver, since on KLU, which the other benches use, its operating point at ss_cold, 0.26 V came from the fallback (dev run, 2026-12-24) |
 | D5 | VREF is needed in mission mode, and the plan said it is not | the pin tables; what VREF absent does | met: the README's and the datasheet's pin tables say VREF is the clamp's reference too, needed in both modes; the bench novref (VREF open, ENV 1.3 V, carrier running) holds the drain near 0 V: -0.02 to 0.05 V over the corners (row novref_vdrain, at most 0.1 V; CI run): a missing reference turns the output off |
-| D6 | CI takes 229 CPU-minutes | the model fault aimed at a short bench; the longest benches shortened where their own figures show no loss; every bench's minutes in the README; at most 160 CPU-minutes with the extracted path | partial: `net_feed_r` is caught by the pa bench's pout row; det at 12 ps and top at 8 ps, mod's transient at 5 ps, amam's levels at 30 ns (each checked against its earlier figures); the README records every bench's minutes; 175.9 CPU-minutes in the run of commit f79c806 and 230.5 in the CI run, with the new benches of D3 and D5 and the crossings' mod points of D7, on a machine that ran the unchanged benches 22 to 33 % slower (the README): over the 160 aimed at |
-| D7 | the modulator at code 0 is not run at the crossings | crossings rows at 0.1625 V and with no carrier | met: the crossings run mod at 0.1625, 0.26, 0.8 and 1.3 V and with no carrier at 0.26 and 1.3 V (rows mod_bandwidth_mid, mod_phase_margin_mid, mod_phase_margin_no_carrier); at ff_hot_1v65, 0.1625 V the bandwidth read 6.85 MHz against 10 until the OTA's input pair took its bulk on VDD (docs/failures.md): met at every crossing in the CI run: 11.16 MHz there, 13.53 MHz at ff_rc_high, the least phase margin 52.7 deg (ss_cold_1v95, 1.3 V) and 53.7 deg with no carrier (ss_rc_low, 1.3 V); every point in the Crossings document's last section |
+| D6 | CI takes 229 CPU-minutes | the model fault aimed at a short bench; the longest benches shortened where their own figures show no loss; every bench's minutes in the README; at most 160 CPU-minutes with the extracted path | partial: `net_feed_r` is caught by the pa bench's pout row; det at 12 ps and top at 8 ps, mod's transient at 5 ps, amam's levels at 30 ns; since then amam, phase, the model bench's whole-IP run and pa at 4 ps, edge at 10 ps, stopped and stoplow at 200 ps between the carrier's edges, every bench but mod on KLU (each checked against its finer step at every corner, in its deck); the README records every bench's minutes; 175.9 CPU-minutes in the run of commit f79c806, 230.5 in that of commit 3d8f3fd and 242.3 in the CI run, which adds the power-down, wake, phase and load benches (36.2 minutes): over the 160 aimed at and about 121 minutes on two cores, against CI's 120 |
+| D7 | the modulator at code 0 is not run at the crossings | crossings rows at 0.1625 V and with no carrier | met: the crossings run mod at 0.1625, 0.26, 0.8 and 1.3 V and with no carrier at 0.26 and 1.3 V (rows mod_bandwidth_mid, mod_phase_margin_mid, mod_phase_margin_no_carrier); at ff_hot_1v65, 0.1625 V the bandwidth read 6.85 MHz against 10 until the OTA's input pair took its bulk on VDD (docs/failures.md): met at every crossing in the CI run: 11.14 MHz there, 13.53 MHz at ff_rc_high, the least phase margin 52.7 deg (ss_cold_1v95, 1.3 V) and 53.7 deg with no carrier (ss_rc_low, 1.3 V); every point in the Crossings document's last section |
 | D8 | stale comments | one set of figures from the run that made them | met, by reading: design/sw.sp, drv.sp, drv_last.sp, core.sp and net.sp, and the Class E document, give the switch's capacitance (0.83 pF at 1.3 V), the MIMs (0.70 and 0.52 pF) and the shunt (about 2.4 pF) from the runs they name |
 
 ## Beyond the specification: power-down, the phase table, load mismatch
 
 Project rows that no finding asked for, added with the power-down pin EN, the phase bench and
 the load bench; each is met at every corner it names in the clean-clone CI run of
-2026-12-24 (commit 845bd9c, extracted core; figures tt, ss_hot, ss_cold, ff_cold unless
+2026-12-24 (commit 884e9d0, extracted core; figures tt, ss_hot, ss_cold, ff_cold unless
 one corner is named), whose figures are in the README.
 
 | row or fault | what it holds | bench | figures in that run | status |
