@@ -345,8 +345,11 @@ whole-circuit bench (top) runs its first three steps on the transistors.
   2026-12-24: no crossings row holds it). A radio that must sleep on under
   5 uA at high temperature on fast silicon needs VDD switched off ahead of the IP.
 - **Drain voltage**: ENV above 1.3 V is clamped at 1.45 V; a 1 ns ENV edge to VDD keeps the
-  switch's drain-gate voltage under 5.5 V (row edge_vgd). 5.5 V is the project's limit until
-  a rating of the kit is cited.
+  switch's drain-gate voltage under 5.5 V (row edge_vgd). The clamp is slower than such an
+  edge: the drain supply peaks at 1.45, 1.48, 1.55 and 1.58 V at ss_hot, ss_cold, tt and
+  ff_cold before it settles at 1.41 to 1.44 V (the edge bench in the clean-clone CI run of
+  commit 884e9d0, extracted core; no row bounds this peak). 5.5 V is the project's limit
+  until a rating of the kit is cited.
 - **Load mismatch**: every row is for a 50 ohm load. Into 2:1 at any phase Pout, supply
   power and drain efficiency move as the section Load mismatch gives (Pout 9.8 to 11.2 dBm at
   ss_hot, supply power up to 139 mW at tt); into 3:1 at ff_cold the switch's peaks stay at
