@@ -174,11 +174,11 @@ larger error at 0.26 and 0.65 V: 0.68, 1.12, 1.18 and 0.42 deg in the same CI ru
 bench's levels are long enough for the phase to settle: with a 50 ns first level and 26 ns
 levels the residual read 0.80, 1.73, 1.86 and 0.43 deg (at ss_hot the drain was 12 mV short
 of its settled 260 mV 43 ns into the run), and with a 100 ns first level and 45 ns levels
-0.65, 0.87 and 1.33 deg at tt, ss_hot and ss_cold (runs of the bench by hand with those
-levels, the same day, at 2 ps steps; at 4 ps every residual reads within 0.016 deg of 2 ps
-at every corner). The tables come from the model bench runs of `make model-tables` on the
-design with the power-down pin (commit 75ca916); the model bench's whole-IP run, which
-gives no parameter, has stepped 4 ps since.
+0.65, 0.87 and 1.33 deg at tt, ss_hot and ss_cold (runs of the bench with those levels, the
+same day, at 2 ps steps; at 4 ps every residual reads within 0.016 deg of 2 ps at every
+corner). The tables come from the model bench runs of `make model-tables` on the design
+with the power-down pin (commit 75ca916); the model bench's whole-IP run, which gives no
+parameter, has stepped 4 ps since.
 
 `make model-records` runs the model bench at the four corners and the model at 50 ENV
 points at each: docs/model_records.md and docs/model_amam.png. Those are the model's
