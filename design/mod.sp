@@ -195,34 +195,39 @@ XSTP STOPB STOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.
 XDR DG STOPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 *
 * Clamp (R6, C6): the input-side tap INN may not exceed VC, the tap that a 1.45 V input
-* would give. VC = 0.457 VREF + 0.164 VDD (res_high_po from VREF, VDD and VSS, about
-* 290 k, 810 k and 350 k; 1.4 uA from VREF) tracks 0.4 x 1.45 + 0.6 VB with VB = 0.274 VDD
-* (its value with 1.45 V on the input divider), plus 14 mV for the clamp amplifier's
-* offset: its output rests below its mirror diode's voltage, and at 0.446 VREF (a first
-* sizing) the drain was held at 1.39 to 1.42 V with ENV at VDD. A PMOS pair compares INN with VC; above
-* VC the clamp sinks INN's excess through MCL. With ENV at 1.3 V MCL is off (the drain
-* within 1 mV of the old clamp's at every corner, DC sweep of the modulator, schematic).
+* would give. VC = 0.452 VREF + 0.163 VDD (res_high_po from VREF, VDD and VSS, about
+* 290 k, 810 k and 340 k; 1.4 uA from VREF) tracks 0.4 x 1.45 + 0.6 VB with VB = 0.274 VDD
+* (its value with 1.45 V on the input divider), plus about 4 mV for the clamp amplifier's
+* offset (its output rests below its mirror diode's voltage): with ENV at VDD and no
+* carrier the drain is held at 1.42 to 1.45 V over the four corners (1.41 V at ff, 1.65 V,
+* 125 C; operating points of the whole IP, schematic core). A PMOS pair compares INN with
+* VC; above VC the clamp sinks INN's excess through MCL. With ENV at 1.3 V MCL is off (its
+* gate at 0.05 to 0.16 V, the same operating points).
 * Soft start: XRC1 is split at VRS (XRC1A, XRC1B, half each). In idle XSSN with XRSS
-* (about 64 kohm in all) pulls VRS to about 0.41 V, so VC rests about 0.11 V above the tap of
-* code 0 at 1.65 V (0.13 V at 1.8 V): at that common mode the clamp amplifier holds INN
-* about 60 mV under VC (its pair's drain headroom), so with ENV high INN rests at the tap of
-* a drain near 0.25 V and the loop, on the replica, at that level; with VIN on code 0 (test
-* mode) the clamp stays off. On release XSSN opens, VC rises with the divider's time
-* constant (133 kohm and XCVC with the clamp's gate), the clamp lets INN go, and INN rises
-* to its tap with the input divider's time constant: the drain follows up to ENV's level
-* in about 150 ns at tt (250 ns at ss_hot); at code 0 the release is the plain code-0
-* step. A plain release was a 1.3 V step into the loop: the OTA drove the pass gate to VSS
-* and the drain overshot to 1.64 V (ff_cold, carrier returning at ENV 1.3 V). With VC
-* nearer code 0's tap in idle, the clamp held INN under that tap and the code-0 window after
-* idle had not settled within its 80 ns (det: at the tap of a 0 V drain at tt; 45 mV above
-* code 0's tap at ss_hot). In run XSSN is off and XRC1A + XRC1B is the divider's 290 k
+* (about 64 kohm in all) pulls VRS to about 0.41 V, so VC rests about 0.12 V above the tap
+* of code 0 (0.44 V at 1.65 V, 0.45 V at 1.8 V). With ENV high the clamp holds INN within
+* about 15 mV under VC, at the tap of a drain of 0.42 to 0.46 V, and the loop, on the
+* replica, at that level. With VIN on code 0 (test mode) the clamp stays off: its output
+* rests at 0.03 to 0.17 V and the replica holds 0.1625 to 0.1655 V at the four corners and
+* at ff, 125 C, 1.65 to 1.95 V (operating points of the whole IP, schematic core). On
+* release XSSN opens, VC rises with the divider's time constant (133 kohm and XCVC with the
+* clamp's gate), the clamp lets INN go, and INN rises to its tap with the input divider's
+* time constant: the drain follows up to ENV's level in about 150 ns at tt (250 ns at
+* ss_hot); at code 0 the release is the plain code-0 step. A plain release was a 1.3 V step
+* into the loop: the OTA drove the pass gate to VSS and the drain overshot to 1.64 V
+* (ff_cold, carrier returning at ENV 1.3 V). With VC nearer code 0's tap in idle, the clamp
+* held INN under that tap and the code-0 window after idle had not settled within its 80 ns
+* (det: at the tap of a 0 V drain at tt; 45 mV above code 0's tap at ss_hot). In run XSSN is
+* off and XRC1A + XRC1B is the divider's 290 k
 XRC1A VREF VRS VSS sky130_fd_pr__res_high_po w=0.35 l=146
 XRC1B VRS VC VSS sky130_fd_pr__res_high_po w=0.35 l=146
 XRSS VRS VRSS VSS sky130_fd_pr__res_high_po w=0.35 l=62
 * W 2: about 1.5 kohm, part of the idle divider
 XSSN VRSS IDLEI VCF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRC2 VC2 VC VSS sky130_fd_pr__res_high_po w=0.35 l=812
-XRC3 VC VCF VSS sky130_fd_pr__res_high_po w=0.35 l=352
+* l 342: sets the clamp at the level above with the clamp amplifier's lvt mirror (at l 352
+* it held the drain about 25 mV higher)
+XRC3 VC VCF VSS sky130_fd_pr__res_high_po w=0.35 l=342
 * Power-down switches of the reference divider: XCF under XRC3 and the soft start's XSSN
 * (W 4, about 0.3 kohm: under 1 mV on VC in run and idle), XCH above XRC2 (W 1, against
 * 810 kohm). Open, nothing flows from VREF or VDD, and VC and VRS rest at VREF
@@ -280,10 +285,13 @@ XMT CT IB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.4 pd=69 p
 * was about 0.08 V higher
 XM1 D1 IN CT CT sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
 XM2 O REF CT CT sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=13.2 ps=26.3
-* mirror W 6 L 0.5: wider mirrors (W 16 to 24, a 100 uA tail) cut the offset by about
-* 15 mV at the drain but let the edge's peak rise by about 0.1 V
-XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XM4 O D1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* mirror lvt W 12 L 0.5: its diode D1 sits at about 0.60 V at ff, 1.65 V, 125 C (0.65 V at
+* tt), so the pair keeps drain headroom with INN at code 0's tap (about 0.31 V) in test-mode
+* idle; a standard-Vt W 6 mirror (D1 at 0.80 V there) put INN's side in triode, and the
+* clamp then pulled INN under that tap on fast, hot silicon. The edge's peak at the drain
+* is 5 to 14 mV higher than with that mirror (edge bench at tt and ff_cold)
+XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4 O D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * RZ 60 kohm (res_high_po) in series with CO, 14 x 14 um MIM (0.4 pF)
 XRZ O OZ VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XCO OZ VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
