@@ -1,6 +1,6 @@
 * novref: mission mode with the VREF pin left open (review D5). VREF sets the drain clamp's
-* reference in both modes (mod.sp: VC = 0.457 VREF + 0.164 VDD); the DAC string's 8.5 kohm
-* to VSS pulls an open VREF to about 0 V, and VC then sits at the tap of a 0 V drain. ENV at
+* reference in both modes (mod.sp: VC = 0.452 VREF + 0.163 VDD); the DAC string's 8.5 kohm
+* to VSS pulls an open VREF to about 0 V, and VC then sits near the tap of a 0 V drain. ENV at
 * 1.3 V through 1 kohm, the carrier (0/VDD through 50 ohm, 30 ps edges) running for 50 ns.
 * Figures: vref_v, the open pin's voltage; vdrain_v, the drain supply's mean over the last
 * 10 ns; rfout_pp_v, RFOUT's peak-to-peak there (50 ohm load). A measure that fails leaves

@@ -4,7 +4,7 @@
 * inductor by the top level; 200 kohm into the pin). VREF: 1.3 V reference of the clamp
 * (R6) through a high-value divider only (about 1.4 uA in run, 8 uA in idle), so it is
 * needed in mission mode too: left open it is pulled to VSS by the DAC string, the clamp's
-* reference falls to the tap of a 0 V drain and the drain stays near 0 V (D5).
+* reference falls near the tap of a 0 V drain and the drain stays under 0.1 V (D5).
 * IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
 * closed at about the code-0 level; the modulator also stays idle until the bias block has
 * started (BOK). Leaving idle goes through the soft start (the clamp's reference rising from
@@ -288,8 +288,9 @@ XM2 O REF CT CT sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=1
 * mirror lvt W 12 L 0.5: its diode D1 sits at about 0.60 V at ff, 1.65 V, 125 C (0.65 V at
 * tt), so the pair keeps drain headroom with INN at code 0's tap (about 0.31 V) in test-mode
 * idle; a standard-Vt W 6 mirror (D1 at 0.80 V there) put INN's side in triode, and the
-* clamp then pulled INN under that tap on fast, hot silicon. The edge's peak at the drain
-* is 5 to 14 mV higher than with that mirror (edge bench at tt and ff_cold)
+* clamp then pulled INN under that tap on fast, hot silicon. On a 1 ns ENV edge to VDD the
+* drain peaks at 1.56 and 1.59 V at tt and ff_cold (1.55 and 1.58 V with that mirror; edge
+* bench, extracted core)
 XM3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM4 O D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * RZ 60 kohm (res_high_po) in series with CO, 14 x 14 um MIM (0.4 pF)

@@ -48,8 +48,9 @@ The crossings (signoff/crossings.toml; res and cap typical where not named):
 Benches, as in the whole IP's configuration: pa (PA, driver, core, guard and modulator at
 1.3 V drain), mod (modulator loop at drain 0.26 and 1.3 V), startup (bias and modulator
 start-up, ENV 0.26 and 1.3 V), dac_taps, stopped (the carrier-loss guard) and core (the
-core's own bench, extracted core). Not run at the crossings: amam, det, top and model (not
-the shortest benches), and mismatch. The modulator's project rows at 0.1625 and 0.8 V and
+core's own bench, extracted core). Not run at the crossings: amam, det and model (not
+the shortest benches), and mismatch; top runs at ff_hot_1v65 alone (the section "The whole
+circuit at ff_hot_1v65" at the end). The modulator's project rows at 0.1625 and 0.8 V and
 with no carrier were added later (the section at the end). Left out as rows: supply power (set at tt), the second harmonic (a stretch row
 at tt) and the switch's turn-on share (listed as unmet); their figures are printed below.
 
@@ -451,3 +452,42 @@ no pdown bench, and no row holds these figures.
 Nearly all of it at the fast crossings is the modulator's pass device (1600 um of PMOS, L
 0.15, off) leaking into the drain supply's hold: the drain sits at 16 mV on the hold's
 resistance at ff, 1.65 V, 125 C. The datasheet's limits of use give these figures.
+
+## The whole circuit at ff_hot_1v65 (top bench, row function)
+
+The top bench (the whole IP with the sequencer in d_cosim: reset released, three 80 ns
+steps in test mode) and the locked function row's definition run at ff_hot_1v65 in
+signoff/crossings.toml: each step's drain within 20 mV of (k + 1) VREF/8 and DET at least
+20 mV above the window before, idle to code 0 first. This is where, in test-mode idle (VIN
+on code 0's tap, the soft start's clamp reference about 0.12 V above it), the clamp
+amplifier's pair sits lowest in its input range, and its output is highest on fast, hot
+silicon (design/mod.sp, the clamp's mirror). The locked corners' one hot corner is slow.
+
+Run: the clean-clone CI run of 2026-12-25 (commit 2d62823), extracted core, every other
+block schematic; the four corners are the whole IP's configuration's function row in the
+same run. Each step's drain error and DET rise over its last 10 ns:
+
+| where | code 0: drain error, mV | DET rise from idle, mV | code 1 | code 2 | steps_ok |
+|---|---|---|---|---|---|
+| ff_hot_1v65 | +4.81 | 45.9 | -0.39 mV, 76.7 mV | -4.97 mV, 84.9 mV | 3 |
+| tt | +2.72 | 61.9 | -1.48 mV, 95.6 mV | -5.50 mV, 101.4 mV | 3 |
+| ss_hot | +3.07 | 46.6 | -0.62 mV, 73.7 mV | -4.82 mV, 79.2 mV | 3 |
+| ss_cold | -0.36 | 88.6 | -3.13 mV, 101.0 mV | -6.50 mV, 100.6 mV | 3 |
+| ff_cold | +1.35 | 84.0 | -2.34 mV, 113.2 mV | -6.29 mV, 118.6 mV | 3 |
+
+Dev runs on the same design (signoff sim, extracted core; no row holds them): top at ff,
+1.65 V, 125 C with res and cap low, steps_ok 3 (code 0 +5.2 mV, DET +49.1 mV); the det
+bench at ff, 125 C, 1.65 V (typical passives; res and cap low) and 1.95 V (res and cap
+low): least rise 45.7, 48.6 and 57.1 mV, settled within 0.26, 0.42 and 0.35 mV. In
+operating points of the whole IP in test-mode idle the replica holds the loop at 0.1625 to
+0.1655 V at the four corners, at these crossings and at ff, 125 C, 1.65 to 1.95 V.
+
+In the same CI run mod_bandwidth at ff_hot_1v65, 1.3 V reads 29.5 MHz, where the table
+above gives 146.7 MHz (commit 3d8f3fd). The loop is unchanged (crossover 59.5 MHz, phase
+margin 96.0 deg, against 60.4 MHz and 95.1 deg for the design before the clamp's mirror, a
+dev run of commit 9742f41): the closed-loop response from ENV has a shelf of about
+-3.5 dB from 30 to 100 MHz at this point, and its low-frequency gain rose from -0.77 to
+-0.35 dB, because the clamp no longer sinks INN at ENV 1.3 V on fast, hot silicon. The
+-3 dB point measured from the new low-frequency gain falls at the shelf's start. The
+response above 5 MHz is the same within 0.1 dB (mod bench at ff_hot_1v65, 1.3 V, both
+designs).

@@ -47,7 +47,7 @@ in the README; D1's and D2's first figures are from the run of commit f79c806.
 | D2 | the driver takes half the supply power, so the binding margins are thin | re-taper on the extracted path; targets 110 mW at tt and 11.5 dBm at ss_hot, written beside the locked rows (the Class E document) | open, targets missed: 119.7 mW at tt and 11.07 dBm at ss_hot (run of commit f79c806) with the chain drawn and the second-harmonic trap, 119.8 mW and 11.06 dBm with the ways out of idle (commit 3d8f3fd), 119.75 mW and 11.06 dBm in the CI run, whose pa bench steps 4 ps; about 400 points of a sweep found nothing under about 118 mW that kept Pout at ss_hot over 11.1 dBm and AM-AM under 1 dB (the Class E document); the stretch row h2 is met (49.8 dB at tt) by the trap |
 | D3 | the drain overshoots when the modulator leaves idle | project rows on the drain's peak after the carrier returns, during power-up, and after a carrier stops low, every corner; the stopped bench judges its whole run | met: a soft start on the clamp's reference, idle held until the bias is present, and a stop load kicked on by the guard's missing-edge detector (design/mod.sp, design/guard.sp); the drain's peak 1.24 to 1.31 V after the carrier's return (return_vdrain, the stopped bench's whole run), 1.28 to 1.31 V at power-up with the switch's drain-gate at most 3.23 V (powerup_vdrain, powerup_vgd), 1.37 to 1.39 V after a carrier stops low (stoplow_vdrain), against 1.45 V at every corner (CI run); the planted fault `stop_reset_node` is caught by stoplow_vdrain |
 | D4 | the mod bench's operating point came from ngspice's transient fallback | a converging operating point with the release state printed; signoff's note gone | met: the AC analyses' point is solved with the whole IP unpowered after its transient and the release state and pass gate set from it (benches/mod.sp); every point prints release_state, mls_v and pa_release_state and fails its rows if the states differ; no point of either configuration took the fallback and signoff printed no note (CI run); the mod bench stays on ngspice's default sparse solver, since on KLU, which the other benches use, its operating point at ss_cold, 0.26 V came from the fallback (dev run, 2026-12-24) |
-| D5 | VREF is needed in mission mode, and the plan said it is not | the pin tables; what VREF absent does | met: the README's and the datasheet's pin tables say VREF is the clamp's reference too, needed in both modes; the bench novref (VREF open, ENV 1.3 V, carrier running) holds the drain near 0 V: -0.02 to 0.05 V over the corners (row novref_vdrain, at most 0.1 V; CI run): a missing reference turns the output off |
+| D5 | VREF is needed in mission mode, and the plan said it is not | the pin tables; what VREF absent does | met: the README's and the datasheet's pin tables say VREF is the clamp's reference too, needed in both modes; the bench novref (VREF open, ENV 1.3 V, carrier running) holds the drain under 0.1 V: 0.04 to 0.08 V over the corners (row novref_vdrain, at most 0.1 V; the clean-clone CI run of commit 2d62823): a missing reference turns the output off |
 | D6 | CI takes 229 CPU-minutes | the model fault aimed at a short bench; the longest benches shortened where their own figures show no loss; every bench's minutes in the README; at most 160 CPU-minutes with the extracted path | partial: `net_feed_r` is caught by the pa bench's pout row; det at 12 ps and top at 8 ps, mod's transient at 5 ps, amam's levels at 30 ns; since then amam, phase, the model bench's whole-IP run and pa at 4 ps, edge at 10 ps, stopped and stoplow at 200 ps between the carrier's edges, every bench but mod on KLU (each checked against its finer step at every corner, in its deck); the README records every bench's minutes; 175.9 CPU-minutes in the run of commit f79c806, 230.5 in that of commit 3d8f3fd and 242.3 in the CI run, which adds the power-down, wake, phase and load benches (36.2 minutes): over the 160 aimed at and about 121 minutes on two cores, against CI's 120 |
 | D7 | the modulator at code 0 is not run at the crossings | crossings rows at 0.1625 V and with no carrier | met: the crossings run mod at 0.1625, 0.26, 0.8 and 1.3 V and with no carrier at 0.26 and 1.3 V (rows mod_bandwidth_mid, mod_phase_margin_mid, mod_phase_margin_no_carrier); at ff_hot_1v65, 0.1625 V the bandwidth read 6.85 MHz against 10 until the OTA's input pair took its bulk on VDD (docs/failures.md): met at every crossing in the CI run: 11.14 MHz there, 13.53 MHz at ff_rc_high, the least phase margin 52.7 deg (ss_cold_1v95, 1.3 V) and 53.7 deg with no carrier (ss_rc_low, 1.3 V); every point in the Crossings document's last section |
 | D8 | stale comments | one set of figures from the run that made them | met, by reading: design/sw.sp, drv.sp, drv_last.sp, core.sp and net.sp, and the Class E document, give the switch's capacitance (0.83 pF at 1.3 V), the MIMs (0.70 and 0.52 pF) and the shunt (about 2.4 pF) from the runs they name |
@@ -74,6 +74,7 @@ one corner is named), whose figures are in the README.
 | `ampm_residual` | the AM-PM left with the corner's own phase table applied on RFIN, at most 3 deg | phase | 0.63, 0.95, 1.37, 0.41 deg (with the tt table: 0.64, 7.69, 8.29, 3.11 deg, no bound) | met |
 | `load_vds_3to1` | the switch's peak drain-source voltage at 3:1 VSWR, eight phases, ff_cold, at most 10.5 V | load | 3.76 V (the worst phase) | met |
 | `load_vgd_3to1` | its peak drain-gate voltage there, at most 5.5 V | load | 3.76 V | met |
+| `function` at ff_hot_1v65 | the locked row at the crossing where test-mode idle left code 0 unsettled before the clamp amplifier's lvt mirror (docs/failures.md) | top (crossings) | steps_ok 3; code 0 +4.8 mV, DET +45.9 mV (commit 2d62823) | met |
 | fault `dac_string_on` | a planted slip (tests/faults): the DAC string's power-down switch takes its gate from VDD, not EN, so the string stays on with EN low | pdown, row pdown_current | caught: 130.8 to 180.8 uA over the corners | met |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in
