@@ -101,4 +101,4 @@ extracted.
 - load bench: at 3:1, 270 deg, ff_cold, the run stopped at 8.26 ns with a time step too small (signoff sim of the load bench, extracted core, 2026-12-24), and the deck's peaks then read 0 V from the short run. Cause: the line's delay was a whole fraction (1/8) of the carrier period, so the breakpoints that the line sets one delay after the carrier's edges met the pulse's own; 0.1 ps more line (0.18 deg of the reflection's phase) let the same run through. Fix: the line 0.1 ps longer at every phase, and a run that stops short keeps the deck's sentinels and writes no waveforms, so its rows fail.
 - detector's output switch, first cut (standard-Vt N 20 / P 40, L 0.15): det_settled read 9.81 mV at ss_cold against 1 mV (codes 4 to 7 had not settled within their 80 ns; least rise 29.9 mV) in the clean-clone CI run of 2026-12-24 on commit 75ca916; a dev run at ss_hot had passed. Cause: DET sits mid-rail (0.8 to 1.1 V at those codes) at 1.65 V, where both standard-Vt devices are barely on at slow and cold, so the switch's resistance with the tester's 10 pF set a slow pole; its size had been estimated, not simulated, at ss_cold. Fix: the test DAC's lvt tap gate at twice its width (N 32 L 0.15, P 96 L 0.35).
 - CI time, with the power-down, wake, phase and load benches: the clean-clone CI run of commit 8fc8fc2 took about 262 CPU-minutes (bash's times at its end) against the 230.5 of the run before. Cause: about 44 minutes of new runs, less about 15 % from KLU on the pa-like benches. Fix, in part: the amam and phase benches and the model bench's whole-IP run step at most 4 ps, where they stepped 2 ps; at tt, ss_hot, ss_cold and ff_cold the figures read as at 2 ps (within 0.001 dB and 0.016 deg; the model's Pout 0.007 dB lower), and each run takes 40 % less time (signoff sim at 2 and 4 ps side by side, extracted core, 2026-12-24). The divergence at 4 ps in the entry above (default solver, the design before the power-down pin) did not recur at any corner on KLU with the design as it stands; which of the two changes let it through was not isolated. The clean-clone CI run of commit 845bd9c, with those steps, took 247.5 CPU-minutes, about 124 minutes on two cores, over CI's 120. The pa bench then steps 4 ps too: Pout reads 0.005 to 0.007 dB lower than at 2 ps at every corner (the safe side of its row; a tenth of its margin at ss_hot) and supply power at tt 0.013 mW lower, in 40 % less time a run (benches/pa.sp).
-- mod, test-mode idle on fast, hot silicon: after idle the drain missed code 0 in its 80 ns step at ff, 1.65 V, 125 C (top on the crossings configuration at ff_hot_1v65: steps_ok 2, code 0 65 mV under 0.1625 V, DET 17.2 mV above idle; signoff sim, extracted core). The locked corners never showed it: their one hot corner is slow, and the crossings ran neither top nor det. Cause: in idle VIN sits on code 0's tap (INN about 0.31 V) with the soft start's VC about 0.12 V above it, the bottom of the clamp amplifier's input range. With its standard-Vt W 6 mirror (diode at 0.80 V there) INN's side of the PMOS pair went into triode, the amplifier's output rose to 0.43 V (0.11 V at tt), MCL pulled INN about 60 mV under its tap, and the idle replica held the loop at a 28 mV drain (11 mV with res and cap low; operating points of the whole IP in test-mode idle, 0.147 to 0.158 V at tt, 125 C). After RUN rose, INN recovered only with the input divider's time constant. Tried (the same operating points): the pair's bulk on VDD, 0.145 to 0.160 V, and it takes the tail's headroom at the clamp's top; VC's idle level 0.12 V higher (XRSS l 130), 0.163 V, but the soft start then starts from a 0.6 to 0.7 V drain; a standard-Vt W 12 mirror, 0.155 to 0.161 V; an lvt W 6 mirror, 0.158 to 0.161 V. Fix: an lvt W 12 mirror (diode at 0.60 V there), 0.1625 to 0.1655 V at the four corners and at ff, 125 C, 1.65 to 1.95 V, with XRC3 l 342 (352) to keep the clamp at 1.42 to 1.45 V, which the mirror's smaller offset would have raised about 25 mV. Top at ff_hot_1v65 then reads steps_ok 3 (code 0 +4.8 mV, DET +45.9 mV; signoff sim, extracted core); the crossings configuration keeps top and its function row there. Cost, in no failed row (clean-clone CI run of commit 2d62823): with VREF open the clamp, now without the offset that had pulled INN under VC, holds the drain at VC's tap, 0.04 to 0.08 V (novref_vdrain against 0.1 V; -0.02 to 0.05 V before); the drain's peak on a 1 ns ENV edge to VDD is 1.46 to 1.59 V (1.45 to 1.58 V before).
+- mod, test-mode idle on fast, hot silicon: after idle the drain missed code 0 in its 80 ns step at ff, 1.65 V, 125 C (top on the crossings configuration at ff_hot_1v65: steps_ok 2, code 0 65 mV under 0.1625 V, DET 17.2 mV above idle; signoff sim, extracted core). The locked corners never showed it: their one hot corner is slow, and the crossings ran neither top nor det. Cause: in idle VIN sits on code 0's tap (INN about 0.31 V) with the soft start's VC about 0.12 V above it, the bottom of the clamp amplifier's input range. With its standard-Vt W 6 mirror (diode at 0.80 V there) INN's side of the PMOS pair went into triode, the amplifier's output rose to 0.43 V (0.11 V at tt), MCL pulled INN about 60 mV under its tap, and the idle replica held the loop at a 28 mV drain (11 mV with res and cap low; operating points of the whole IP in test-mode idle, 0.148 V at tt, 1.65 V, 125 C). After RUN rose, INN recovered only with the input divider's time constant. Tried (the same operating points): the pair's bulk on VDD, 0.145 to 0.160 V, and it takes the tail's headroom at the clamp's top; VC's idle level 0.12 V higher (XRSS l 130), 0.163 V, but the soft start then starts from a 0.6 to 0.7 V drain; a standard-Vt W 12 mirror, 0.155 to 0.161 V; an lvt W 6 mirror, 0.158 to 0.161 V. Fix: an lvt W 12 mirror (diode at 0.60 V there), 0.1625 to 0.1655 V at the four corners and at ff, 125 C, 1.65 to 1.95 V, with XRC3 l 342 (352) to keep the clamp at 1.42 to 1.45 V, which the mirror's smaller offset would have raised about 25 mV. Top at ff_hot_1v65 then reads steps_ok 3 (code 0 +4.8 mV, DET +45.9 mV; signoff sim, extracted core); the crossings configuration keeps top and its function row there. Cost, in no failed row (clean-clone CI run of commit 2d62823): with VREF open the clamp, now without the offset that had pulled INN under VC, holds the drain at VC's tap, 0.04 to 0.08 V (novref_vdrain against 0.1 V; -0.02 to 0.05 V before); the drain's peak on a 1 ns ENV edge to VDD is 1.46 to 1.59 V (1.45 to 1.58 V before).
