@@ -8,7 +8,7 @@
 * IDLE high (VDD) turns the pass device off (R7) while a 1/100 replica keeps the loop
 * closed at about the code-0 level; the modulator also stays idle until the bias block has
 * started (BOK). Leaving idle goes through the soft start (the clamp's reference rising from
-* the code-0 level), so the drain rises to ENV's level without overshoot (D3).
+* about 0.12 V above code 0's tap), so the drain rises to ENV's level without overshoot (D3).
 * STOP (from the guard) rises about 1 ns after a carrier stops low: the stop load takes the
 * PA's drain current over and fades, so the drain does not overshoot on that load step (D3).
 * IB: OTA bias, 10 uA sunk by the bias block. Supply current besides the PA's: about

@@ -86,10 +86,11 @@ the switch gate low, so the detector reads its zero-signal level.
 Leaving idle (the carrier's return after a stop high, RUN rising, power-up) the modulator
 waits until its bias is present and goes through a soft start: the clamp's reference rises
 from the tap of a drain near 0.47 V, so the drain steps to about 0.4 V and follows up to
-ENV's level without overshoot. In test mode VIN rests on code 0's tap in idle, about 0.12 V
-under that reference, where the clamp stays off: the release is the plain code-0 step at
-every corner and at ff, 1.65 V, 125 C (row function of signoff/crossings.toml). A carrier stopping low is a step of the drain
-load from the PA's current to the minimum load: the guard's missing-edge detector (STOP)
+ENV's level without overshoot (the wake bench at tt and ff_cold, extracted core; the
+datasheet's wake plot). In test mode VIN rests on code 0's tap in idle, about 0.12 V under
+that reference, where the clamp stays off: the release is the plain code-0 step at every
+corner and at ff, 1.65 V, 125 C (row function of signoff/crossings.toml). A carrier
+stopping low is a step of the drain load from the PA's current to the minimum load: the guard's missing-edge detector (STOP)
 kicks a stop load on within about 1 ns, and it fades over about 110 ns. Rows
 return_vdrain, powerup_vdrain and stoplow_vdrain hold the drain's peak at 1.45 V (D3).
 
@@ -218,8 +219,8 @@ failures). signoff/core.toml ended SIGNOFF PASS (DRC, LVS, extraction, `swg_rise
 layout faults). signoff/crossings.toml ended SIGNOFF OPEN: only `swg_rise` missed, 71.54 ps
 at ss_rc_low and 70.05 ps at ff_hot_1v65 against 70 (on signoff/pending); every other
 crossings row is met at every crossing (docs/crossings.md), the whole circuit's function
-row at ff_hot_1v65 among them (steps_ok 3: code 0 after idle within 4.8 mV and 45.9 mV of
-DET above idle). No operating point of the mod
+row at ff_hot_1v65 among them (steps_ok 3: the drain within 4.8 mV of code 0's level at the
+end of the step after idle, and DET 45.9 mV above idle). No operating point of the mod
 bench came from ngspice's transient fallback, and signoff printed no note of it (D4).
 
 Every way out of idle is clean in that run (D3), on the extracted core at every corner: the
@@ -243,7 +244,8 @@ dB), supply power 119.75 mW at tt (0.25 mW), AM-AM 0.85 dB at ss_cold, the modul
 phase margin 56.8 deg at 0.8 V at ss_cold, det_settled 0.71 mV at ff_cold against 1 mV, the
 power-down current 3.85 uA at ss_hot against 5 uA, the drain with VREF open 0.083 V at
 ff_cold against 0.1 V, and at the crossings the modulator's phase margin 52.7 deg at
-ss_cold_1v95, 1.3 V, and its bandwidth 11.6 MHz at ff_hot_1v65, 0.1625 V. The design targets of supply power at most 110 mW at tt and Pout at least 11.5
+ss_cold_1v95, 1.3 V, and its bandwidth 11.6 MHz at ff_hot_1v65, 0.1625 V. The design
+targets of supply power at most 110 mW at tt and Pout at least 11.5
 dBm at ss_hot are missed, and docs/class_e.md gives the trade that bounds them. The model
 agrees with the transistors' Pout within 0.13 dB and their phase within 1.2 deg at every
 corner.
@@ -297,8 +299,8 @@ cores, against CI's 120. New in this run is the top bench at ff_hot_1v65 in the 
 configuration (one run, 3.5 minutes). The CI run before (commit 884e9d0, without that run)
 took 242.3 CPU-minutes; here most of the other benches read fewer minutes (det 54.4
 against 58.2, model 12.5 against 16.0, mod 12.8 against 15.6; edge and load about the
-same), the machine's load and speed on the day: none of their decks changed. What keeps CI within its time is in the decks'
-comments, each with its figures against the finer step at every corner: the amam and phase
+same), the machine's load and speed on the day: none of their decks changed. What keeps CI
+within its time is in the decks' comments, each with its figures against the finer step at every corner: the amam and phase
 benches, the model bench's whole-IP run and the pa bench step at most 4 ps, the edge bench
 10 ps, the stopped and stoplow benches at most 200 ps (set between the carrier's edges by
 ngspice's error control), and every bench but mod runs on ngspice's KLU solver (the pa

@@ -480,9 +480,9 @@ Dev runs on the same design (signoff sim, extracted core; no row holds them): to
 bench at ff, 125 C, 1.65 V (typical passives; res and cap low) and 1.95 V (res and cap
 low): least rise 45.7, 48.6 and 57.1 mV, settled within 0.26, 0.42 and 0.35 mV; with the
 carrier's edges at 50 ps and VREF through 10 ohm (a copy of the det deck), at the last two
-settings: 49.4 and 57.8 mV, settled within 0.43 and 0.39 mV. In
-operating points of the whole IP in test-mode idle the replica holds the loop at 0.1625 to
-0.1655 V at the four corners, at these crossings and at ff, 125 C, 1.65 to 1.95 V.
+settings: 49.4 and 57.8 mV, settled within 0.43 and 0.39 mV. In operating points of the
+whole IP in test-mode idle (schematic core) the replica holds the loop at 0.1625 to 0.1655 V
+at the four corners, at these crossings and at ff, 125 C, 1.65 to 1.95 V.
 
 In the same CI run mod_bandwidth at ff_hot_1v65, 1.3 V reads 29.5 MHz, where the table
 above gives 146.7 MHz (commit 3d8f3fd). The loop is unchanged (crossover 59.5 MHz, phase
