@@ -75,13 +75,13 @@ guard and the detector's output switch are off (power-down).
 | CODE0..2, RUN | in | the sequencer's outputs (rtl/seq.sv), through kit buffers |
 | RFOUT | out | 50 ohm RF output |
 | DET | out | detector DC output, for a 10 pF, 1 Mohm tester input |
-| EN | in | 1: on; 0: power-down (every block off, at most 5 uA from VDD and VREF; rows pdown_current, pdown_current_high); every bench but pdown and wake ties it to VDD |
+| EN | in | 1: on; 0: power-down (every block off; at most 5 uA from VDD and VREF together at the four corners, rows pdown_current and pdown_current_high; more at 125 C on typical and fast silicon: the datasheet's limits of use); every bench but pdown and wake ties it to VDD |
 
-Mission mode (TEST low): V(VDRAIN) follows ENV with unity gain. Test mode (TEST high): after
-reset the sequencer raises RUN with code 0 and steps the code on each TCLK rise; the drain
-steps through k VREF/8 (0.1625 to 1.3 V) and DET rises with each step. With RUN low in test
-mode the modulator idles: the pass device is off, the drain sits at 0 V and the guard holds
-the switch gate low, so the detector reads its zero-signal level.
+Mission mode (TEST low): V(VDRAIN) follows ENV with unity gain. Test mode (TEST high): the
+third TCLK rise after RSTN's release raises RUN with code 0, and each later rise steps the
+code; the drain steps through k VREF/8 (0.1625 to 1.3 V) and DET rises with each step.
+With RUN low in test mode the modulator idles: the pass device is off, the drain sits at
+0 V and the guard holds the switch gate low, so the detector reads its zero-signal level.
 
 Leaving idle (the carrier's return after a stop high, RUN rising, power-up) the modulator
 waits until its bias is present and goes through a soft start: the clamp's reference rises
@@ -239,16 +239,16 @@ switch gate within 5.2 uV and RFOUT within 0.15 uV. EN rising with the carrier a
 with the carrier running: 80 to 100 ns later the drain supply is within 6.4 mV of 0 V and
 the switch gate within 4.7 uV (pdown_entry_vdrain, pdown_entry_switch_gate).
 
-Thinnest margins in that run, all on the extracted path: Pout 11.06 dBm at ss_hot (0.06
-dB), supply power 119.75 mW at tt (0.25 mW), AM-AM 0.85 dB at ss_cold, the modulator's
-phase margin 56.8 deg at 0.8 V at ss_cold, det_settled 0.71 mV at ff_cold against 1 mV, the
-power-down current 3.85 uA at ss_hot against 5 uA, the drain with VREF open 0.083 V at
-ff_cold against 0.1 V, and at the crossings the modulator's phase margin 52.7 deg at
-ss_cold_1v95, 1.3 V, and its bandwidth 11.6 MHz at ff_hot_1v65, 0.1625 V. The design
-targets of supply power at most 110 mW at tt and Pout at least 11.5
-dBm at ss_hot are missed, and docs/class_e.md gives the trade that bounds them. The model
-agrees with the transistors' Pout within 0.13 dB and their phase within 1.2 deg at every
-corner.
+Thinnest margins in that run, all on the extracted path: Pout 11.06 dBm at ss_hot (0.06 dB),
+supply power 119.75 mW at tt (0.25 mW), AM-AM 0.85 dB at ss_cold, the modulator's phase
+margin 56.8 deg at 0.8 V at ss_cold (at the rows' drain levels; between 0.8 and 1.3 V at
+ss_cold it is lower, and the drain rings after an envelope step near 1 V), det_settled
+0.71 mV at ff_cold against 1 mV, the power-down current 3.85 uA at ss_hot against 5 uA, the
+drain with VREF open 0.083 V at ff_cold against 0.1 V, and at the crossings the modulator's
+phase margin 52.7 deg at ss_cold_1v95, 1.3 V, and its bandwidth 11.6 MHz at ff_hot_1v65,
+0.1625 V. The design targets of supply power at most 110 mW at tt and Pout at least 11.5 dBm
+at ss_hot are missed, and docs/class_e.md gives the trade that bounds them. The model agrees
+with the transistors' Pout within 0.13 dB and their phase within 1.2 deg at every corner.
 
 CI time (R11, D6): `make test` runs the unit tests, builds the layout and its extraction,
 then the three configurations one after another. The runs' minutes in that run, each run's

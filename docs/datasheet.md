@@ -48,7 +48,7 @@ guard and the detector's output switch are off (power-down).
 | TEST | in | 1: the test DAC drives the modulator; 0: ENV does |
 | RFOUT | out | 50 ohm RF output |
 | DET | out | detector DC output, for a 10 pF, 1 Mohm tester input |
-| EN | in | enable: 1 on; 0 power-down, every block off and at most 5 uA from VDD and VREF together |
+| EN | in | enable: 1 on; 0 power-down, every block off and at most 5 uA from VDD and VREF together at the four corners; more at 125 C on typical and fast silicon (limits of use) |
 
 ## Modes
 
@@ -295,15 +295,16 @@ clean-clone CI run of commit 2d62823, extracted core, the electrical characteris
 ## Production test with the sequencer and the detector
 
 1. Supply VDD and VREF (1.3 V) with EN low, TEST high and RSTN low, and start the carrier on
-   RFIN: the current from VDD and VREF together is at most 5 uA (rows pdown_current and
-   pdown_current_high; at 27 C it reads well under 1 uA on typical silicon), and DET rests
-   at the tester's level. Raise EN; the IP is ready within 0.35 us (row wake_time: 192 to
-   339 ns over the corners).
+   RFIN: the current from VDD and VREF together is at most 5 uA at the four corners (rows
+   pdown_current and pdown_current_high; at 27 C it reads well under 1 uA on typical
+   silicon), and DET rests at the tester's level. Raise EN; the IP is ready within 0.35 us
+   (row wake_time: 192 to 339 ns over the corners).
 2. Read DET: the idle level (drain idled at 0 V).
-3. Release RSTN away from a TCLK edge; clock TCLK at up to 12.5 MHz. From the second rise
-   after the release, each rise steps the code: read DET in the last 10 ns of each 80 ns
-   step (it settles to within 1 mV there: row det_settled at the four corners; 0.26 to
-   0.42 mV at ff, 125 C, 1.65 and 1.95 V in dev runs of the det bench on the extracted core).
+3. Release RSTN away from a TCLK edge; clock TCLK at up to 12.5 MHz. The third rise after
+   the release raises RUN with code 0, and each later rise steps the code: read DET in the
+   last 10 ns of each 80 ns step (it settles to within 1 mV there: row det_settled at the
+   four corners; 0.26 to 0.42 mV at ff, 125 C, 1.65 and 1.95 V in dev runs of the det bench
+   on the extracted core).
 4. Pass: every one of the eight readings is at least 20 mV above the one before it, idle to
    code 0 included (rows det_step, det_step_corners), and DONE rises with code 7. The
    readings are relative: the detector's offset shifts every level alike.
@@ -345,24 +346,32 @@ whole-circuit bench (top) runs its first three steps on the transistors.
   50 ohm; row novref_vdrain, bench novref, the clean-clone CI run of commit 2d62823). At
   ss, 1.95 V, -40 C an operating point with no carrier reads 0.091 V (the whole IP,
   schematic core, a dev run; no row there).
-- **Power-down current**: at most 5 uA from VDD and VREF together at every corner (rows
+- **Power-down current**: at most 5 uA from VDD and VREF together at the four corners (rows
   pdown_current and pdown_current_high), nearly all of it leakage of the modulator's pass
   device (1600 um of PMOS, off) and of the driver chain's off devices, so it grows steeply
-  with temperature on fast silicon: at the crossings, 5.0 uA at ff, 1.8 V, 27 C (res and
-  cap high) and 0.20 mA at ff, 1.65 V, 125 C, and 0.11 to 0.12 uA at the two slow ones
-  (the pdown bench at the settings of signoff/crossings.toml, extracted core, dev runs of
-  2026-12-24: no crossings row holds it). A radio that must sleep on under
-  5 uA at high temperature on fast silicon needs VDD switched off ahead of the IP.
+  with temperature: at 125 C typical silicon exceeds 5 uA too, and fast silicon far more. At
+  the crossings it reads 5.0 uA at ff, 1.8 V, 27 C (res and cap high) and 0.20 mA at ff,
+  1.65 V, 125 C, and 0.11 to 0.12 uA at the two slow ones (the pdown bench at the settings
+  of signoff/crossings.toml, extracted core, dev runs of 2026-12-24: no crossings row holds
+  it). A radio that must sleep on under 5 uA at high temperature needs VDD switched off
+  ahead of the IP.
 - **Drain voltage**: ENV above 1.3 V is clamped at 1.45 V; a 1 ns ENV edge to VDD keeps the
   switch's drain-gate voltage under 5.5 V (row edge_vgd). The clamp is slower than such an
   edge: the drain supply peaks at 1.46, 1.48, 1.56 and 1.59 V at ss_hot, ss_cold, tt and
   ff_cold before it settles at 1.41 to 1.43 V (the edge bench in the clean-clone CI run of
   commit 2d62823, extracted core; no row bounds this peak). 5.5 V is the project's limit
   until a rating of the kit is cited.
+- **Thin-oxide nodes beside the switch**: the core's 1.8 V nodes that the neutralisers'
+  MIMs tie to SWD (NEU, DRVO) rise above VDD every carrier cycle at every corner; no row
+  holds them to the kit's 1.8 V operating range.
 - **Load mismatch**: every row is for a 50 ohm load. Into 2:1 at any phase Pout, supply
   power and drain efficiency move as the section Load mismatch gives (Pout 9.8 to 11.2 dBm at
   ss_hot, supply power up to 139 mW at tt); into 3:1 at ff_cold the switch's peaks stay at
   or below 3.76 V (rows load_vds_3to1 and load_vgd_3to1). Worse than 3:1 is not simulated.
+- **Modulator loop**: its phase margin is held to at least 50 deg at drain 0.1625, 0.26,
+  0.8 and 1.3 V (rows mod_phase_margin, mod_phase_margin_mid and
+  mod_phase_margin_no_carrier); between 0.8 and 1.3 V at ss_cold it is lower, and the drain
+  rings after an envelope step near 1 V.
 - **Class-E operation**: the switch turns on at about 55 to 72 % of its peak drain voltage
   (row turn_on, pending), not at zero: docs/class_e.md.
 - **Model**: its Pout at 1.3 V agrees with the transistors' within 0.5 dB and its phase

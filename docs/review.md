@@ -77,5 +77,15 @@ one corner is named), whose figures are in the README.
 | `function` at ff_hot_1v65 | the locked row at the crossing where test-mode idle left code 0 unsettled before the clamp amplifier's lvt mirror (docs/failures.md) | top (crossings) | steps_ok 3; code 0 +4.8 mV, DET +45.9 mV (commit 2d62823) | met |
 | fault `dac_string_on` | a planted slip (tests/faults): the DAC string's power-down switch takes its gate from VDD, not EN, so the string stays on with EN low | pdown, row pdown_current | caught: 130.8 to 180.8 uA over the corners | met |
 
+## Review of the drawn carrier path and the modes (E1 to E9)
+
+The review of the drawn carrier path, the ways out of idle and the modes raised E1 to E9.
+Their circuit changes, benches and rows are not built yet, and none of them is closed; one
+row records what the documents now say.
+
+| id | finding | test or run that closes it | status |
+|---|---|---|---|
+| words | documents: hot power-down current unqualified; NEU, DRVO above VDD unstated; production test read one rise early; phase margin given only at the rows' drain levels | README, datasheet (reading) | met by reading; E2's, E4's circuits open |
+
 The second review of the plan (cases read from the plan, nothing simulated) is in
 docs/review_cases.md, with what was done for each case.
