@@ -3,7 +3,8 @@
 * guard (carrier-loss guard), core (the drawn unit: carrier gate, driver chain, last driver
 * stage, switch, neutralisers, detector) and net (finite DC feed, series L0-C0, L-match). The sequencer's outputs CODE0..2 and RUN enter
 * through kit buffers, as they would from the synthesised logic; TEST is a static pin.
-* Ports: VDD VSS supply; RFIN carrier in; ENV mission envelope; VREF 1.3 V DAC reference;
+* Ports: VDD VSS supply; RFIN carrier in; ENV mission envelope; VREF 1.3 V reference of the
+* DAC string and of the modulator's drain clamp (needed in both modes);
 * TEST mode (1: DAC drives the modulator); CODE0..2 RUN from the sequencer;
 * RFOUT 50 ohm output; DET detector DC output; EN enable (high: on; low: power-down, every
 * block off, the drain supply and RFOUT at 0 V, the switch gate low).
@@ -35,7 +36,8 @@ Xbias VDD VSS ibota ibdet eni enb bias
 * tidle: test mode with RUN low (the DAC's idle logic); it reaches the modulator's idle
 * input through the guard, with the carrier-loss trip (C2)
 Xdac VDD VSS VREF ENV c0b c1b c2b TEST runb vin tidle eni dac
-* FB: the modulator senses the drain supply at the feed inductor (remote sense).
+* FB: tied to VDRAIN at the modulator's output; no sense line of its own to the feed inductor
+* is drawn yet (the review table's E1).
 Xmod VDD VSS vin idle VDRAIN VDRAIN ibota VREF stop eni enb mod
 * Carrier-loss guard (C2): a carrier stopped high, or tidle, idles the modulator at once
 * (idle) and, after a delay, takes ok low, which holds the driver's input low in the core's

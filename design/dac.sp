@@ -18,7 +18,8 @@
 * 2.55 kohm (code 4), below 3 kohm at every code (2.7 kohm at ss_hot). String current:
 * VREF / (8 R_u + 100 ohm), at most about 180 uA (res low, cold).
 *
-* Ports: VDD VSS supplies; VREF 1.3 V reference (string only); ENV mission envelope;
+* Ports: VDD VSS supplies; VREF 1.3 V reference (in this block the string alone takes it;
+* the modulator's clamp divider takes it too, outside); ENV mission envelope;
 * C0 C1 C2 code, TEST, RUN logic inputs (0/VDD); VIN to the modulator's input divider;
 * IDLE logic output; EN high enables the string (low: power-down, no current from VREF).
 .subckt dac VDD VSS VREF ENV C0 C1 C2 TEST RUN VIN IDLE EN

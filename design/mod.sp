@@ -1,7 +1,7 @@
 * mod: supply modulator. OTA (ota.sp) driving a PMOS pass device from VDD to VDRAIN,
 * unity gain from VIN. Matched dividers on both OTA inputs set its input common mode
-* (R2). FB: top of the feedback divider (remote sense, tied to VDRAIN at the feed
-* inductor by the top level; 200 kohm into the pin). VREF: 1.3 V reference of the clamp
+* (R2). FB: top of the feedback divider, a pin of its own for a remote sense (200 kohm into
+* the pin); the top level ties it to VDRAIN at this block's output. VREF: 1.3 V reference of the clamp
 * (R6) through a high-value divider only (about 1.4 uA in run, 8 uA in idle), so it is
 * needed in mission mode too: left open it is pulled to VSS by the DAC string, the clamp's
 * reference falls near the tap of a 0 V drain and the drain stays under 0.1 V (D5).

@@ -58,7 +58,7 @@ guard and the detector's output switch are off (power-down).
 | detector's output switch | design/detout.sp | lvt transmission gate (N 32 / P 96) between the core's DET and the pin, open in power-down, where the detector's native follower would feed the tester's load |
 | bias | design/bias.sp | constant-gm reference with start-up, 10 uA mirrors; in power-down every branch cut and both outputs held at VDD |
 | OTA | design/ota.sp | two-stage, lvt PMOS pair (bulk on VDD), Miller cap with nulling resistor |
-| modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 2.2 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, soft start on the clamp's reference when leaving idle, idle held until the bias is present, stop load for a carrier stopping low (kicked on by STOP, fading over about 110 ns), remote sense FB |
+| modulator | design/mod.sp | OTA, pfet_01v8 pass device (1600 um), 200 pF MIM bypass, 2.2 mA minimum-load sink (off while the PA draws current, with hysteresis), low-drain boost load, idle replica, 1.45 V clamp from VREF with a fast clamp amplifier, soft start on the clamp's reference when leaving idle, idle held until the bias is present, stop load for a carrier stopping low (kicked on by STOP, fading over about 110 ns), feedback pin FB for a remote sense (tied to VDRAIN at the block's output in the top level) |
 | test DAC | design/dac.sp | eight res_high_po units, one lvt transmission gate a tap, DAC/ENV mux, idle logic |
 | top | design/azodrainpa.sp | all blocks and the network; the sequencer's outputs enter through sky130_fd_sc_hd__buf_2, EN through a buf_2 and an inv_2 (the blocks' power-down nets) |
 | sequencer | rtl/seq.sv | reset (asynchronous assert, two-flop release), codes 0..7 one a TCLK rise, run, done |
@@ -223,9 +223,10 @@ row at ff_hot_1v65 among them (steps_ok 3: the drain within 4.8 mV of code 0's l
 end of the step after idle, and DET 45.9 mV above idle). No operating point of the mod
 bench came from ngspice's transient fallback, and signoff printed no note of it (D4).
 
-Every way out of idle is clean in that run (D3), on the extracted core at every corner: the
-drain's peak is 1.25 to 1.31 V after the carrier's return at ENV 1.3 V (return_vdrain),
-1.28 to 1.31 V at power-up with the carrier and ENV present (powerup_vdrain; the switch's
+Every way out of idle that a row runs is clean in that run (D3), on the extracted core at
+every corner (a short power-down pulse is not run: the datasheet's limits of use): the
+drain's peak is 1.25 to 1.31 V after the carrier's return at ENV 1.3 V (return_vdrain), 1.28
+to 1.31 V at power-up with the carrier and ENV present (powerup_vdrain; the switch's
 drain-gate voltage at most 3.23 V, powerup_vgd), 1.30 to 1.31 V when EN rises with them
 present (wake_vdrain; drain-gate at most 3.23 V, wake_vgd) and 1.37 to 1.39 V after a
 carrier stops low (stoplow_vdrain), against 1.45 V. With VREF open the drain stays at 0.04
@@ -352,7 +353,8 @@ about 13 times slower than the schematic core on the sweep deck.
 - **Flow** (`flow`, flow/flow.py, `make flow`): rtl/seq.sv through the kit's stock
   OpenROAD flow (sky130hd, flow/config.mk, flow/seq.sdc) into build/flow; route violations
   and setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate (OpenSTA on
-  the routed netlist and its SPEF).
+  the routed netlist and its SPEF). The kit's sky130_fd_sc_hd Liberty stops at 100 C, so the
+  sequencer is timed at 100 C, not at the IP's 125 C.
 
 ## Load mismatch
 

@@ -191,12 +191,13 @@ In that run every row is met but turn_on (the switch turns on at 54 to 72 % of i
 drain voltage, row pending with its analysis); h2, a stretch row, is met by the output's
 second-harmonic trap. The core there holds the carrier's whole path, drawn and extracted.
 Margins are thin: Pout 11.06 dBm at ss_hot, supply power 119.75 mW at tt. Every way out of
-idle is clean: the drain's peak is at most 1.39 V against 1.45 V at every corner, EN's rise
-included. In power-down the IP takes 0.13 to 3.85 uA from VDD and VREF with the carrier
-running (ss_hot the most) and holds the drain supply, RFOUT and the switch gate within
-0.3 mV of 0 V; after EN rises, Pout is within 0.5 dB of its final value in 192 to 339 ns.
-The residual AM-PM with each corner's phase table is 0.41 to 1.37 deg, and the switch's
-peaks into 3:1 at ff_cold at most 3.76 V.
+idle that a row runs is clean (a short power-down pulse is not run: limits of use): the
+drain's peak is at most 1.39 V against 1.45 V at every corner, EN's rise included. In
+power-down the IP takes 0.13 to 3.85 uA from VDD and VREF with the carrier running (ss_hot
+the most) and holds the drain supply, RFOUT and the switch gate within 0.3 mV of 0 V; after
+EN rises, Pout is within 0.5 dB of its final value in 192 to 339 ns. The residual AM-PM with
+each corner's phase table is 0.41 to 1.37 deg, and the switch's peaks into 3:1 at ff_cold at
+most 3.76 V.
 
 ## Curves
 
@@ -332,7 +333,10 @@ whole-circuit bench (top) runs its first three steps on the transistors.
   1.32 V at ff_cold, a dev run of the same deck on the design before the OTA's bulk
   change). The drain reaches ENV's level about 150 ns after the release at tt and 250 to
   300 ns at ss_hot: Pout is below its steady value for that time after the carrier returns
-  or the IP powers up.
+  or the IP powers up. Short power-down pulses are not simulated here: the design review
+  of the drawn carrier path (finding E3) reports that EN low for 5 ns skips the soft start
+  and takes the drain past 1.45 V on the way back, and that 20 and 45 ns pulses return
+  cleanly.
 - **RFIN's low time**: the missing-edge detector reads RFIN low for longer than about
   0.5 ns at ff_cold (about 1.2 ns at ss_cold) as a stop. A phase step of the carrier
   lengthens one low by up to a half period: at ff_cold, steps of 90, 135 and 180 deg (the

@@ -1,9 +1,10 @@
 # Design failures
 
-Each design failure met while building the first cut of the whole circuit: what failed,
-its cause, and its fix (or "open" where it is not fixed yet). All runs named here are
-schematic, transistor-level runs of single blocks or of the whole circuit; none is
-extracted.
+Each design failure met while building the whole circuit: what failed, its cause, and its
+fix (or "open" where it is not fixed yet). All runs named here are transistor-level runs of
+single blocks or of the whole circuit. Those from before the core was drawn (commit aedd1c5)
+are schematic; later entries name the core's view (schematic or extracted) where they give
+it, and not every one does.
 
 - top: RUN port and the buffered run net named "run" were one node (SPICE names are case-insensitive): the kit buffer drove its own input; run never rose. Fix: buffered nets renamed c0b..c2b, runb.
 - sw at W 1100: Pout at ss_hot 9.6-10.2 dBm even with ideal 20 ps gate drive. Cause: the 6 ohm Ron is a small-signal figure (50 mV); at 1.65 V gate, 125 C the 1100 um switch saturates near 65 mA, below the class-E peak current (about 2.7 Idc in the finite-feed design). Fix: W 1800 (Ron 3.6 ohm at ss_hot, near linear to about 100 mA).

@@ -80,11 +80,20 @@ one corner is named), whose figures are in the README.
 ## Review of the drawn carrier path and the modes (E1 to E9)
 
 The review of the drawn carrier path, the ways out of idle and the modes raised E1 to E9.
-Their circuit changes, benches and rows are not built yet, and none of them is closed; one
-row records what the documents now say.
+Only E9 (words) is closed; the circuit changes, benches and rows that E1 to E8 ask for are
+not built yet. The last row records what the documents say of E2, E3 and E4 meanwhile.
 
 | id | finding | test or run that closes it | status |
 |---|---|---|---|
+| E1 | the binding margins are smaller than the top level's missing wiring | the locked rows on a top level with SWD's, VDRAIN's (R, C, L) and RFOUT's runs estimated, FB a sense line of its own, VDD and VSS through a supply path; a supply bench | open, not built: SWD's run has no estimate, VDRAIN's only 60 fF, FB is VDRAIN's node, VDD and VSS are ideal (design/azodrainpa.sp) |
+| E2 | the 5 uA power-down holds only because the one hot corner is slow | power-down rows at tt, 125 C and ff, 1.95 V, 125 C; figures at hot fast crossings | open, not built: no hot typical or fast row; the pin tables and limits of use say the current exceeds 5 uA at 125 C on typical and fast silicon |
+| E3 | a short power-down pulse skips the soft start | a row on the drain's peak after EN-low pulses of 5, 20 and 50 ns, every corner | open, not built: not simulated here; the limits of use say so |
+| E4 | thin-oxide nodes tied to the switch's drain run above their rating at ff_cold | rows on NEU's, DRVO's, NA's and SWG's extremes against the kit's 1.8 V range | open, not built: no row; the limits of use say NEU and DRVO rise above VDD every cycle |
+| E5 | CI near its 120 minutes | one run of every bench at tt at most two thirds of its sum at commit 2836248, side by side; every row and fault as before | open: 201.0 CPU-minutes in the clean-clone CI run of commit 79be321 (8 cores, 32.5 minutes); no bench shortened since |
+| E6 | the DAC string runs in mission mode | VREF's current in the pa bench under 10 uA; supply power at tt | open, not built: the string's switch is gated by EN alone (design/dac.sp) |
+| E7 | power sequencing is unstated | VREF's and ENV's currents during the power-up ramp; a limit of use | open, not built |
+| E8 | the minimum-load release sits at its threshold at ss_hot | the release state printed by the amam bench, with seeds at ss_hot | open, not built |
+| E9 | stale words | reading | met, by reading: the VREF port in design/dac.sp and design/azodrainpa.sp, the FB comments in design/azodrainpa.sp, design/mod.sp and the README's block table, the failures document's header, the second plan review's model case, and the flow's 100 C timing (README) now say what is built |
 | words | documents: hot power-down current unqualified; NEU, DRVO above VDD unstated; production test read one rise early; phase margin given only at the rows' drain levels | README, datasheet (reading) | met by reading; E2's, E4's circuits open |
 
 The second review of the plan (cases read from the plan, nothing simulated) is in

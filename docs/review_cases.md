@@ -20,10 +20,10 @@ peak-to-peak ripple over the last microsecond of the start-up run (no carrier) a
 The case held: the first cut of the modulator met 50 degrees only narrowly (49.6 degrees at
 ss_hot, 0.26 V, block run). The minimum load became a 1.45 mA current sink, which keeps the
 pass device's transconductance up with no carrier (it is switched off while the PA draws
-current, to save supply power), and the nulling resistor was moved. In the CI run recorded
-in the README the no-carrier margin is 50.3 degrees at worst (ss_cold, 1.3 V) and the
-start-up ripple is far under 5 mV at every corner. Status: fixed, held as rows; the margin
-is thin.
+current, to save supply power), and the nulling resistor was moved. In the clean-clone CI
+run of commit 2d62823 (the README's results, extracted core) the no-carrier margin is
+57.3 degrees at worst (ss_cold, 1.3 V) and the start-up ripple is far under 5 mV at every
+corner. Status: fixed, held as rows (mod_phase_margin_no_carrier, startup_ripple).
 
 ## 2. The phase table's definition and sign
 
@@ -32,13 +32,13 @@ shunt capacitance and an ideal gate would give a nearly flat phase table, and th
 be read as the PA's phase or as the correction to add. Either slip leaves the polar
 transmitter with the wrong AM-PM correction while every locked row passes.
 
-What was done: the model is not built yet. Its description, kept on signoff/pending with
-the model, fixes the definition: the table is the phase of RFOUT's fundamental less RFIN's,
-relative to its value at 1.3 V drain, in degrees; the correction that the phase path adds
-is its negative. The amam bench already prints each level's phase by that definition
-(`ph0_deg` .. `ph8_deg`, benches/measure.py), so the model's table can be compared with
-the transistors at every envelope step and corner; that comparison is to be a project row
-of the model's bench. Status: not built yet, listed.
+What was done: the model (model/, docs/model.md) fixes the definition: the table is the
+phase of RFOUT's fundamental less RFIN's, relative to its value at 1.3 V drain, in degrees;
+the correction that the phase path adds is its negative. The amam bench prints each level's
+phase by that definition (`ph0_deg` .. `ph8_deg`, benches/measure.py), and the model bench
+compares the model's phase with the transistors' at ENV 0.26, 0.65 and 1.3 V at every
+corner. Status: held as a row (model_phase, at most 5 deg; 0.42 to 1.18 deg in the
+clean-clone CI run of commit 2d62823, model against extracted core).
 
 ## 3. Detector readings taken before the chain settles
 
