@@ -89,10 +89,11 @@ from the tap of a drain near 0.47 V, so the drain steps to about 0.4 V and follo
 ENV's level without overshoot (the wake bench at tt and ff_cold, extracted core; the
 datasheet's wake plot). In test mode VIN rests on code 0's tap in idle, about 0.12 V under
 that reference, where the clamp stays off: the release is the plain code-0 step at every
-corner and at ff, 1.65 V, 125 C (row function of signoff/crossings.toml). A carrier
-stopping low is a step of the drain load from the PA's current to the minimum load: the guard's missing-edge detector (STOP)
-kicks a stop load on within about 1 ns, and it fades over about 110 ns. Rows
-return_vdrain, powerup_vdrain and stoplow_vdrain hold the drain's peak at 1.45 V (D3).
+corner and at ff, 1.65 V, 125 C (row function of signoff/crossings.toml). A carrier stopping
+low is a step of the drain load from the PA's current to the minimum load: the guard's
+missing-edge detector (STOP) kicks a stop load on within about 1 ns, and it fades over about
+110 ns. Rows return_vdrain, powerup_vdrain and stoplow_vdrain hold the drain's peak at
+1.45 V (D3).
 
 Power-down (EN low): the bias block cuts its start-up and its branches and holds its
 outputs at VDD, so every mirror fed from them is off (OTA, clamp amplifier, boost and
@@ -298,18 +299,18 @@ crossings=build/signoff/crossings core=build/signoff/core`, generated from that 
 The 223.0 CPU-minutes are over the 160 aimed at: about 112 minutes of wall time on two
 cores, against CI's 120. New in this run is the top bench at ff_hot_1v65 in the crossings
 configuration (one run, 3.5 minutes). The CI run before (commit 884e9d0, without that run)
-took 242.3 CPU-minutes; here most of the other benches read fewer minutes (det 54.4
-against 58.2, model 12.5 against 16.0, mod 12.8 against 15.6; edge and load about the
-same), the machine's load and speed on the day: none of their decks changed. What keeps CI
-within its time is in the decks' comments, each with its figures against the finer step at every corner: the amam and phase
-benches, the model bench's whole-IP run and the pa bench step at most 4 ps, the edge bench
-10 ps, the stopped and stoplow benches at most 200 ps (set between the carrier's edges by
-ngspice's error control), and every bench but mod runs on ngspice's KLU solver (the pa
-bench 15 % faster at tt, every figure the same; KLU took the mod bench's operating point at
-ss_cold from its transient fallback). What is left is the locked rows' benches at every
-corner (det's 14 runs alone 54.4 minutes: four corners and five seeds at tt of the locked
-det_step, five at ss_hot of the project's row for C4) and the power-down and load rows; no
-bench was cut that a row reads.
+took 242.3 CPU-minutes; here most of the other benches read fewer minutes (det 54.4 against
+58.2, model 12.5 against 16.0, mod 12.8 against 15.6; edge and load about the same), the
+machine's load and speed on the day: none of their decks changed. What holds CI's cost down
+is in the decks' comments, each with its figures against the finer step at every corner: the
+amam and phase benches, the model bench's whole-IP run and the pa bench step at most 4 ps,
+the edge bench 10 ps, the stopped and stoplow benches at most 200 ps (set between the
+carrier's edges by ngspice's error control), and every bench but mod runs on ngspice's KLU
+solver (the pa bench 15 % faster at tt, every figure the same; KLU took the mod bench's
+operating point at ss_cold from its transient fallback). What is left is the locked rows'
+benches at every corner (det's 14 runs alone 54.4 minutes: four corners and five seeds at tt
+of the locked det_step, five at ss_hot of the project's row for C4) and the power-down and
+load rows; no bench was cut that a row reads.
 
 The core holds the carrier's whole path (the carrier gate, drv, drv_last, the switch, the
 neutralisers, the detector), every one of its nets extracted. The extracted core is

@@ -74,16 +74,16 @@ guard and the detector's output switch are off (power-down).
   10 to 22 ns later. EN rising starts the IP as power-up does: the bias block starts, the
   modulator leaves idle through its soft start.
 - **Leaving idle** (the carrier's return after a stop high, RUN rising in test mode,
-  power-up, EN rising): the modulator waits for its bias (about 50 ns after the bias block has
-  started) and leaves idle through a soft start: the drain steps to about 0.4 V and rises
-  to ENV's level without overshoot (rows return_vdrain and powerup_vdrain; the wake plot),
-  over about 150 to 300 ns at ENV 1.3 V. At code 0 (test mode) the release is the plain code-0 step: in
-  idle the loop holds code 0's level on its replica (0.1625 to 0.1655 V at the four corners
-  and at ff, 125 C, 1.65 to 1.95 V; operating points of the whole IP, schematic core, dev
-  runs on commit 2d62823's design), and at the end of the
-  first 80 ns step the drain is within 5 mV of 0.1625 V (-0.4 to +3.1 mV at the four corners,
-  +4.8 mV at ff, 1.65 V, 125 C: the top bench in the clean-clone CI run of commit 2d62823,
-  extracted core; rows function, and function at that crossing).
+  power-up, EN rising): the modulator waits for its bias (about 50 ns after the bias block
+  has started) and leaves idle through a soft start: the drain steps to about 0.4 V and
+  rises to ENV's level without overshoot (rows return_vdrain and powerup_vdrain; the wake
+  plot), over about 150 to 300 ns at ENV 1.3 V. At code 0 (test mode) the release is the
+  plain code-0 step: in idle the loop holds code 0's level on its replica (0.1625 to
+  0.1655 V at the four corners and at ff, 125 C, 1.65 to 1.95 V; operating points of the
+  whole IP, schematic core, dev runs on commit 2d62823's design), and at the end of the
+  first 80 ns step the drain is within 5 mV of 0.1625 V (-0.4 to +3.1 mV at the four
+  corners, +4.8 mV at ff, 1.65 V, 125 C: the top bench in the clean-clone CI run of commit
+  2d62823, extracted core; rows function, and function at that crossing).
 
 ## Electrical characteristics
 
