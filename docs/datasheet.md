@@ -367,7 +367,9 @@ whole-circuit bench (top) runs its first three steps on the transistors.
   until a rating of the kit is cited.
 - **Thin-oxide nodes beside the switch**: the core's 1.8 V nodes that the neutralisers'
   MIMs tie to SWD (NEU, DRVO) rise above VDD every carrier cycle at every corner; no row
-  holds them to the kit's 1.8 V operating range.
+  holds them to the kit's 1.8 V operating range. The switch gate SWG, drv_last's output,
+  also swings 0.06 to 0.07 V above VDD and 0.07 to 0.10 V below VSS every cycle: 2.01 V at
+  ff_cold (the pa bench in the clean-clone CI run of commit 79be321, extracted core).
 - **Load mismatch**: every row is for a 50 ohm load. Into 2:1 at any phase Pout, supply
   power and drain efficiency move as the section Load mismatch gives (Pout 9.8 to 11.2 dBm at
   ss_hot, supply power up to 139 mW at tt); into 3:1 at ff_cold the switch's peaks stay at
