@@ -89,7 +89,7 @@ not built yet. The last row records what the documents say of E2, E3 and E4 mean
 | E2 | the 5 uA power-down holds only because the one hot corner is slow | power-down rows at tt, 125 C and ff, 1.95 V, 125 C; figures at hot fast crossings | open, not built: no hot typical or fast row; the pin tables and limits of use say the current exceeds 5 uA at 125 C on typical and fast silicon |
 | E3 | a short power-down pulse skips the soft start | a row on the drain's peak after EN-low pulses of 5, 20 and 50 ns, every corner | open, not built: not simulated here; the limits of use say so |
 | E4 | thin-oxide nodes tied to the switch's drain run above their rating at ff_cold | rows on NEU's, DRVO's, NA's and SWG's extremes against the kit's 1.8 V range | open, not built: no row; the limits of use say NEU and DRVO rise above VDD every cycle |
-| E5 | CI near its 120 minutes | one run of every bench at tt at most two thirds of its sum at commit 2836248, side by side; every row and fault as before | open: 201.0 CPU-minutes in the clean-clone CI run of commit 79be321 (8 cores, 32.5 minutes); no bench shortened since |
+| E5 | CI near its 120 minutes | one run of every bench at tt at most two thirds of its sum at commit 2836248, side by side; every row and fault as before | open: 201.0 CPU-minutes in the clean-clone CI run of commit 79be321 (8 cores, 32.5 minutes); no bench shortened since commit 2836248 |
 | E6 | the DAC string runs in mission mode | VREF's current in the pa bench under 10 uA; supply power at tt | open, not built: the string's switch is gated by EN alone (design/dac.sp) |
 | E7 | power sequencing is unstated | VREF's and ENV's currents during the power-up ramp; a limit of use | open, not built |
 | E8 | the minimum-load release sits at its threshold at ss_hot | the release state printed by the amam bench, with seeds at ss_hot | open, not built |
